@@ -1,0 +1,73 @@
+bias_start: reference current after supply ramps of 10 ns and 10 us
+* ----------------------------------------------------------------------------
+* bias_start.sp             reference start-up from a supply ramp
+* ----------------------------------------------------------------------------
+
+.param trise = 10n
+
+* ---------------------------------------------------------------- supply and enable
+* The dc value serves the operating point, the ramp serves the transients
+vsupply    supply  0       dc {vdd} pwl(0 0 {trise} {vdd})
+rsupply    supply  vdd     0.5
+xenable    vdd     en      0        sky130_fd_pr__res_high_po_0p35  l=11
+
+* ---------------------------------------------------------------- reference
+xbias      vdd  0  en  bias_p  clutank_bias
+cwire_bp   bias_p  0       20f
+
+* ---------------------------------------------------------------- core tail and its load
+* 630 ohm puts the tail drain near 1.4 V at typical, as the core does
+vtail      vdd     tail_s  0
+xtail      drain   bias_p  tail_s   vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=500  l=0.5  nf=100
++          ad=72.5  as=73.95  pd=529  ps=539.58
+xload      drain   0       0        sky130_fd_pr__res_high_po_5p73  l=9.8
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- operating point
+save @m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id] i(vtail)
+op
+let reference = abs(@m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+if reference < 1
+  echo "error: the operating point is in the zero-current state"
+  quit 1
+end
+let tail = i(vtail) * 1e3
+set reference_op = "$&reference"
+set tail_op = "$&tail"
+
+* ---------------------------------------------------------------- 10 ns ramp
+tran 1n 5u
+let reference = abs(@m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let last = reference[length(reference) - 1]
+set reference_fast = "$&last"
+
+* last time the tail current is more than 2% from its final value
+let tail = i(vtail)
+let outside = abs(tail / tail[length(tail) - 1] - 1) gt 0.02
+let settle = vecmax(time * outside) * 1e9
+set settle_fast = "$&settle"
+
+* ---------------------------------------------------------------- 10 us ramp
+* reset drops the save list, so it is given again
+alterparam trise = 10u
+reset
+save @m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 5n 15u
+let reference = abs(@m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let last = reference[length(reference) - 1]
+set reference_slow = "$&last"
+
+* ---------------------------------------------------------------- figures
+let ref_op_ua = $reference_op
+let ref_fast_ua = $reference_fast
+let ref_slow_ua = $reference_slow
+let tail_op_ma = $tail_op
+let settle_ns = $settle_fast
+let current_ratio = min(ref_fast_ua, ref_slow_ua) / ref_op_ua
+print current_ratio ref_op_ua ref_fast_ua ref_slow_ua tail_op_ma settle_ns
+.endc
+
+.end

@@ -1,0 +1,54 @@
+system: band search for 2.45 GHz, then the tune window
+* ----------------------------------------------------------------------------
+* system.sp                 whole oscillator with the calibration logic
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/clutank_bank.spice
+.include $ROOT/spice/clutank_core.spice
+.include $ROOT/spice/clutank_vco.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/system_logic.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+xfixture  vdd  en  out_p  div4  fixture
+xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xlogic    vdd  0  clk_ref  start  div4  b0  b1  b2  b3  b4  hold  done  error  busy  system_logic
+
+* 40 MHz reference from a 50 ohm source with 200 ps edges
+vref      ref_src  0  pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+rref      ref_src  clk_ref  50
+
+* start follows en, 20 ns after power-up
+vstart    start_src  0  pwl(0 0 20n 0 20.2n {vdd})
+rstart    start_src  start  1k
+
+* Synthesizer's tune drive. The loop filter starts discharged, is clamped at
+* mid-rail while hold is high, and is stepped to 0.5 and 1.3 V after done.
+btune     tune_src  0  v = v(hold) > vdd / 2 ? vdd / 2 :
++                      (time < 1u ? 0 : (time < 8.62u ? vdd / 2 : (time < 8.72u ? 0.5 : 1.3)))
+rtune     tune_src  tune  500
+ctune     tune      0     10p
+
+* tank noise, about sqrt(kT/C)
+.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+
+.save v(xvco.tank_p) v(xvco.tank_n) v(tune) v(done) v(error) v(b0) v(b1) v(b2) v(b3) v(b4)
+
+.control
+set wr_singlescale
+set wr_vecnames
+* only the last 0.52 us is kept, from before done to the end
+tran 10p 8.82u 8.3u 10p
+let diff = v(xvco.tank_p) - v(xvco.tank_n)
+let tune = v(tune)
+let done = v(done)
+let error = v(error)
+let band0 = v(b0)
+let band1 = v(b1)
+let band2 = v(b2)
+let band3 = v(b3)
+let band4 = v(b4)
+wrdata system.dat diff tune done error band0 band1 band2 band3 band4
+.endc
+
+.end

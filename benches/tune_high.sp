@@ -1,0 +1,33 @@
+tune_high: band 31, tune stepped 0.5 to 1.3 V
+* ----------------------------------------------------------------------------
+* tune_high.sp              band 31 tuning curve
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/clutank_bank.spice
+.include $ROOT/spice/clutank_core.spice
+.include $ROOT/spice/clutank_vco.spice
+.include $ROOT/benches/fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param band = 31
+
+xfixture  vdd  en  out_p  div4  fixture
+xband     b0  b1  b2  b3  b4  band_word  band={band}
+xtune     tune  tune_steps
+xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+
+* tank noise, about sqrt(kT/C)
+.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+
+.save v(xvco.tank_p) v(xvco.tank_n) v(tune)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 400n 0 10p
+let diff = v(xvco.tank_p) - v(xvco.tank_n)
+let tune = v(tune)
+wrdata tune_band31.dat diff tune
+.endc
+
+.end

@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* clutank_vco.spice         oscillator top level
+* ----------------------------------------------------------------------------
+
+.subckt clutank_vco vdd vss en tune band0 band1 band2 band3 band4 out_p out_n div4
+
+* bias and core
+xbias      vdd  vss  en  bias_p  clutank_bias
+xcore      vdd  vss  bias_p  tune  band0  band1  band2  band3  band4  tank_p  tank_n  clutank_core
+
+* The inductor is the one ideal element and sits outside the drawn core
+xinductor  tank_p  tank_n  clutank_inductor
+
+* buffers, one per tank side
+xbuffer_p  vdd  vss  tank_p  out_p  clutank_buffer
+xbuffer_n  vdd  vss  tank_n  out_n  clutank_buffer
+
+* counter clock
+xdivider   vdd  vss  out_n  div4  clutank_divider
+
+* routing to the buffers and the divider
+cwire_op   out_p   vss  10f
+cwire_on   out_n   vss  10f
+cwire_d4   div4    vss  5f
+cwire_bp   bias_p  vss  20f
+
+.ends clutank_vco

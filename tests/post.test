@@ -1,0 +1,581 @@
+# ----------------------------------------------------------------------------
+# post.test                 bench post scripts on synthetic bench data
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+foreach script {tune startup divider power system} {
+    source [file join $root tcl post_$script.tcl]
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    clutank-post-[pid]]
+file mkdir $scratch/tcltest
+configure -tmpdir $scratch/tcltest
+
+# ----------------------------------------------------------------------------
+# Figures, case files and script runs
+# ----------------------------------------------------------------------------
+
+# Expected is a value or a nested list of values, then a tolerance.
+proc near_equal {expected actual tolerance} {
+    if {[string is double -strict $expected]} {
+        return [expr {[string is double -strict $actual]
+            && abs($actual - $expected) <= $tolerance}]
+    }
+    if {[catch {llength $expected} count] || [catch {llength $actual} other]
+            || $count != $other} {
+        return 0
+    }
+    if {$count == 1 && [lindex $expected 0] eq $expected} {
+        return [expr {$expected eq $actual}]
+    }
+    foreach item $expected result $actual {
+        if {![near_equal $item $result $tolerance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc near_match {expected actual} {
+    lassign $expected values tolerance
+    return [near_equal $values $actual $tolerance]
+}
+customMatch near near_match
+
+# Expected is a list of name, value and tolerance. Returns the names or
+# values that differ, then the failures that the script reported.
+proc check_figures {result expected} {
+    lassign $result figures failures withheld
+    set problems {}
+    set names [dict keys $figures]
+    set expected_names [lmap {name value tolerance} $expected {set name}]
+    if {$names ne $expected_names} {
+        lappend problems "figures $names"
+    }
+    foreach {name value tolerance} $expected {
+        if {[dict exists $figures $name]
+                && abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend problems "$name = [dict get $figures $name]"
+        }
+    }
+    if {[llength $result] > 2} {
+        return [list $problems $failures $withheld]
+    }
+    return [list $problems $failures]
+}
+
+proc write_table {path table} {
+    set channel [open $path w]
+    set header {}
+    foreach name [dict keys $table] {
+        append header [format " %-15s" $name]
+    }
+    puts $channel $header
+    set columns [dict values $table]
+    set count [llength [lindex $columns 0]]
+    for {set row 0} {$row < $count} {incr row} {
+        puts $channel " [join [lmap column $columns {lindex $column $row}] {  }]"
+    }
+    close $channel
+}
+
+# Copies a case file into a folder of its own, passing one column's list
+# through a lambda on the way.
+proc copy_case {source folder name {column {}} {lambda {}}} {
+    set table [measure::read_table $source]
+    if {$column ne {}} {
+        dict set table $column [apply $lambda [dict get $table $column]]
+    }
+    file mkdir $folder
+    write_table [file join $folder $name] $table
+}
+
+proc scratch_folder {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Runs a post script from the project root as the sign-off tool does.
+# Settings are environment names and values, an empty value unsets one.
+proc run_script {script arguments settings} {
+    global env root
+    foreach {name value} $settings {
+        if {[info exists env($name)]} {
+            set saved($name) $env($name)
+        }
+        if {$value eq {}} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    set errors [file join $::scratch stderr.txt]
+    set directory [pwd]
+    cd $root
+    set channel [open |[list [info nameofexecutable] tcl/$script \
+        {*}$arguments 2> $errors] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            set status [lindex $status 2]
+        }
+    }
+    cd $directory
+    foreach {name value} $settings {
+        if {[info exists saved($name)]} {
+            set env($name) $saved($name)
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+    set channel [open $errors r]
+    set error_text [read $channel]
+    close $channel
+    file delete $errors
+    return [list $status [string trim $output] [string trim $error_text]]
+}
+
+set tune_figures_low {
+    fmin_ghz                2.2000  1e-5
+    kvco_ratio              2.5     2e-3
+    f_band0_mid_ghz         2.2240  1e-5
+    below_mid_mhz_band0     24.0    0.02
+    above_mid_mhz_band0     32.0    0.02
+    kvco_min_mhz_v_band0    40.0    0.05
+    kvco_max_mhz_v_band0    100.0   0.05
+}
+
+# ----------------------------------------------------------------------------
+# post_tune
+# ----------------------------------------------------------------------------
+
+# Each band starts at 0.5 V and reads up to 1% high until it nears full
+# swing, which the 0.5 V figures must leave out.
+test post-tune-1 {band 0, five levels with mid-rail at 0.9 V} -body {
+    check_figures [post_tune::figures $cases/tune low 1.8] $tune_figures_low
+} -result {{} {} {}}
+
+test post-tune-2 {bands 15 and 16} -body {
+    check_figures [post_tune::figures $cases/tune mid 1.8] {
+        overlap_pct             70.0    0.05
+        kvco_ratio              1.6     2e-3
+        f_band15_mid_ghz        2.4540  1e-5
+        below_mid_mhz_band15    24.0    0.02
+        above_mid_mhz_band15    26.0    0.02
+        kvco_min_mhz_v_band15   40.0    0.05
+        kvco_max_mhz_v_band15   80.0    0.05
+        f_band16_mid_ghz        2.4720  1e-5
+        below_mid_mhz_band16    27.0    0.02
+        above_mid_mhz_band16    26.0    0.02
+        kvco_min_mhz_v_band16   50.0    0.05
+        kvco_max_mhz_v_band16   80.0    0.05
+    }
+} -result {{} {} {}}
+
+test post-tune-3 {band 31} -body {
+    check_figures [post_tune::figures $cases/tune high 1.8] {
+        fmax_ghz                2.7300  1e-5
+        kvco_ratio              2.0     2e-3
+        f_band31_mid_ghz        2.7060  1e-5
+        below_mid_mhz_band31    26.0    0.02
+        above_mid_mhz_band31    24.0    0.02
+        kvco_min_mhz_v_band31   40.0    0.05
+        kvco_max_mhz_v_band31   80.0    0.05
+    }
+} -result {{} {} {}}
+
+# At 1.62 V mid-rail is a sixth hold at 0.81 V. The lowest frequency of
+# band 0 lies at 0.7 V, so the reversed first step must fail the ratio.
+test post-tune-4 {reversed first step at 1.62 V} -body {
+    check_figures [post_tune::figures $cases/tune_reversed low 1.62] {
+        fmin_ghz                2.2000  1e-5
+        f_band0_mid_ghz         2.2066  1e-5
+        below_mid_mhz_band0     1.6     0.02
+        above_mid_mhz_band0     23.4    0.02
+        kvco_min_mhz_v_band0    -25.0   0.05
+        kvco_max_mhz_v_band0    60.0    0.05
+    }
+} -match glob -result {{} {} {{band 0: measure::kvco_ratio: step 1 of 4 (0.5 to 0.7 V)\
+    has a gain of -2.*e+07 Hz/V, and every step must rise}}}
+
+# Steps of +12, +10, +5 and -5 MHz, which would read 2.4 on magnitudes.
+# The highest frequency lies at 1.1 V.
+test post-tune-5 {reversed last step at 1.62 V} -body {
+    check_figures [post_tune::figures $cases/tune_reversed high 1.62] {
+        fmax_ghz                2.7070  1e-5
+        f_band31_mid_ghz        2.6975  1e-5
+        below_mid_mhz_band31    17.5    0.02
+        above_mid_mhz_band31    4.5     0.02
+        kvco_min_mhz_v_band31   -25.0   0.05
+        kvco_max_mhz_v_band31   60.0    0.05
+    }
+} -match glob -result {{} {} {{band 31: measure::kvco_ratio: step 4 of 4 (1.1 to 1.3\
+    V) has a gain of -2.*e+07 Hz/V, and every step must rise}}}
+
+test post-tune-6 {no hold at the mid-rail of the given supply} -body {
+    post_tune::figures $cases/tune low 1.62
+} -returnCodes error -match glob -result {band 0 (tune_band0.dat):\
+    measure::settled_span: tune * 1 mV of 0.81 V*}
+
+test post-tune-7 {first hold shorter than 10 ns} -body {
+    post_tune::figures $cases/tune_short low 1.8
+} -returnCodes error -result {band 0 (tune_band0.dat): measure::settled_span:\
+    tune stays within 1 mV of 0.5 V for only 7.5 ns (from 0 ns), need 10 ns}
+
+test post-tune-8 {garbled line} -body {
+    post_tune::figures $cases/tune_garbled low 1.8
+} -returnCodes error -result "measure::read_table: [file join $cases \
+    tune_garbled tune_band0.dat] line 12 column 'diff' holds '-0.l2l3', not\
+    a number"
+
+test post-tune-9 {missing file} -body {
+    post_tune::figures $cases/tune_reversed mid 1.62
+} -returnCodes error -result "measure::read_table: [file join $cases \
+    tune_reversed tune_band15.dat] does not exist"
+
+test post-tune-10 {missing column} -setup {
+    set folder [scratch_folder no_tune]
+    set table [measure::read_table $cases/tune/tune_band0.dat]
+    write_table $folder/tune_band0.dat [dict remove $table tune]
+} -body {
+    post_tune::figures $folder low 1.8
+} -returnCodes error \
+    -result {measure::column: no column 'tune' in the table (columns: time, diff)}
+
+test post-tune-11 {unknown mode} -body {
+    post_tune::figures $cases/tune medium 1.8
+} -returnCodes error -result {mode is 'medium', expected low, mid or high}
+
+test post-tune-12 {script prints name = number} -body {
+    lassign [run_script post_tune.tcl low [list SIGNOFF_DIR $cases/tune \
+        SIGNOFF_VDD 1.8 SIGNOFF_CORNER typical SIGNOFF_TEMP 27]] \
+        status output errors
+    set names {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]
+                && [measure::is_number $value]} {
+            lappend names $name
+        } else {
+            lappend names "bad line '$line'"
+        }
+    }
+    list $status $names $errors [lindex [split $output \n] 0]
+} -result [list 0 [lmap {name value tolerance} $tune_figures_low {set name}] \
+    {} {fmin_ghz = 2.2}]
+
+test post-tune-13 {script prints the figures and withholds the ratio on a step} -body {
+    lassign [run_script post_tune.tcl high [list \
+        SIGNOFF_DIR $cases/tune_reversed SIGNOFF_VDD 1.62]] \
+        status output errors
+    set lines [split $output \n]
+    list $status [llength $lines] [llength [lsearch -all $lines {kvco_ratio =*}]] \
+        [lindex $lines end] $errors
+} -match glob -result {0 7 0 {withheld: band 31: measure::kvco_ratio: step 4 of 4\
+    (1.1 to 1.3 V) has a gain of -2.*e+07 Hz/V, and every step must rise} {}}
+
+test post-tune-14 {script without SIGNOFF_DIR} -body {
+    run_script post_tune.tcl low {SIGNOFF_DIR {} SIGNOFF_VDD 1.8}
+} -result {1 {} {error: measure::environment: SIGNOFF_DIR is not set}}
+
+test post-tune-15 {script without its mode} -body {
+    run_script post_tune.tcl {} [list SIGNOFF_DIR $cases/tune SIGNOFF_VDD 1.8]
+} -result {1 {} {error: usage: post_tune.tcl low|mid|high}}
+
+test post-tune-16 {script with a garbled supply} -body {
+    run_script post_tune.tcl low [list SIGNOFF_DIR $cases/tune SIGNOFF_VDD 1,8]
+} -result {1 {} {error: measure::environment: SIGNOFF_VDD is '1,8', not a number}}
+
+# ----------------------------------------------------------------------------
+# post_startup
+# ----------------------------------------------------------------------------
+
+# The envelope reaches 90% at tau*ln(9*(final/kick - 1)) after enable, and
+# each cycle's swing is dated at its end, half a period after its middle.
+# Band 0 settles in 0.8*ln(98991) + 0.227 = 9.43 ns, band 31 in
+# 0.6*ln(80991) + 0.185 = 6.97 ns.
+set startup_figures {
+    amplitude_vpp           0.90    1e-3
+    settle_ns               9.43    0.05
+    tank_cm_v               0.80    1e-3
+    tank_cm_max_v           0.83    1e-3
+    core_ma                 2.30    1e-2
+    tail_vsd_v              0.25    1e-3
+    tail_margin_v           0.07    1e-3
+    amplitude_vpp_band0     1.10    1e-3
+    amplitude_vpp_band31    0.90    1e-3
+    settle_ns_band0         9.43    0.05
+    settle_ns_band31        6.97    0.05
+}
+
+test post-startup-1 {band 31 weaker, band 0 slower} -body {
+    check_figures [post_startup::figures $cases/startup 1.62] $startup_figures
+} -result {{} {}}
+
+test post-startup-2 {bands swapped} -setup {
+    set folder [scratch_folder startup_swapped]
+    file copy $cases/startup/startup_band0.dat $folder/startup_band31.dat
+    file copy $cases/startup/startup_band31.dat $folder/startup_band0.dat
+} -body {
+    check_figures [post_startup::figures $folder 1.62] {
+        amplitude_vpp           0.90    1e-3
+        settle_ns               9.43    0.05
+        tank_cm_v               0.80    1e-3
+        tank_cm_max_v           0.83    1e-3
+        core_ma                 2.30    1e-2
+        tail_vsd_v              0.25    1e-3
+        tail_margin_v           0.07    1e-3
+        amplitude_vpp_band0     0.90    1e-3
+        amplitude_vpp_band31    1.10    1e-3
+        settle_ns_band0         6.97    0.05
+        settle_ns_band31        9.43    0.05
+    }
+} -result {{} {}}
+
+test post-startup-3 {missing band 31} -setup {
+    set folder [scratch_folder startup_one]
+    file copy $cases/startup/startup_band0.dat $folder
+} -body {
+    post_startup::figures $folder 1.62
+} -returnCodes error -match glob \
+    -result {measure::read_table: */startup_one/startup_band31.dat does not exist}
+
+test post-startup-4 {enable never reaching mid-rail} -body {
+    post_startup::figures $cases/startup 4.0
+} -returnCodes error -result {startup_band0.dat: en never rises through 2.0 V}
+
+test post-startup-5 {core current of the wrong sign} -setup {
+    set folder [scratch_folder startup_sign]
+    file copy $cases/startup/startup_band0.dat $folder
+    copy_case $cases/startup/startup_band31.dat $folder startup_band31.dat \
+        core_i {{values} {lmap value $values {expr {-$value}}}}
+} -body {
+    post_startup::figures $folder 1.62
+} -returnCodes error -match glob -result {startup_band31.dat: mean core_i is\
+    -0.002* A, but the current into the core must be positive}
+
+test post-startup-6 {script output} -body {
+    lassign [run_script post_startup.tcl {} [list SIGNOFF_DIR $cases/startup \
+        SIGNOFF_VDD 1.62]] status output errors
+    list $status [lrange [split $output \n] 0 1] $errors
+} -match glob -result {0 {{amplitude_vpp = 0.9} {settle_ns = 9.4*}} {}}
+
+# ----------------------------------------------------------------------------
+# post_divider
+# ----------------------------------------------------------------------------
+
+test post-divider-1 {ratio and divided frequency} -body {
+    check_figures [post_divider::figures $cases/divider 1.62] {
+        ratio                   4.0     1e-12
+        div4_mhz                650.0   0.01
+    }
+} -result {{} {}}
+
+# The case divides by 3 until 28 ns, so the same count from the first
+# divided edge must not read 4.
+test post-divider-2 {early divided edges would spoil the ratio} -body {
+    set table [measure::read_table $cases/divider/divider.dat]
+    set time [dict get $table time]
+    set ratio [measure::divider_ratio \
+        [measure::crossings $time [dict get $table in] 0.81 rise] \
+        [measure::crossings $time [dict get $table div4] 0.81 rise] 50]
+    expr {abs($ratio - 4.0) > 0.01}
+} -result 1
+
+test post-divider-3 {no edges at the given mid-rail} -body {
+    post_divider::figures $cases/divider 4.0
+} -returnCodes error \
+    -result {measure::divider_ratio: 0 output edges, need 51 for 50 cycles}
+
+test post-divider-4 {missing file} -body {
+    post_divider::figures $cases/power 1.62
+} -returnCodes error \
+    -result "measure::read_table: $cases/power/divider.dat does not exist"
+
+test post-divider-5 {script output} -body {
+    run_script post_divider.tcl {} [list SIGNOFF_DIR $cases/divider \
+        SIGNOFF_VDD 1.62]
+} -result {0 {ratio = 4
+div4_mhz = 650} {}}
+
+# ----------------------------------------------------------------------------
+# post_power
+# ----------------------------------------------------------------------------
+
+# The last 100 ns zigzag between 1.82 V x 4.6 mA and 1.78 V x 5.6 mA.
+test post-power-1 {mean of v*i over the last 100 ns} -body {
+    check_figures [post_power::figures $cases/power] {
+        supply_mw               9.17    1e-6
+        supply_ma               5.10    1e-6
+    }
+} -result {{} {}}
+
+test post-power-2 {the start-up surge would spoil a whole-record mean} -body {
+    set table [measure::read_table $cases/power/power.dat]
+    set time [dict get $table time]
+    set power [measure::mean_power $time [dict get $table supply_v] \
+        [dict get $table supply_i] 0 [lindex $time end]]
+    expr {abs(1e3 * $power - 9.17) > 0.1}
+} -result 1
+
+test post-power-3 {current of the wrong sign} -setup {
+    set folder [scratch_folder power_sign]
+    copy_case $cases/power/power.dat $folder power.dat supply_i \
+        {{values} {lmap value $values {expr {-$value}}}}
+} -body {
+    post_power::figures $folder
+} -returnCodes error -result {mean supply power is -0.00917 W, but supply_i\
+    must be the current out of the supply, positive}
+
+test post-power-4 {record shorter than the window} -setup {
+    set folder [scratch_folder power_short]
+    set channel [open $folder/power.dat w]
+    puts $channel " time supply_v supply_i\n 0 1.8 5e-3\n 50e-9 1.8 5e-3"
+    close $channel
+} -body {
+    post_power::figures $folder
+} -returnCodes error -match glob \
+    -result {measure::mean_power: window * to 50e-9 s lies outside the record 0 to 50e-9 s}
+
+test post-power-5 {script output} -body {
+    run_script post_power.tcl {} [list SIGNOFF_DIR $cases/power]
+} -result {0 {supply_mw = 9.17
+supply_ma = 5.1} {}}
+
+# ----------------------------------------------------------------------------
+# post_system
+# ----------------------------------------------------------------------------
+
+# f(0.5 V) is 2.43 GHz and f(1.3 V) is 2.48 GHz after done. A 0.5 V hold
+# at 2.40 GHz before the search must be ignored.
+test post-system-1 {low side sets the margin} -body {
+    check_figures [post_system::figures $cases/system 1.8 2.45] {
+        margin_mhz              20.0    0.01
+        done_us                 8.5     1e-6
+        band                    22      0
+        f_low_ghz               2.43    1e-5
+        f_high_ghz              2.48    1e-5
+        error_flag              0       0
+    }
+} -result {{} {}}
+
+test post-system-2 {high side sets the margin} -body {
+    check_figures [post_system::figures $cases/system 1.8 2.465] {
+        margin_mhz              15.0    0.01
+        done_us                 8.5     1e-6
+        band                    22      0
+        f_low_ghz               2.43    1e-5
+        f_high_ghz              2.48    1e-5
+        error_flag              0       0
+    }
+} -result {{} {}}
+
+test post-system-3 {target beyond the band} -body {
+    dict get [lindex [post_system::figures $cases/system 1.8 2.50] 0] margin_mhz
+} -match near -result {-20.0 0.01}
+
+test post-system-4 {error asserted at the end} -setup {
+    set folder [scratch_folder system_error]
+    copy_case $cases/system/system.dat $folder system.dat error \
+        {{values} {lreplace $values end end 1.8}}
+} -body {
+    check_figures [post_system::figures $folder 1.8 2.45] {
+        margin_mhz              20.0    0.01
+        done_us                 8.5     1e-6
+        band                    22      0
+        f_low_ghz               2.43    1e-5
+        f_high_ghz              2.48    1e-5
+        error_flag              1       0
+    }
+} -result {{} {{error is high at the end of the search}}}
+
+test post-system-5 {done never rises} -setup {
+    set folder [scratch_folder system_done]
+    copy_case $cases/system/system.dat $folder system.dat done \
+        {{values} {lmap value $values {expr {0.0}}}}
+} -body {
+    post_system::figures $folder 1.8 2.45
+} -returnCodes error -result {done never rises through 0.9 V}
+
+test post-system-6 {band bit between logic levels} -setup {
+    set folder [scratch_folder system_level]
+    copy_case $cases/system/system.dat $folder system.dat band2 \
+        {{values} {lreplace $values end end 0.9}}
+} -body {
+    post_system::figures $folder 1.8 2.45
+} -returnCodes error -result {band2 ends at 0.9 V, between logic levels}
+
+test post-system-7 {no 1.3 V hold after done} -setup {
+    set folder [scratch_folder system_hold]
+    copy_case $cases/system/system.dat $folder system.dat tune \
+        {{values} {lmap value $values {expr {min($value, 1.2)}}}}
+} -body {
+    check_figures [post_system::figures $folder 1.8 2.45] {
+        done_us                 8.5     1e-6
+        band                    22      0
+        error_flag              0       0
+    }
+} -match glob -result {{} {{after done, at 1.3 V: measure::settled_span: tune\
+    never comes within 1 mV of 1.3 V after 8.51*e-06 s}}}
+
+test post-system-8 {garbled target} -body {
+    post_system::figures $cases/system 1.8 2.45GHz
+} -returnCodes error -result {target is '2.45GHz', not a positive number}
+
+test post-system-9 {script output in order} -body {
+    lassign [run_script post_system.tcl 2.45 [list SIGNOFF_DIR $cases/system \
+        SIGNOFF_VDD 1.8]] status output errors
+    list $status [lmap line [split $output \n] {lindex $line 0}] $errors
+} -result {0 {margin_mhz done_us band f_low_ghz f_high_ghz error_flag} {}}
+
+test post-system-10 {script with error asserted} -setup {
+    set folder [scratch_folder system_error_script]
+    copy_case $cases/system/system.dat $folder system.dat error \
+        {{values} {lreplace $values end end 1.8}}
+} -body {
+    lassign [run_script post_system.tcl 2.45 [list SIGNOFF_DIR $folder \
+        SIGNOFF_VDD 1.8]] status output errors
+    list $status [lindex [split $output \n] end] $errors
+} -result {1 {error_flag = 1} {error: error is high at the end of the search}}
+
+# ----------------------------------------------------------------------------
+# Case data
+# ----------------------------------------------------------------------------
+
+test post-cases-1 {generator writes the committed files} -body {
+    set folder [scratch_folder regenerated]
+    exec [info nameofexecutable] $cases/make_cases.tcl $folder
+    set committed [lsort [glob -directory $cases */*.dat]]
+    set written [lsort [glob -directory $folder */*.dat]]
+    set differ {}
+    foreach path $committed {
+        set relative [string range $path [string length $cases/] end]
+        set channel [open $path rb]
+        set old [read $channel]
+        close $channel
+        if {![file exists $folder/$relative]} {
+            lappend differ "$relative missing"
+            continue
+        }
+        set channel [open $folder/$relative rb]
+        set new [read $channel]
+        close $channel
+        if {$old ne $new} {
+            lappend differ $relative
+        }
+    }
+    list [llength $committed] [llength $written] $differ
+} -result {13 13 {}}
+
+cleanupTests
+file delete -force $scratch
