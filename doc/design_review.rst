@@ -38,7 +38,9 @@ covers it. Status gives the state of this revision.
      - The short side of the tune window (0.31 V at 1.62 V) cannot carry
        the search error when a band holds only 2 steps.
      - high
-     - Half-window rule, about 3.2 steps per band at typical.
+     - Half-window rule, about 3.2 steps per band at typical. Above
+       mid-rail each band tunes only 3.9 to 4.6 MHz at typical, because
+       the gain reverses at the top of the window (failure 4).
      - Tune benches print the range below and above mid-rail.
      - open
    * - R4
@@ -85,9 +87,10 @@ covers it. Status gives the state of this revision.
        CI time aim.
      - medium
      - Faults aim at short rows. The system bench has a 20-minute ceiling
-       of one core per corner.
-     - CPU time of each bench in the README.
-     - fixed
+       of one core per corner, which it misses at 35.8 minutes
+       (failure 6).
+     - The divider fault. Run times in the README.
+     - fixed for faults, ceiling open
    * - R10
      - A step of negative gain inside the window (inversion at the top)
        gives a ratio that still meets 3.0 by magnitude, and the loop can
@@ -112,7 +115,8 @@ covers it. Status gives the state of this revision.
        band 16 is kept 14 MHz off.
      - medium
      - The tune must be within 20 mV of vdd/2 before the first count. With
-       the 400 ns wait this bounds the clamp's time constant to 100 ns.
+       the 400 ns wait this bounds the clamp's time constant to 100 ns,
+       a rule given in the README's calibration section.
      - system bench starts the tune from 0 V through the 500 ohm clamp.
        The model's clamp term is not built yet.
      - fixed in the rule, model open

@@ -97,3 +97,28 @@ Fix
    The fixture holds en high from the first time point unless a start-up
    delay is asked for. The estimate then gave a noise factor of 3.97 and
    -124.1 dBc/Hz (noise bench).
+
+6 System bench above its CPU ceiling
+------------------------------------
+
+Symptom
+   The system bench at typical was stopped by the 30-minute time-out of
+   ``signoff sim``. With the time-out raised it took 35.8 minutes of one
+   core, against a ceiling of 20 minutes, with seven other runs sharing
+   the 8 cores (system bench, run S1).
+Cause
+   The search lasts 8.5 us by design, and the bench carries 152
+   transistors. The time step is set by the truncation error of the tank
+   and of the rail-to-rail edges in the buffers and dividers, not by the
+   10 ps maximum step, so 1 us of the oscillator costs about 154 000 time
+   points and 3.5 minutes.
+Attempts
+   (a) A 15 ps maximum step took 161 000 time points for the same 1 us, so
+   it saved nothing. (b) The KLU solver saved 8% on 0.5 us. (c) Device
+   bypass saved 23% on 0.5 us, but in the tune_low bench band 0 no longer
+   settled within 10 ns of each tune step, so it was not kept. All three
+   were the system or tune_low deck shortened and run with ``signoff sim``
+   at typical.
+Fix
+   None yet. The bench's time-out is 60 minutes, and the ceiling stays
+   listed in signoff/pending.

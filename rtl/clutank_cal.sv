@@ -237,9 +237,10 @@ module clutank_cal (
               clear      <= 1'b1;
               last_code  <= band;
               last_count <= count_ref;
-              if (above)
+              // At either end of the bank the same code is counted again
+              if (above && band != 5'd0)
                 band <= band - 1'b1;
-              else if (band != 5'd31)
+              else if (!above && band != 5'd31)
                 band <= band + 1'b1;
 
             // Nearer of the last two

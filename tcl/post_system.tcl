@@ -61,10 +61,11 @@ proc post_system::figures {folder vdd target_ghz} {
     set tune [measure::moving_average $time \
         [lrange [measure::column $table tune] $after end] $smoothing]
 
-    # frequency at both ends of the tune window
+    # frequency at mid-rail and at both ends of the tune window
     set failures {}
     set from [lindex $time 0]
-    foreach level [list $low_tune $high_tune] {
+    set mid_tune [expr {$vdd / 2.0}]
+    foreach level [list $mid_tune $low_tune $high_tune] {
         if {[catch {
             set span [measure::settled_span $time $tune $level $from \
                 $tolerance $shortest]
@@ -89,7 +90,8 @@ proc post_system::figures {folder vdd target_ghz} {
     }
     lappend figures done_us [expr {1e6 * $done}] band $band
     if {[llength $failures] == 0} {
-        lappend figures f_low_ghz [expr {1e-9 * $freq($low_tune)}] \
+        lappend figures f_mid_ghz [expr {1e-9 * $freq($mid_tune)}] \
+            f_low_ghz [expr {1e-9 * $freq($low_tune)}] \
             f_high_ghz [expr {1e-9 * $freq($high_tune)}]
     }
     lappend figures error_flag $error_flag

@@ -306,6 +306,8 @@ module clutank_cal_tb;
     search_case("target_2g555", 63.875);
     search_case("target_2g560", 64.0);
     search_case("target_2g600", 65.0);
+    search_case("below_band0", 54.0);
+    search_case("above_band31", 69.0);
     stuck_case();
     restart_case();
     fast_case();

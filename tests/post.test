@@ -456,13 +456,14 @@ supply_ma = 5.1} {}}
 # post_system
 # ----------------------------------------------------------------------------
 
-# f(0.5 V) is 2.43 GHz and f(1.3 V) is 2.48 GHz after done. A 0.5 V hold
+# f(0.9 V) is 2.455 GHz, f(0.5 V) 2.43 GHz and f(1.3 V) 2.48 GHz after done. A 0.5 V hold
 # at 2.40 GHz before the search must be ignored.
 test post-system-1 {low side sets the margin} -body {
     check_figures [post_system::figures $cases/system 1.8 2.45] {
         margin_mhz              20.0    0.01
         done_us                 8.5     1e-6
         band                    22      0
+        f_mid_ghz               2.455   1e-5
         f_low_ghz               2.43    1e-5
         f_high_ghz              2.48    1e-5
         error_flag              0       0
@@ -474,6 +475,7 @@ test post-system-2 {high side sets the margin} -body {
         margin_mhz              15.0    0.01
         done_us                 8.5     1e-6
         band                    22      0
+        f_mid_ghz               2.455   1e-5
         f_low_ghz               2.43    1e-5
         f_high_ghz              2.48    1e-5
         error_flag              0       0
@@ -493,6 +495,7 @@ test post-system-4 {error asserted at the end} -setup {
         margin_mhz              20.0    0.01
         done_us                 8.5     1e-6
         band                    22      0
+        f_mid_ghz               2.455   1e-5
         f_low_ghz               2.43    1e-5
         f_high_ghz              2.48    1e-5
         error_flag              1       0
@@ -526,7 +529,7 @@ test post-system-7 {no 1.3 V hold after done} -setup {
         error_flag              0       0
     }
 } -match glob -result {{} {{after done, at 1.3 V: measure::settled_span: tune\
-    never comes within 1 mV of 1.3 V after 8.51*e-06 s}}}
+    never comes within 1 mV of 1.3 V after 8.52*e-06 s}}}
 
 test post-system-8 {garbled target} -body {
     post_system::figures $cases/system 1.8 2.45GHz
@@ -536,7 +539,7 @@ test post-system-9 {script output in order} -body {
     lassign [run_script post_system.tcl 2.45 [list SIGNOFF_DIR $cases/system \
         SIGNOFF_VDD 1.8]] status output errors
     list $status [lmap line [split $output \n] {lindex $line 0}] $errors
-} -result {0 {margin_mhz done_us band f_low_ghz f_high_ghz error_flag} {}}
+} -result {0 {margin_mhz done_us band f_mid_ghz f_low_ghz f_high_ghz error_flag} {}}
 
 test post-system-10 {script with error asserted} -setup {
     set folder [scratch_folder system_error_script]

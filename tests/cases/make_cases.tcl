@@ -305,7 +305,8 @@ write_table $output/power power.dat {time supply_v supply_i} \
 # Before the search the tune sits at 0.5 V for 12 ns in another band
 # (2.40 GHz), a span that must be ignored. The search runs at mid-rail,
 # sampled every 100 ns. done rises at 8.5 us with code 22, then the tune
-# holds 0.5 V and 1.3 V for 12 ns each, at 2.43 and 2.48 GHz.
+# holds mid-rail, 0.5 V and 1.3 V for 12 ns each, at 2.455, 2.43 and
+# 2.48 GHz.
 set vdd 1.8
 set done 8.5e-6
 set columns {time diff tune done error band0 band1 band2 band3 band4}
@@ -344,12 +345,12 @@ for {set time 13e-9} {$time < $done - 50e-9} \
         * $time)}] 0.9]
 }
 
-set after_points [list $done 0.9 [expr {$done + 1e-9}] 0.5 \
-    [expr {$done + 13e-9}] 0.5 [expr {$done + 14e-9}] 1.3 \
-    [expr {$done + 26e-9}] 1.3]
+set after_points [list $done 0.9 [expr {$done + 13e-9}] 0.9 \
+    [expr {$done + 14e-9}] 0.5 [expr {$done + 26e-9}] 0.5 \
+    [expr {$done + 27e-9}] 1.3 [expr {$done + 39e-9}] 1.3]
 set after_curve {0.5 2.43e9 1.3 2.48e9}
 foreach {time phase} [oscillation_grid [expr {$done - 0.3e-9}] \
-        [expr {$done + 26e-9}] [list tuned $after_points $after_curve] 4 0.5] {
+        [expr {$done + 39e-9}] [list tuned $after_points $after_curve] 4 0.5] {
     lappend rows [system_row $time [expr {0.6 * [sine $phase]}] \
         [piecewise $after_points $time]]
 }

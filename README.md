@@ -25,11 +25,93 @@ for the band that holds the synthesizer's target.
                               band[4:0], hold, busy, done, error
 ```
 
+This revision is a first cut on transistors. Every block is schematic, the
+core is not drawn yet, and the real-number model, the logic's flow and the
+datasheet are still to come. signoff/pending lists each row that is not met
+and each part that is not built.
+
 ## 1 Results
 
-RESULTS_TABLE
+The table gives each row of the specification with its figure from run
+W1 (`signoff run signoff/clutank.toml`, whole, on the schematic). The
+system figures come from run S1 (`signoff sim signoff/clutank.toml system
+--corner typical`). Figures at the other corners are in run W1's report.
 
-## 2 Set-up
+| row | limit | figure | corner | source | status |
+|---|---|---|---|---|---|
+RESULTS_ROWS
+
+Band 0 does not reach full amplitude at slow_cold, because the tail leaves
+saturation (doc/failures.rst, entry 3). Every band reverses its tuning gain
+above a tune of 1.1 V, because the varactors invert (entry 4). Both need the
+tank common mode raised, which is the next design step.
+
+The phase noise is an estimate. ngspice has no periodic noise analysis, so
+the figure is Leeson's formula with the loaded Q from the tank's impedance
+with every load attached, the noise factor from .noise device noise at the
+tank, and the amplitude from a transient.
+
+### 1.1 Run times
+
+Each ngspice run is one thread. The table gives the elapsed time of the
+longest corner of each bench in run W1, taken from its run folder, with
+eight runs sharing the 8 cores.
+
+| bench | minutes |
+|---|---|
+RUNTIME_ROWS
+
+The whole of run W1 took WHOLE_WALL minutes of wall time. The system bench
+is above its ceiling of 20 minutes of one core (doc/failures.rst, entry 6).
+
+## 2 Interface
+
+The oscillator's top level, clutank_vco, has these ports.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | enables the reference and the core; low parks the tail off |
+| tune | input | varactor control from the loop filter, 0.5 to 1.3 V in lock |
+| band0 to band4 | input | bank code from clutank_cal; band 0 is the lowest frequency |
+| out_p, out_n | output | buffered tank, rail to rail, for the synthesizer's prescaler and the divider |
+| div4 | output | out_n divided by 4, the counter's clock |
+
+The calibration logic, clutank_cal, has these ports.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref | input | 40 MHz reference |
+| rst_n | input | asynchronous reset |
+| start | input | a rising edge begins a search; low aborts it and clears both clock domains |
+| target[16:0] | input | the channel's divide ratio N.F, 7 integer and 10 fraction bits, 57.5 to 65.0 |
+| div4 | input | from clutank_vco |
+| band[4:0] | output | bank code |
+| hold | output | asks the synthesizer to clamp the tune at mid-rail |
+| busy, done, error | output | search status |
+
+## 3 Calibration
+
+The synthesizer raises en and start together. clutank_cal asserts hold and
+waits 16 reference cycles (400 ns) for the amplitude. It then decides the
+bank bits from the MSB down. Each trial waits 2 cycles, counts div4 edges
+over 48 cycles and waits 4 cycles for the count to cross into the reference
+domain, 54 cycles in all. A count above N.F x 12 clears the bit. After the
+five bits the neighbour on the target's side is counted, and the nearer of
+the two codes is kept. done rises and hold falls 340 cycles (8.5 us) after
+start. The window is fixed at 48 cycles, because the tuning range of each
+band is budgeted for the count resolution of that window (3.3 MHz).
+
+While hold is high the synthesizer must clamp the tune at vdd/2 through its
+loop filter. The tune must be within 20 mV of vdd/2 before the first count,
+which begins 400 ns after start, so the clamp's time constant must be
+100 ns or less from a discharged filter.
+
+The search ends at once with done and error, and band returns to 16, if no
+div4 edge arrives within 8 cycles of a window's start, or if the count's
+acknowledge does not return within 8 cycles of the window's end.
+
+## 4 Set-up
 
 The flow needs these tools on the path.
 
@@ -49,9 +131,12 @@ Two commands do all the set-up and checking.
 | `make test` | runs the tcltest cases, the logic testbench, then `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which installs its Debian packages, builds from source,
-calls `make test` and prints signoff/pending.
+calls `make test` and prints signoff/pending. `make varactor` runs the
+varactor's C-V bench at four corners, outside CI.
 
-## 3 Contents
+## 5 Contents
+
+The repository holds these folders.
 
 | folder | contents |
 |---|---|
@@ -59,7 +144,7 @@ calls `make test` and prints signoff/pending.
 | rtl/ | clutank_cal, clutank_counter and the clock gate in SystemVerilog |
 | benches/ | one ngspice deck a bench, the fixture around clutank_vco and the d_cosim wrapper |
 | tcl/ | measurement procedures and the post scripts of the benches |
-| tests/ | tcltest cases, the logic testbench and its frequency stand-in, inputs in tests/cases/ |
+| tests/ | tcltest cases, the logic testbench and its frequency stand-in, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 
