@@ -34,6 +34,11 @@ ctune     tune      0     10p
 
 .save v(xvco.tank_p) v(xvco.tank_n) v(tune) v(done) v(error) v(b0) v(b1) v(b2) v(b3) v(b4)
 
+* ngspice cuts the truncation tolerance to 1 wherever a code model is
+* present, which costs half again as many time points. The logic only
+* samples edges, so the tolerance of the other benches is restored.
+.option xtrtol=7 klu
+
 .control
 set wr_singlescale
 set wr_vecnames

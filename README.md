@@ -35,11 +35,30 @@ and each part that is not built.
 The table gives each row of the specification with its figure from run
 W1 (`signoff run signoff/clutank.toml`, whole, on the schematic). The
 system figures come from run S1 (`signoff sim signoff/clutank.toml system
---corner typical`). Figures at the other corners are in run W1's report.
+--corner typical`) and from run W1. Each figure is the worst of the
+corners that the row names, and the corner column says which. Open rows
+are in signoff/pending.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-RESULTS_ROWS
+| low_band_reach | at most 2.30 GHz | 2.263 GHz (no figure at slow_cold) | fast_cold | schematic | open |
+| high_band_reach | at least 2.60 GHz | 2.696 GHz | slow_hot | schematic | met |
+| mid_overlap | at least 30 % | 58.4 % | slow_hot | schematic | met |
+| kvco_ratio_band0 | at most 3.0 | no figure, last step negative | typical | schematic | open |
+| kvco_ratio_band16 | at most 3.0 | no figure, last step negative | typical | schematic | open |
+| kvco_ratio_band31 | at most 3.0 | no figure, last step negative | typical | schematic | open |
+| amplitude | at least 0.8 Vpp | 0.322 Vpp | slow_cold | schematic | open |
+| settling | at most 300 ns | 255.8 ns | slow_cold | schematic | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | schematic | met |
+| phase_noise | at most -100 dBc/Hz | -124.2 dBc/Hz (estimate) | typical | schematic | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.2 dBc/Hz (estimate) | typical | schematic | met |
+| power | at most 18 mW | 5.93 mW | typical | schematic | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | met |
+| system_typical | at least 0 MHz | 12.50 MHz, band 18, done at 8.50 us | typical | schematic | met |
+| system | at least 0 MHz | 4.29 MHz (fast_cold timed out) | slow_hot | schematic | open |
+| model rows, model_agreement | | not built | | model | open |
+| logic_bench, logic_reset | | not built | | RTL | open |
+| flow rows | | not built | | flow | open |
 
 Band 0 does not reach full amplitude at slow_cold, because the tail leaves
 saturation (doc/failures.rst, entry 3). Every band reverses its tuning gain
