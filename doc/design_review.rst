@@ -40,8 +40,11 @@ covers it. Status gives the state of this revision.
      - high
      - Half-window rule, about 3.2 steps per band at typical. Above
        mid-rail each band tunes only 3.9 to 4.6 MHz at typical, because
-       the gain reverses at the top of the window (failure 4).
-     - Tune benches print the range below and above mid-rail.
+       the gain reverses at the top of the window (failure 4). At
+       fast_cold the search ends 0.90 MHz short of the target
+       (failure 7).
+     - Tune benches print the range below and above mid-rail, system
+       row.
      - open
    * - R4
      - The varactor's accumulation edge sits low in the window, so the
@@ -87,7 +90,7 @@ covers it. Status gives the state of this revision.
        CI time aim.
      - medium
      - Faults aim at short rows. The system bench has a 20-minute ceiling
-       of one core per corner, which it misses at 35.8 minutes
+       of one core per corner, which it misses at 24.8 minutes at typical
        (failure 6).
      - The divider fault. Run times in the README.
      - fixed for faults, ceiling open

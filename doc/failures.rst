@@ -105,20 +105,48 @@ Symptom
    The system bench at typical was stopped by the 30-minute time-out of
    ``signoff sim``. With the time-out raised it took 35.8 minutes of one
    core, against a ceiling of 20 minutes, with seven other runs sharing
-   the 8 cores (system bench, run S1).
+   the 8 cores (system bench, run S1). At fast_cold it did not finish
+   within 45 minutes (run W1).
 Cause
-   The search lasts 8.5 us by design, and the bench carries 152
-   transistors. The time step is set by the truncation error of the tank
-   and of the rail-to-rail edges in the buffers and dividers, not by the
-   10 ps maximum step, so 1 us of the oscillator costs about 154 000 time
-   points and 3.5 minutes.
+   ngspice reduces the transient truncation tolerance (trtol) from 7 to 1
+   as soon as the deck holds an XSPICE code model, and prints so in its
+   log. The bridges and d_cosim of the logic therefore made the error
+   allowed on every analog step seven times smaller. The first 0.4 us of
+   the bench took 60 762 time points, 12 654 of them rejected, where the
+   same deck with the logic replaced by fixed sources took 40 214 and
+   rejected none. A deck with only the input bridges and no d_cosim took
+   61 568.
 Attempts
-   (a) A 15 ps maximum step took 161 000 time points for the same 1 us, so
-   it saved nothing. (b) The KLU solver saved 8% on 0.5 us. (c) Device
-   bypass saved 23% on 0.5 us, but in the tune_low bench band 0 no longer
-   settled within 10 ns of each tune step, so it was not kept. All three
-   were the system or tune_low deck shortened and run with ``signoff sim``
-   at typical.
+   (a) A 15 ps maximum step took 161 000 time points for 1 us, so it saved
+   nothing. (b) The KLU solver saved 8% on 0.5 us. (c) Device bypass saved
+   23% on 0.5 us, but in the tune_low bench band 0 no longer settled within
+   10 ns of each tune step, so it was not kept. (d) The bridge thresholds
+   and delays, and the d_cosim delay, changed nothing. All four were the
+   system or tune_low deck shortened and run with ``signoff sim`` at
+   typical.
 Fix
-   None yet. The bench's time-out is 60 minutes, and the ceiling stays
-   listed in signoff/pending.
+   ``.option xtrtol=7`` restores the tolerance that every other bench
+   uses, and KLU is kept. The first 0.4 us then took 40 219 time points,
+   none rejected, in 57 s instead of 132 s, and the frequency of band 16
+   at mid-rail was 2.425038 GHz, the same as with fixed sources. The logic
+   samples only edges, so the looser step costs it nothing. Run W2 gives
+   the run times after the fix.
+
+7 Search ends short of the target at fast_cold
+----------------------------------------------
+
+Symptom
+   At fast_cold the search for 2.45 GHz ended in band 12 with done and no
+   error, and 1.3 V on the tune gave 2.4491 GHz, 0.90 MHz short of the
+   target (system bench, run W2).
+Cause
+   Band 12 runs at 2.4437 GHz at mid-rail, 6.3 MHz below the target. The
+   logic keeps the nearer of the last two counts, as planned, and the
+   counts of the bands were not traced in this run.
+   The half-window rule needs about 11 MHz of tuning on each side of
+   mid-rail, but band 12 tunes only 5.4 MHz above it, because the gain
+   reverses at the top of the window (entry 4).
+Fix
+   None in the logic, which picks the nearer band as the plan requires.
+   The fix is the tuning curve of entry 4, and the system row stays
+   listed at fast_cold.

@@ -32,12 +32,10 @@ and each part that is not built.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run
-W1 (`signoff run signoff/clutank.toml`, whole, on the schematic). The
-system figures come from run S1 (`signoff sim signoff/clutank.toml system
---corner typical`) and from run W1. Each figure is the worst of the
-corners that the row names, and the corner column says which. Open rows
-are in signoff/pending.
+The table gives each row of the specification with its figure from run W2
+(section 1.2), on the schematic. Each figure is the worst of the corners
+that the row names, and the corner column says which. Open rows are in
+signoff/pending.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
@@ -54,16 +52,28 @@ are in signoff/pending.
 | phase_noise_stretch | at most -110 dBc/Hz | -124.2 dBc/Hz (estimate) | typical | schematic | met |
 | power | at most 18 mW | 5.93 mW | typical | schematic | met |
 | bias_startup | at least 0.95 | 1.000 | every corner | schematic | met |
-| system_typical | at least 0 MHz | 12.50 MHz, band 18, done at 8.50 us | typical | schematic | met |
-| system | at least 0 MHz | 4.29 MHz (fast_cold timed out) | slow_hot | schematic | open |
+| system_typical | at least 0 MHz | 11.32 MHz, band 18, done at 8.50 us | typical | schematic | met |
+| system | at least 0 MHz | -0.90 MHz, band 12 | fast_cold | schematic | open |
 | model rows, model_agreement | | not built | | model | open |
 | logic_bench, logic_reset | | not built | | RTL | open |
 | flow rows | | not built | | flow | open |
 
-Band 0 does not reach full amplitude at slow_cold, because the tail leaves
-saturation (doc/failures.rst, entry 3). Every band reverses its tuning gain
-above a tune of 1.1 V, because the varactors invert (entry 4). Both need the
-tank common mode raised, which is the next design step.
+The search finds a band with a positive margin at typical (11.32 MHz),
+slow_hot (4.16 MHz) and slow_cold (42.73 MHz). At fast_cold it ends in
+band 12, whose mid-rail frequency is 6.3 MHz below the target, and the
+band tunes only 5.4 MHz above mid-rail. Every band reverses its tuning
+gain above a tune of 1.1 V, because the varactors invert
+(doc/failures.rst, entry 4), so the window above mid-rail is short. Band 0
+does not reach full amplitude at slow_cold, because the tail leaves
+saturation (entry 3). Both need the tank common mode raised, which is the
+next design step.
+
+The frequencies are from transients with a 10 ps maximum step, which
+reads them about 0.19 % (4.6 MHz) low. Run D1 gave band 16 at mid-rail as
+2.42504, 2.42852 and 2.42941 GHz at steps of 10, 5 and 2.5 ps, which
+follows the trapezoidal rule's error in the square of the step. The bias
+is the same in every bench, so the margins and ranges, which are
+differences, carry little of it.
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so
 the figure is Leeson's formula with the loaded Q from the tank's impedance
@@ -73,15 +83,38 @@ tank, and the amplitude from a transient.
 ### 1.1 Run times
 
 Each ngspice run is one thread. The table gives the elapsed time of the
-longest corner of each bench in run W1, taken from its run folder, with
-eight runs sharing the 8 cores.
+longest corner of each bench in run W2, taken from its run folder. The
+system bench ran its four corners side by side after the short benches
+had finished, so its elapsed time is close to its CPU time.
 
-| bench | minutes |
+| bench | minutes | corner |
+|---|---|---|
+| system | 27.2 | fast_cold |
+| startup | 3.0 | slow_hot |
+| tune_mid | 2.1 | fast_cold |
+| tune_high | 1.2 | typical |
+| tune_low | 1.1 | typical |
+| noise | 1.1 | typical |
+| divider | 0.7 | slow_hot |
+| power | 0.6 | typical |
+| bias_start | under 0.1 | every corner |
+
+The whole of run W2 took 30.7 minutes of wall time and 123.5 minutes of
+CPU time, with the planted fault's run taking 44 s of it. The system bench
+is above its ceiling of 20 minutes of one core, at 24.8 minutes at
+typical (doc/failures.rst, entry 6).
+
+### 1.2 Runs
+
+The figures in this datasheet and in doc/failures.rst come from these
+runs, all on the schematic.
+
+| run | what was run |
 |---|---|
-RUNTIME_ROWS
-
-The whole of run W1 took WHOLE_WALL minutes of wall time. The system bench
-is above its ceiling of 20 minutes of one core (doc/failures.rst, entry 6).
+| W1 | `signoff run signoff/clutank.toml`, whole, before the system bench's tolerance fix (failure 6), with a 45-minute time-out |
+| S1 | `signoff sim signoff/clutank.toml system --corner typical`, before the same fix |
+| W2 | `signoff run signoff/clutank.toml`, whole, after the fix |
+| D1 | the system deck cut to 0.4 us with `signoff sim` at typical, at maximum steps of 10, 5 and 2.5 ps |
 
 ## 2 Interface
 
