@@ -90,8 +90,8 @@ covers it. Status gives the state of this revision.
        CI time aim.
      - medium
      - Faults aim at short rows. The system bench has a 20-minute ceiling
-       of one core per corner, which it misses at 24.8 minutes at typical
-       (failure 6).
+       of one core per corner, which it misses at 24.8 elapsed minutes at
+       typical (failure 6).
      - The divider fault. Run times in the README.
      - fixed for faults, ceiling open
    * - R10

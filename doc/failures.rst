@@ -144,8 +144,10 @@ Cause
    logic keeps the nearer of the last two counts, as planned, and the
    counts of the bands were not traced in this run.
    The half-window rule needs about 11 MHz of tuning on each side of
-   mid-rail, but band 12 tunes only 5.4 MHz above it, because the gain
-   reverses at the top of the window (entry 4).
+   mid-rail, but band 12 tunes only 5.4 MHz above it. At fast_cold the
+   gain of the last 0.2 V step falls to 0.6 to 1.6 MHz/V in the measured
+   bands, the same varactor inversion that reverses it at typical
+   (entry 4, tune benches of run W2).
 Fix
    None in the logic, which picks the nearer band as the plan requires.
    The fix is the tuning curve of entry 4, and the system row stays

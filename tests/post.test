@@ -456,8 +456,8 @@ supply_ma = 5.1} {}}
 # post_system
 # ----------------------------------------------------------------------------
 
-# f(0.9 V) is 2.455 GHz, f(0.5 V) 2.43 GHz and f(1.3 V) 2.48 GHz after done. A 0.5 V hold
-# at 2.40 GHz before the search must be ignored.
+# f(0.9 V) is 2.455 GHz, f(0.5 V) 2.43 GHz and f(1.3 V) 2.48 GHz after
+# done. A 0.5 V hold at 2.40 GHz before the search must be ignored.
 test post-system-1 {low side sets the margin} -body {
     check_figures [post_system::figures $cases/system 1.8 2.45] {
         margin_mhz              20.0    0.01

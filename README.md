@@ -61,9 +61,11 @@ signoff/pending.
 The search finds a band with a positive margin at typical (11.32 MHz),
 slow_hot (4.16 MHz) and slow_cold (42.73 MHz). At fast_cold it ends in
 band 12, whose mid-rail frequency is 6.3 MHz below the target, and the
-band tunes only 5.4 MHz above mid-rail. Every band reverses its tuning
-gain above a tune of 1.1 V, because the varactors invert
-(doc/failures.rst, entry 4), so the window above mid-rail is short. Band 0
+band tunes only 5.4 MHz above mid-rail. At typical and slow_hot the
+measured bands (0, 15, 16 and 31) reverse their tuning gain above a tune
+of 1.1 V, and at fast_cold the gain there falls to 0.6 to 1.6 MHz/V,
+because the varactors invert (doc/failures.rst, entry 4). The window
+above mid-rail is therefore short. Band 0
 does not reach full amplitude at slow_cold, because the tail leaves
 saturation (entry 3). Both need the tank common mode raised, which is the
 next design step.
@@ -84,8 +86,10 @@ tank, and the amplitude from a transient.
 
 Each ngspice run is one thread. The table gives the elapsed time of the
 longest corner of each bench in run W2, taken from its run folder. The
-system bench ran its four corners side by side after the short benches
-had finished, so its elapsed time is close to its CPU time.
+system bench's four corners started together with the short benches,
+and eight ngspice runs were seen at a time on the 8 cores, so each run had
+a core and its elapsed time stands for its CPU time. The CPU time of each
+run was not recorded separately.
 
 | bench | minutes | corner |
 |---|---|---|
@@ -101,7 +105,7 @@ had finished, so its elapsed time is close to its CPU time.
 
 The whole of run W2 took 30.7 minutes of wall time and 123.5 minutes of
 CPU time, with the planted fault's run taking 44 s of it. The system bench
-is above its ceiling of 20 minutes of one core, at 24.8 minutes at
+is above its ceiling of 20 minutes of one core, at 24.8 elapsed minutes at
 typical (doc/failures.rst, entry 6).
 
 ### 1.2 Runs
