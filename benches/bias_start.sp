@@ -12,16 +12,25 @@ rsupply    supply  vdd     0.5
 xenable    vdd     en      0        sky130_fd_pr__res_high_po_0p35  l=11
 
 * ---------------------------------------------------------------- reference
-xbias      vdd  0  en  bias_p  clutank_bias
+xbias      vdd  0  en  bias_p  vbp  clutank_bias
 cwire_bp   bias_p  0       20f
 
 * ---------------------------------------------------------------- core tail and its load
-* 630 ohm puts the tail drain near 1.4 V at typical, as the core does
+* The tail's three parallel devices, each with a third of the core's load,
+* so the drains sit near 1.6 V at typical as the core's do
 vtail      vdd     tail_s  0
-xtail      drain   bias_p  tail_s   vdd  sky130_fd_pr__pfet_01v8_lvt
-+          w=500  l=0.5  nf=100
-+          ad=72.5  as=73.95  pd=529  ps=539.58
-xload      drain   0       0        sky130_fd_pr__res_high_po_5p73  l=9.8
+xtail_a    drain_a  bias_p  tail_s   vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xtail_b    drain_b  bias_p  tail_s   vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xtail_c    drain_c  bias_p  tail_s   vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xload_a    drain_a  0       0        sky130_fd_pr__res_high_po_5p73  l=37
+xload_b    drain_b  0       0        sky130_fd_pr__res_high_po_5p73  l=37
+xload_c    drain_c  0       0        sky130_fd_pr__res_high_po_5p73  l=37
 
 .control
 set num_threads=1

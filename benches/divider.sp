@@ -19,7 +19,7 @@ rtune     tune_src  tune  500
 ctune     tune      0     10p
 
 * tank noise, about sqrt(kT/C)
-.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+.ic v(xvco.tank_p)={1.0 + 25u} v(xvco.tank_n)={1.0 - 25u}
 
 .save v(out_n) v(div4)
 

@@ -24,11 +24,11 @@ xvco       vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 vtune      tune_src  0  {vdd / 2}
 rtune      tune_src  tune  500
 ctune      tune      0     10p
-.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+.ic v(xvco.tank_p)={1.0 + 25u} v(xvco.tank_n)={1.0 - 25u}
 
 * ---------------------------------------------------------------- open loop
-xbias_o    vdd  0  en  bias_o  clutank_bias
-xgm_o      vdd  0  bias_o  tank_p  tank_n  gate_p  gate_n  clutank_gm
+xbias_o    vdd  0  en  bias_o  vbp_o  clutank_bias
+xgm_o      vdd  0  bias_o  vbp_o  tank_p  tank_n  gate_p  gate_n  clutank_gm
 xfixed_o   tank_p  tank_n  0  clutank_fixed_cap
 xvar_o     tank_p  tank_n  tune  clutank_varactor
 xbank_o    vdd  0  tank_p  tank_n  b0  b1  b2  b3  b4  clutank_bank
@@ -37,8 +37,6 @@ xbuf_po    vdd  0  tank_p  out_po  clutank_buffer
 xbuf_no    vdd  0  tank_n  out_no  clutank_buffer
 xdiv_o     vdd  0  out_no  div4_o  clutank_divider
 xpre_o     vdd  0  out_po  pre_o  clutank_divider
-cwire_tpo  tank_p  0  20f
-cwire_tno  tank_n  0  20f
 cwire_opo  out_po  0  10f
 cwire_ono  out_no  0  10f
 

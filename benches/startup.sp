@@ -5,40 +5,46 @@ startup: bands 0 and 31 from the rising edge of en
 
 .include $ROOT/spice/clutank_bank.spice
 .include $ROOT/spice/clutank_core.spice
+.include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param band = 0
 
+* en rises 2 ns in, so the operating point is the powered-down state
 xfixture   vdd  en  out_p  div4  fixture  en_delay=2n
 xband      b0  b1  b2  b3  b4  band_word  band={band}
+xvco       vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tune clamped at mid-rail, as during the band search
 vtune      tune_src  0  {vdd / 2}
 rtune      tune_src  tune  500
 ctune      tune      0     10p
 
-* clutank_vco, flattened here so that the tank noise source can reach the
-* tank; keep it equal to spice/clutank_vco.spice
-xbias      vdd  0  en  bias_p  clutank_bias
-xcore      vdd  0  bias_p  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
-xinductor  tank_p  tank_n  clutank_inductor
-xbuffer_p  vdd  0  tank_p  out_p  clutank_buffer
-xbuffer_n  vdd  0  tank_n  out_n  clutank_buffer
-xdivider   vdd  0  out_n  div4  clutank_divider
-cwire_op   out_p   0  10f
-cwire_on   out_n   0  10f
-cwire_d4   div4    0  5f
-cwire_bp   bias_p  0  20f
-
 * Thermal noise of the tank's 460 ohm, sampled every 50 ps (seeded). It
 * holds the tank near sqrt(kT/C), about 50 uV, while the core is off, so
 * growth starts from noise and never from a larger kick.
-inoise     tank_p  tank_n  dc 0 trrandom(2 50p 0 0.6u 0)
+inoise     xvco.tank_p  xvco.tank_n  dc 0 trrandom(2 50p 0 0.6u 0)
 
-.save v(tank_p) v(tank_n) v(en) v(vdd) v(xcore.xgm.top)
-.save @m.xcore.xgm.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xcore.xgm.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* ---------------------------------------------------------------- sense devices
+* Copies of one third of the tail and of one pair device see the core's own
+* node voltages through ideal buffers, so the margins need no probe inside a
+* device, which an extracted core does not keep.
+etop       top_copy    0  xvco.xcore.xgm.top      0  1
+egate      gate_copy   0  xvco.xcore.xgm.pgate_p  0  1
+etank      tank_copy   0  xvco.tank_p             0  1
+xtail_s    top_copy  xvco.bias_p  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xpair_s    tank_copy  gate_copy  top_copy  vdd  sky130_fd_pr__pfet_01v8_lvt
++          w=200  l=0.35  nf=40
++          ad=29  as=30.45  pd=211.6  ps=222.18
+
+.save v(xvco.tank_p) v(xvco.tank_n) v(en) v(vdd) v(xvco.xcore.xgm.top)
+.save v(xvco.xcore.xgm.pgate_p) v(xvco.xcore.xgm.pgate_n) v(xvco.vbp)
+.save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xpair_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set wr_singlescale
@@ -47,13 +53,18 @@ foreach code 0 31
   alterparam band = $code
   reset
   tran 10p 500n 0 10p
-  let diff = v(tank_p) - v(tank_n)
-  let cm = (v(tank_p) + v(tank_n)) / 2
-  let core_i = abs(@m.xcore.xgm.xtail.msky130_fd_pr__pfet_01v8_lvt[id])
-  let tail_vsd = v(vdd) - v(xcore.xgm.top)
-  let tail_vdsat = abs(@m.xcore.xgm.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let diff = v(xvco.tank_p) - v(xvco.tank_n)
+  let cm = (v(xvco.tank_p) + v(xvco.tank_n)) / 2
+  let core_i = 3 * abs(@m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[id])
+  let tail_vsd = v(vdd) - v(xvco.xcore.xgm.top)
+  let tail_vdsat = abs(@m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let pair_vsd = v(xvco.xcore.xgm.top) - v(xvco.tank_p)
+  let pair_vdsat = abs(@m.xpair_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let gate_p = v(xvco.xcore.xgm.pgate_p)
+  let gate_n = v(xvco.xcore.xgm.pgate_n)
+  let vbp = v(xvco.vbp)
   let en = v(en)
-  wrdata startup_band{$code}.dat diff cm core_i tail_vsd en tail_vdsat
+  wrdata startup_band{$code}.dat diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p gate_n vbp en
 end
 .endc
 

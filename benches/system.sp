@@ -12,7 +12,8 @@ system: band search for 2.45 GHz, then the tune window
 
 xfixture  vdd  en  out_p  div4  fixture
 xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
-xlogic    vdd  0  clk_ref  start  div4  b0  b1  b2  b3  b4  hold  done  error  busy  system_logic
+xlogic    vdd  0  clk_ref  start  div4  b0  b1  b2  b3  b4  hold  done  error  busy
++         tune_low  tune_high  system_logic
 
 * 40 MHz reference from a 50 ohm source with 200 ps edges
 vref      ref_src  0  pulse(0 {vdd} 0 200p 200p 12.3n 25n)
@@ -23,14 +24,16 @@ vstart    start_src  0  pwl(0 0 20n 0 20.2n {vdd})
 rstart    start_src  start  1k
 
 * Synthesizer's tune drive. The loop filter starts discharged, is clamped at
-* mid-rail while hold is high, and is stepped to 0.5 and 1.3 V after done.
-btune     tune_src  0  v = v(hold) > vdd / 2 ? vdd / 2 :
-+                      (time < 1u ? 0 : (time < 8.62u ? vdd / 2 : (time < 8.72u ? 0.5 : 1.3)))
+* mid-rail while hold is high, and after done follows the stand-in's steps
+* to 0.5 and 1.3 V.
+btune     tune_src  0  v = v(tune_high) > vdd / 2 ? 1.3 :
++                      (v(tune_low) > vdd / 2 ? 0.5 :
++                      (v(hold) > vdd / 2 || v(done) > vdd / 2 ? vdd / 2 : 0))
 rtune     tune_src  tune  500
 ctune     tune      0     10p
 
 * tank noise, about sqrt(kT/C)
-.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+.ic v(xvco.tank_p)={1.0 + 25u} v(xvco.tank_n)={1.0 - 25u}
 
 .save v(xvco.tank_p) v(xvco.tank_n) v(tune) v(done) v(error) v(b0) v(b1) v(b2) v(b3) v(b4)
 
@@ -42,8 +45,8 @@ ctune     tune      0     10p
 .control
 set wr_singlescale
 set wr_vecnames
-* only the last 0.52 us is kept, from before done to the end
-tran 10p 8.82u 8.3u 10p
+* only the last 0.7 us is kept, from before done to the end
+tran 10p 9u 8.3u 10p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 let done = v(done)

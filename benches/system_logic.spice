@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt system_logic vdd vss clk_ref start div4 band0 band1 band2 band3 band4
-+ hold done error busy
++ hold done error busy tune_low tune_high
 
 * ----------------------------------------------------------------------------
 * Input pin loads
@@ -35,8 +35,8 @@ ainputs [%vd(clk_ref vss) %vd(start vss) %vd(div4 vss)]
 * ----------------------------------------------------------------------------
 
 acalibration [d_clk_ref d_start d_div4]
-+ [d_band0 d_band1 d_band2 d_band3 d_band4 d_hold d_done d_error d_busy]
-+ logic_cosim
++ [d_band0 d_band1 d_band2 d_band3 d_band4 d_hold d_done d_error d_busy
++ d_tune_low d_tune_high] logic_cosim
 .model logic_cosim d_cosim
 + simulation = "ivlng"
 + sim_args   = ["$ROOT/build/system_logic.vvp"]
@@ -46,9 +46,11 @@ acalibration [d_clk_ref d_start d_div4]
 * Digital to analog
 * ----------------------------------------------------------------------------
 
-aoutputs [d_band0 d_band1 d_band2 d_band3 d_band4 d_hold d_done d_error d_busy]
+aoutputs [d_band0 d_band1 d_band2 d_band3 d_band4 d_hold d_done d_error d_busy
++ d_tune_low d_tune_high]
 + [%vd(band0 vss) %vd(band1 vss) %vd(band2 vss) %vd(band3 vss) %vd(band4 vss)
-+ %vd(hold vss) %vd(done vss) %vd(error vss) %vd(busy vss)] logic_output
++ %vd(hold vss) %vd(done vss) %vd(error vss) %vd(busy vss)
++ %vd(tune_low vss) %vd(tune_high vss)] logic_output
 .model logic_output dac_bridge
 + out_low    = 0
 + out_high   = {vdd}

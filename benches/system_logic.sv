@@ -18,7 +18,9 @@ module system_logic (
   output logic hold,
   output logic done,
   output logic error,
-  output logic busy
+  output logic busy,
+  output logic tune_low,
+  output logic tune_high
 );
 
   // N.F 61.25 in 7.10 format, 2.45 GHz from the 40 MHz reference
@@ -40,5 +42,25 @@ module system_logic (
   );
 
   assign {band4, band3, band2, band1, band0} = band;
+
+  // Synthesizer stand-in: after done rises the loop filter is left at
+  // mid-rail for 5 reference cycles, then driven to 0.5 V for 4 and to
+  // 1.3 V from then on.
+  logic [3:0] cycles;
+  logic       done_seen;
+
+  always_ff @(posedge clk_ref) begin
+    if (!done) begin
+      cycles    <= '0;
+      done_seen <= 1'b0;
+    end else begin
+      done_seen <= 1'b1;
+      if (done_seen && cycles != 4'd15)
+        cycles <= cycles + 4'd1;
+    end
+  end
+
+  assign tune_low  = done_seen && cycles >= 4'd5 && cycles < 4'd9;
+  assign tune_high = done_seen && cycles >= 4'd9;
 
 endmodule

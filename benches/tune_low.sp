@@ -17,7 +17,7 @@ xtune     tune  tune_steps
 xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tank noise, about sqrt(kT/C)
-.ic v(xvco.tank_p)={0.75 + 25u} v(xvco.tank_n)={0.75 - 25u}
+.ic v(xvco.tank_p)={1.0 + 25u} v(xvco.tank_n)={1.0 - 25u}
 
 .save v(xvco.tank_p) v(xvco.tank_n) v(tune)
 

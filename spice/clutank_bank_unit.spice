@@ -20,8 +20,4 @@ xswitch    plate_p  on  plate_n  vss  sky130_fd_pr__nfet_01v8
 xbias_p    plate_p  off  vss  sky130_fd_pr__res_high_po_0p35  l=70
 xbias_n    plate_n  off  vss  sky130_fd_pr__res_high_po_0p35  l=70
 
-* bottom-plate and wire loads
-cwire_p    plate_p  vss  4f
-cwire_n    plate_n  vss  4f
-
 .ends clutank_bank_unit

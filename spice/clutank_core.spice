@@ -2,18 +2,14 @@
 * clutank_core.spice        complementary cross-coupled LC core
 * ----------------------------------------------------------------------------
 
-.subckt clutank_core vdd vss bias_p tune band0 band1 band2 band3 band4 tank_p tank_n
+.subckt clutank_core vdd vss bias_p vbp tune band0 band1 band2 band3 band4 tank_p tank_n
 
 * pairs and tail, gates crossed
-xgm        vdd  vss  bias_p  tank_p  tank_n  tank_n  tank_p  clutank_gm
+xgm        vdd  vss  bias_p  vbp  tank_p  tank_n  tank_n  tank_p  clutank_gm
 
 * tank
 xfixed     tank_p  tank_n  vss  clutank_fixed_cap
 xvaractor  tank_p  tank_n  tune  clutank_varactor
 xbank      vdd  vss  tank_p  tank_n  band0  band1  band2  band3  band4  clutank_bank
-
-* tank wiring
-cwire_tp   tank_p  vss     20f
-cwire_tn   tank_n  vss     20f
 
 .ends clutank_core

@@ -8,10 +8,10 @@
 * push band 31 out of range at cap high, and an accumulation pfet has a Q
 * under 5 at this length.
 xfix_p     vss     tank_p  vss     vss   sky130_fd_pr__nfet_01v8
-+          w=285  l=1  nf=57
-+          ad=42.05  as=42.05  pd=306.82  ps=306.82
++          w=205  l=1  nf=41
++          ad=30.45  as=30.45  pd=222.18  ps=222.18
 xfix_n     vss     tank_n  vss     vss   sky130_fd_pr__nfet_01v8
-+          w=285  l=1  nf=57
-+          ad=42.05  as=42.05  pd=306.82  ps=306.82
++          w=205  l=1  nf=41
++          ad=30.45  as=30.45  pd=222.18  ps=222.18
 
 .ends clutank_fixed_cap

@@ -2,35 +2,57 @@
 * clutank_gm.spice          cross-coupled pairs and tail current source
 * ----------------------------------------------------------------------------
 * The gates have ports of their own so that the noise testbench can open
-* the loop. clutank_core ties gate_p to tank_n and gate_n to tank_p.
+* the loop. clutank_core ties gate_p to tank_n and gate_n to tank_p. The
+* NMOS gates take them directly; the PMOS gates take them through MIMs.
 
-.subckt clutank_gm vdd vss bias_p drain_p drain_n gate_p gate_n
+.subckt clutank_gm vdd vss bias_p vbp drain_p drain_n gate_p gate_n
 
 * ---------------------------------------------------------------- tail
-* 100 fingers of the 5 x 0.5 um reference diode, 2.5 mA from 25 uA
-xtail      top     bias_p  vdd     vdd   sky130_fd_pr__pfet_01v8_lvt
-+          w=500  l=0.5  nf=100
-+          ad=72.5  as=73.95  pd=529  ps=539.58
+* 1:125 to the reference diode; six times the first cut's width halves Vdsat
+xtail_a    top      bias_p  vdd      vdd   sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xtail_b    top      bias_p  vdd      vdd   sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
+xtail_c    top      bias_p  vdd      vdd   sky130_fd_pr__pfet_01v8_lvt
++          w=1000  l=0.5  nf=200
++          ad=145  as=146.45  pd=1058  ps=1068.58
 
 * ---------------------------------------------------------------- PMOS pair
-* lvt keeps the stack inside 1.62 V at slow_cold
-xpair_pp   drain_p  gate_p  top     vdd   sky130_fd_pr__pfet_01v8_lvt
-+          w=80  l=0.35  nf=16
-+          ad=11.6  as=13.05  pd=84.64  ps=95.22
-xpair_pn   drain_n  gate_n  top     vdd   sky130_fd_pr__pfet_01v8_lvt
-+          w=80  l=0.35  nf=16
-+          ad=11.6  as=13.05  pd=84.64  ps=95.22
+* wide for a small Vsd at the tank's peak
+xpair_pp   drain_p  pgate_p  top      vdd   sky130_fd_pr__pfet_01v8_lvt
++          w=200  l=0.35  nf=40
++          ad=29  as=30.45  pd=211.6  ps=222.18
+xpair_pn   drain_n  pgate_n  top      vdd   sky130_fd_pr__pfet_01v8_lvt
++          w=200  l=0.35  nf=40
++          ad=29  as=30.45  pd=211.6  ps=222.18
+
+* ---------------------------------------------------------------- gate coupling
+* 3.65 pF a side, five times the PMOS gate; bottom plates on the gates
+xcouple_p1 gate_p   pgate_p  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcouple_p2 gate_p   pgate_p  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcouple_n1 gate_n   pgate_n  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+xcouple_n2 gate_n   pgate_n  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+* 6.5 kohm, 28 ns with the coupling MIMs and the gate
+xgate_p    pgate_p  vbp      vss   sky130_fd_pr__res_high_po_0p35  l=6
+xgate_n    pgate_n  vbp      vss   sky130_fd_pr__res_high_po_0p35  l=6
 
 * ---------------------------------------------------------------- NMOS pair
-* narrow and long for a high Vgs, which lifts the tank common mode
-xpair_np   drain_p  gate_p  vss     vss   sky130_fd_pr__nfet_01v8
+xpair_np   drain_p  gate_p   source   vss   sky130_fd_pr__nfet_01v8
 +          w=40  l=0.3  nf=8
 +          ad=5.8  as=7.25  pd=42.32  ps=52.9
-xpair_nn   drain_n  gate_n  vss     vss   sky130_fd_pr__nfet_01v8
+xpair_nn   drain_n  gate_n   source   vss   sky130_fd_pr__nfet_01v8
 +          w=40  l=0.3  nf=8
 +          ad=5.8  as=7.25  pd=42.32  ps=52.9
 
-* tail node wiring
-cwire_top  top     vss     30f
+* ---------------------------------------------------------------- common-mode resistor
+* 90 ohm under the joined sources lifts the tank common mode by the tail
+* current, which rises with temperature as the varactor wants
+xsource_a  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
+xsource_b  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
+xsource_c  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
+xsource_d  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
 
 .ends clutank_gm

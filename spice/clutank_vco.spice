@@ -5,8 +5,8 @@
 .subckt clutank_vco vdd vss en tune band0 band1 band2 band3 band4 out_p out_n div4
 
 * bias and core
-xbias      vdd  vss  en  bias_p  clutank_bias
-xcore      vdd  vss  bias_p  tune  band0  band1  band2  band3  band4  tank_p  tank_n  clutank_core
+xbias      vdd  vss  en  bias_p  vbp  clutank_bias
+xcore      vdd  vss  bias_p  vbp  tune  band0  band1  band2  band3  band4  tank_p  tank_n  clutank_core
 
 * The inductor is the one ideal element and sits outside the drawn core
 xinductor  tank_p  tank_n  clutank_inductor

@@ -35,12 +35,5 @@ for {set bit 0} {$bit < 5} {incr bit} {
 puts $out "\n* dummy, always off"
 puts $out "xdummy     tank_p  tank_n  vss  vdd  vss  clutank_bank_unit"
 
-# driver lines run the length of the array
-puts $out "\n* estimated wire loads"
-for {set bit 0} {$bit < 5} {incr bit} {
-    puts $out [format "cwire_on%d  on%d   vss  %df" $bit $bit [expr {2 + 2 * (1 << $bit)}]]
-    puts $out [format "cwire_off%d off%d  vss  %df" $bit $bit [expr {2 + 2 * (1 << $bit)}]]
-}
-
 puts $out "\n.ends clutank_bank"
 close $out

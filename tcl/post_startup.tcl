@@ -14,13 +14,21 @@ namespace eval post_startup {
 # One band
 # ----------------------------------------------------------------------------
 
+# Peak-to-peak swing of a node that rides on a DC level
+proc post_startup::swing_pp {time values from to} {
+    set level [measure::average $time $values $from $to]
+    return [measure::amplitude_pp $time \
+        [lmap value $values {expr {$value - $level}}] $from $to]
+}
+
 proc post_startup::measure_band {folder band vdd} {
     variable final
     variable fraction
 
     set name startup_band$band.dat
     set table [measure::read_table [file join $folder $name]]
-    foreach column {time diff cm core_i tail_vsd en tail_vdsat} {
+    foreach column {time diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat
+            gate_p gate_n vbp en} {
         set $column [measure::column $table $column]
     }
 
@@ -45,13 +53,45 @@ proc post_startup::measure_band {folder band vdd} {
         return -code error "$name: mean core_i is [format %.4g $current] A,\
             but the current into the core must be positive"
     }
-    # saturation margin of the tail
-    set margin [lmap vsd $tail_vsd vdsat $tail_vdsat {expr {$vsd - $vdsat}}]
+    # saturation margins, averaged over the final window
+    set tail_margin [lmap vsd $tail_vsd vdsat $tail_vdsat {
+        expr {$vsd - $vdsat}
+    }]
+    set pair_margin [lmap vsd $pair_vsd vdsat $pair_vdsat {
+        expr {$vsd - $vdsat}
+    }]
+
+    # Share of the opposite tank swing that reaches each PMOS gate
+    set tank_p [lmap mean $cm swing $diff {expr {$mean + 0.5 * $swing}}]
+    set tank_n [lmap mean $cm swing $diff {expr {$mean - 0.5 * $swing}}]
+    set coupling [tcl::mathfunc::min \
+        [expr {[swing_pp $time $gate_p $from $end]
+            / [swing_pp $time $tank_n $from $end]}] \
+        [expr {[swing_pp $time $gate_n $from $end]
+            / [swing_pp $time $tank_p $from $end]}]]
+
+    # The common-mode step at enable lifts the PMOS gates above vbp until
+    # their resistors bleed it off. Both are averaged over 2 ns so that the
+    # oscillation's own swing does not count.
+    set gate_mean [measure::moving_average $time \
+        [lmap high_p $gate_p high_n $gate_n {expr {0.5 * ($high_p + $high_n)}}] \
+        2e-9]
+    set vbp_mean [measure::moving_average $time $vbp 2e-9]
+    set gate_step -1e30
+    foreach t $time gate $gate_mean bias $vbp_mean {
+        if {$t >= $enable} {
+            set gate_step [tcl::mathfunc::max $gate_step [expr {$gate - $bias}]]
+        }
+    }
 
     return [dict create amplitude $amplitude settle $settle \
         cm [measure::average $time $cm $from $end] current $current \
         tail [measure::average $time $tail_vsd $from $end] \
-        margin [measure::average $time $margin $from $end]]
+        margin [measure::average $time $tail_margin $from $end] \
+        pair_margin [measure::average $time $pair_margin $from $end] \
+        gate [measure::average $time $gate_p $from $end] \
+        vbp [measure::average $time $vbp $from $end] \
+        coupling $coupling gate_step $gate_step]
 }
 
 # ----------------------------------------------------------------------------
@@ -66,7 +106,8 @@ proc post_startup::figures {folder vdd} {
 
     foreach band $bands {
         set result($band) [measure_band $folder $band $vdd]
-        foreach key {amplitude settle cm current tail margin} {
+        foreach key {amplitude settle cm current tail margin pair_margin
+                gate vbp coupling gate_step} {
             lappend values($key) [dict get $result($band) $key]
         }
     }
@@ -78,7 +119,12 @@ proc post_startup::figures {folder vdd} {
         tank_cm_max_v [tcl::mathfunc::max {*}$values(cm)] \
         core_ma       [expr {1e3 * [tcl::mathfunc::min {*}$values(current)]}] \
         tail_vsd_v    [tcl::mathfunc::min {*}$values(tail)] \
-        tail_margin_v [tcl::mathfunc::min {*}$values(margin)]]
+        tail_margin_v [tcl::mathfunc::min {*}$values(margin)] \
+        pair_margin_v [tcl::mathfunc::min {*}$values(pair_margin)] \
+        gate_v        [tcl::mathfunc::min {*}$values(gate)] \
+        vbp_v         [tcl::mathfunc::min {*}$values(vbp)] \
+        coupling      [tcl::mathfunc::min {*}$values(coupling)] \
+        gate_step_v   [tcl::mathfunc::max {*}$values(gate_step)]]
     foreach band $bands {
         lappend figures amplitude_vpp_band$band \
             [dict get $result($band) amplitude]

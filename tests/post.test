@@ -303,7 +303,11 @@ test post-tune-16 {script with a garbled supply} -body {
 # The envelope reaches 90% at tau*ln(9*(final/kick - 1)) after enable, and
 # each cycle's swing is dated at its end, half a period after its middle.
 # Band 0 settles in 0.8*ln(98991) + 0.227 = 9.43 ns, band 31 in
-# 0.6*ln(80991) + 0.185 = 6.97 ns.
+# 0.6*ln(80991) + 0.185 = 6.97 ns. Band 31's gates carry 0.88 of the
+# swing and the larger step, 0.3 V decaying with 5 ns. Its mean over the
+# final 20 ns window adds 0.3*5/20*exp(-12/5) = 6.7 mV to vbp's 0.86 V, and
+# a 2 ns mean of it peaks at 0.3*2.5*(1 - exp(-0.4)) = 0.247 V, a little
+# less where the samples straddle the enable edge.
 set startup_figures {
     amplitude_vpp           0.90    1e-3
     settle_ns               9.43    0.05
@@ -312,6 +316,11 @@ set startup_figures {
     core_ma                 2.30    1e-2
     tail_vsd_v              0.25    1e-3
     tail_margin_v           0.07    1e-3
+    pair_margin_v           0.10    1e-3
+    gate_v                  0.8667  1e-3
+    vbp_v                   0.86    1e-3
+    coupling                0.88    2e-3
+    gate_step_v             0.247   5e-3
     amplitude_vpp_band0     1.10    1e-3
     amplitude_vpp_band31    0.90    1e-3
     settle_ns_band0         9.43    0.05
@@ -335,6 +344,11 @@ test post-startup-2 {bands swapped} -setup {
         core_ma                 2.30    1e-2
         tail_vsd_v              0.25    1e-3
         tail_margin_v           0.07    1e-3
+        pair_margin_v           0.10    1e-3
+        gate_v                  0.8667  1e-3
+        vbp_v                   0.86    1e-3
+        coupling                0.88    2e-3
+        gate_step_v             0.247   5e-3
         amplitude_vpp_band0     0.90    1e-3
         amplitude_vpp_band31    1.10    1e-3
         settle_ns_band0         6.97    0.05

@@ -207,39 +207,54 @@ close $channel
 # reaches 90% of its final value tau*ln(9*(final/kick - 1)) after enable.
 # Four samples a cycle land on the sine's zeros and peaks. The bias
 # columns settle with a 2 ns time constant and alternate by a small ripple.
-proc startup_case {folder band vdd freq amplitude tau cm current tail vdsat} {
+# Each PMOS gate carries the share coupling of the opposite tank side's
+# swing, riding on vbp and on a step that decays with 5 ns from enable.
+proc startup_case {folder band vdd freq amplitude tau cm current tail vdsat
+        pair_vsd pair_vdsat vbp coupling step} {
     set enable 1.05e-9
     set kick 50e-6
     set growth [expr {$amplitude / $kick - 1.0}]
     set rows {}
-    set step 0
+    set count 0
     foreach {time phase} [oscillation_grid 0.0 33e-9 [list steady $freq] \
             4 0.0] {
         set after [expr {$time - $enable}]
         if {$after < 0} {
             set envelope $kick
             set bias 0.0
+            set lift 0.0
         } else {
             set envelope [expr {$amplitude
                 / (1.0 + $growth * exp(-$after / $tau))}]
             set bias [expr {1.0 - exp(-$after / 2e-9)}]
+            set lift [expr {$step * exp(-$after / 5e-9)}]
         }
-        set ripple [expr {$step % 2 ? -$bias : $bias}]
-        lappend rows [list $time [expr {$envelope * [sine $phase]}] \
+        set ripple [expr {$count % 2 ? -$bias : $bias}]
+        set diff [expr {$envelope * [sine $phase]}]
+        set gate [expr {$vbp * $bias + $lift}]
+        lappend rows [list $time $diff \
             [expr {$cm * $bias + 5e-3 * $ripple}] \
             [expr {$current * $bias + 0.1e-3 * $ripple}] \
             [expr {$tail * $bias + 2e-3 * $ripple}] \
-            [expr {$vdd * [clamp [expr {($time - 1e-9) / 0.1e-9}] 0.0 1.0]}] \
-            [expr {$vdsat * $bias}]]
-        incr step
+            [expr {$vdsat * $bias}] \
+            [expr {$pair_vsd * $bias}] \
+            [expr {$pair_vdsat * $bias}] \
+            [expr {$gate - 0.5 * $coupling * $diff}] \
+            [expr {$gate + 0.5 * $coupling * $diff}] \
+            [expr {$vbp * $bias}] \
+            [expr {$vdd * [clamp [expr {($time - 1e-9) / 0.1e-9}] 0.0 1.0]}]]
+        incr count
     }
     write_table $folder startup_band$band.dat \
-        {time diff cm core_i tail_vsd en tail_vdsat} \
-        {%.7g %.5g %.5g %.5g %.5g %.4g %.5g} $rows
+        {time diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p
+            gate_n vbp en} \
+        {%.7g %.5g %.5g %.5g %.5g %.5g %.5g %.5g %.6g %.6g %.5g %.4g} $rows
 }
 
-startup_case $output/startup 0  1.62 2.2e9 0.55 0.8e-9 0.80 2.5e-3 0.25 0.18
-startup_case $output/startup 31 1.62 2.7e9 0.45 0.6e-9 0.83 2.3e-3 0.28 0.20
+startup_case $output/startup 0  1.62 2.2e9 0.55 0.8e-9 0.80 2.5e-3 0.25 0.18 \
+    0.40 0.30 0.90 0.92 0.20
+startup_case $output/startup 31 1.62 2.7e9 0.45 0.6e-9 0.83 2.3e-3 0.28 0.20 \
+    0.45 0.30 0.86 0.88 0.30
 
 # ----------------------------------------------------------------------------
 # Divider bench
