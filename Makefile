@@ -3,16 +3,18 @@
 # ----------------------------------------------------------------------------
 
 RTL     = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv
+CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
+CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists test test-tcl test-logic signoff varactor clean
+.PHONY: all build layout netlists test test-tcl test-logic signoff varactor crossings clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
 	signoff sim signoff/clutank.toml system --corner typical
 
-build: build/system_logic.vvp build/clutank_cal_tb.vvp
+build: build/system_logic.vvp build/clutank_cal_tb.vvp build/netlist/clutank_core.spice
 
 build/system_logic.vvp: benches/system_logic.sv $(RTL)
 	mkdir -p build
@@ -40,11 +42,27 @@ signoff: build
 	    signoff run $$config || exit 1; \
 	done
 
-# varactor C-V at the four corners, outside CI
+# drawn core from its Magic script
+layout: build/layout/clutank_core.gds
+
+build/layout/clutank_core.gds: layout/clutank_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	test -s $@
+
+# extracted core with its parallel fingers joined, as the benches run it
+build/netlist/clutank_core.spice: build/layout/clutank_core.gds tcl/merge_fingers.tcl
+	signoff extract signoff/clutank_core.toml clutank_core
+	tclsh tcl/merge_fingers.tcl build/extracted/clutank_core.spice $@
+
+# varactor C-V over common mode and swing at the four corners, outside CI
 varactor:
-	for corner in typical slow_hot slow_cold fast_cold; do \
-	    signoff sim signoff/clutank.toml varactor_cv --corner $$corner; \
-	done
+	signoff sim signoff/clutank.toml varactor_cv --corner typical,slow_hot,slow_cold,fast_cold -j 4
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	signoff sim crossings/clutank_crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) -j 8
 
 clean:
 	rm -rf build

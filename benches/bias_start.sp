@@ -77,6 +77,7 @@ let tail_op_ma = $tail_op
 let settle_ns = $settle_fast
 let current_ratio = min(ref_fast_ua, ref_slow_ua) / ref_op_ua
 print current_ratio ref_op_ua ref_fast_ua ref_slow_ua tail_op_ma settle_ns
+rusage time
 .endc
 
 .end

@@ -3,8 +3,6 @@ divider: band 31, tune 1.3 V, divide-by-4 edges
 * divider.sp                counter clock at the highest band
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -26,10 +24,14 @@ ctune     tune      0     10p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 300n 0 10p
+* 5 ps holds the trapezoidal rule's frequency error near 0.05%
+tran 5p 300n 0 5p
 let in = v(out_n)
 let div4 = v(div4)
 wrdata divider.dat in div4
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -8,9 +8,15 @@ noise: Leeson estimate at 1 MHz from 2.45 GHz
 * Its gates are off the tank, so its resonance sits above the oscillator's
 * and every figure is read at the oscillator's frequency.
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
+
+* The drawn core ties each pair's gates to the tank inside the layout, so
+* the open-loop copy is built from the core's schematic blocks.
+.include $ROOT/spice/clutank_gm.spice
+.include $ROOT/spice/clutank_fixed_cap.spice
+.include $ROOT/spice/clutank_varactor.spice
+.include $ROOT/spice/clutank_bank.spice
+.include $ROOT/spice/clutank_bank_unit.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -62,7 +68,8 @@ set wr_vecnames
 option sparse
 save v(xvco.tank_p) v(xvco.tank_n)
 
-tran 10p 200n 0 10p
+* 5 ps holds the trapezoidal rule's frequency error near 0.05%
+tran 5p 200n 0 5p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 wrdata noise_tran.dat diff
 
@@ -79,6 +86,9 @@ noise v(tank_p, tank_n) itest lin 201 2.2g 2.8g
 setplot noise1
 let sv = onoise_spectrum * onoise_spectrum
 wrdata noise_spectrum.dat sv
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -3,8 +3,6 @@ power: band 31, tune 1.3 V, supply power with the divider running
 * power.sp                  supply power at the highest band
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -30,6 +28,9 @@ tran 10p 200n 0 10p
 let supply_v = v(vdd)
 let supply_i = -i(v.xfixture.vsupply)
 wrdata power.dat supply_v supply_i
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -3,8 +3,6 @@ startup: bands 0 and 31 from the rising edge of en
 * startup.sp                amplitude and settling from enable
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -29,9 +27,10 @@ inoise     xvco.tank_p  xvco.tank_n  dc 0 trrandom(2 50p 0 0.6u 0)
 * ---------------------------------------------------------------- sense devices
 * Copies of one third of the tail and of one pair device see the core's own
 * node voltages through ideal buffers, so the margins need no probe inside a
-* device, which an extracted core does not keep.
-etop       top_copy    0  xvco.xcore.xgm.top      0  1
-egate      gate_copy   0  xvco.xcore.xgm.pgate_p  0  1
+* device, which an extracted core does not keep. Inner nets of the drawn
+* core carry their extracted names (xgm_top for the schematic's xgm.top).
+etop       top_copy    0  xvco.xcore.xgm_top      0  1
+egate      gate_copy   0  xvco.xcore.xgm_pgate_p  0  1
 etank      tank_copy   0  xvco.tank_p             0  1
 xtail_s    top_copy  xvco.bias_p  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt
 +          w=1000  l=0.5  nf=200
@@ -40,8 +39,8 @@ xpair_s    tank_copy  gate_copy  top_copy  vdd  sky130_fd_pr__pfet_01v8_lvt
 +          w=200  l=0.35  nf=40
 +          ad=29  as=30.45  pd=211.6  ps=222.18
 
-.save v(xvco.tank_p) v(xvco.tank_n) v(en) v(vdd) v(xvco.xcore.xgm.top)
-.save v(xvco.xcore.xgm.pgate_p) v(xvco.xcore.xgm.pgate_n) v(xvco.vbp)
+.save v(xvco.tank_p) v(xvco.tank_n) v(en) v(vdd) v(xvco.xcore.xgm_top)
+.save v(xvco.xcore.xgm_pgate_p) v(xvco.xcore.xgm_pgate_n) v(xvco.vbp)
 .save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xpair_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -56,16 +55,19 @@ foreach code 0 31
   let diff = v(xvco.tank_p) - v(xvco.tank_n)
   let cm = (v(xvco.tank_p) + v(xvco.tank_n)) / 2
   let core_i = 3 * abs(@m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[id])
-  let tail_vsd = v(vdd) - v(xvco.xcore.xgm.top)
+  let tail_vsd = v(vdd) - v(xvco.xcore.xgm_top)
   let tail_vdsat = abs(@m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let pair_vsd = v(xvco.xcore.xgm.top) - v(xvco.tank_p)
+  let pair_vsd = v(xvco.xcore.xgm_top) - v(xvco.tank_p)
   let pair_vdsat = abs(@m.xpair_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let gate_p = v(xvco.xcore.xgm.pgate_p)
-  let gate_n = v(xvco.xcore.xgm.pgate_n)
+  let gate_p = v(xvco.xcore.xgm_pgate_p)
+  let gate_n = v(xvco.xcore.xgm_pgate_n)
   let vbp = v(xvco.vbp)
   let en = v(en)
   wrdata startup_band{$code}.dat diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p gate_n vbp en
 end
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

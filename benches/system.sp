@@ -3,8 +3,6 @@ system: band search for 2.45 GHz, then the tune window
 * system.sp                 whole oscillator with the calibration logic
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/system_logic.spice
@@ -57,6 +55,9 @@ let band2 = v(b2)
 let band3 = v(b3)
 let band4 = v(b4)
 wrdata system.dat diff tune done error band0 band1 band2 band3 band4
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -3,8 +3,6 @@ tune_low: band 0, tune stepped 0.5 to 1.3 V
 * tune_low.sp               band 0 tuning curve
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -24,10 +22,14 @@ xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 400n 0 10p
+* 5 ps holds the trapezoidal rule's frequency error near 0.05%
+tran 5p 400n 0 5p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 wrdata tune_band0.dat diff tune
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -3,8 +3,6 @@ tune_mid: bands 15 and 16, tune stepped 0.5 to 1.3 V
 * tune_mid.sp               bands 15 and 16 tuning curves
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/clutank_bank.spice
-.include $ROOT/spice/clutank_core.spice
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,11 +25,15 @@ set wr_vecnames
 foreach code 15 16
   alterparam band = $code
   reset
-  tran 10p 400n 0 10p
+  * 5 ps holds the trapezoidal rule's frequency error near 0.05%
+  tran 5p 400n 0 5p
   let diff = v(xvco.tank_p) - v(xvco.tank_n)
   let tune = v(tune)
   wrdata tune_band{$code}.dat diff tune
 end
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -53,6 +53,9 @@ foreach amplitude 30 40 50
     echo "step_ratio_cm{$level}_swing{$amplitude} = $&ratio"
   end
 end
+
+* CPU seconds of every analysis above, for the run-time record
+rusage time
 .endc
 
 .end

@@ -8,10 +8,10 @@
 * push band 31 out of range at cap high, and an accumulation pfet has a Q
 * under 5 at this length.
 xfix_p     vss     tank_p  vss     vss   sky130_fd_pr__nfet_01v8
-+          w=205  l=1  nf=41
-+          ad=30.45  as=30.45  pd=222.18  ps=222.18
++          w=160  l=1  nf=32
++          ad=23.2  as=24.65  pd=169.28  ps=179.86
 xfix_n     vss     tank_n  vss     vss   sky130_fd_pr__nfet_01v8
-+          w=205  l=1  nf=41
-+          ad=30.45  as=30.45  pd=222.18  ps=222.18
++          w=160  l=1  nf=32
++          ad=23.2  as=24.65  pd=169.28  ps=179.86
 
 .ends clutank_fixed_cap
