@@ -2,11 +2,11 @@
 # Makefile                  build, run and test the Clutank IP
 # ----------------------------------------------------------------------------
 
-RTL     = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv
+RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv
+CONFIGS          = $(wildcard signoff/*.toml)
+SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
 CROSSING_BENCHES = bias_start startup tune_low tune_high divider
-CONFIGS = $(wildcard signoff/*.toml)
-SIGNOFF = $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build layout netlists test test-tcl test-logic signoff varactor crossings clean
 

@@ -64,10 +64,11 @@ foreach code 0 31
   let vbp = v(xvco.vbp)
   let en = v(en)
   wrdata startup_band{$code}.dat diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p gate_n vbp en
+
+  * CPU seconds of this band, since reset clears the count
+  rusage time
 end
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
 .endc
 
 .end

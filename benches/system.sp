@@ -43,8 +43,9 @@ ctune     tune      0     10p
 .control
 set wr_singlescale
 set wr_vecnames
-* only the last 0.7 us is kept, from before done to the end
-tran 10p 9u 8.3u 10p
+* 7 ps keeps the margin within 2 MHz of a run at half the step. Only the
+* last 0.7 us is kept, from before done to the end.
+tran 7p 9u 8.3u 7p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 let done = v(done)

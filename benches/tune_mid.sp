@@ -30,10 +30,11 @@ foreach code 15 16
   let diff = v(xvco.tank_p) - v(xvco.tank_n)
   let tune = v(tune)
   wrdata tune_band{$code}.dat diff tune
+
+  * CPU seconds of this band, since reset clears the count
+  rusage time
 end
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
 .endc
 
 .end

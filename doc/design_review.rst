@@ -5,7 +5,8 @@ Clutank design review
 ----------
 
 The plan was reviewed by reading before any design work, and a second
-reading added R10 to R13. Each finding is listed once with its failing case,
+reading added R10 to R13. R14 to R16 come from a review of the AC-coupled
+PMOS pair before it was built. Each finding is listed once with its failing case,
 its severity, the fix or the reason for none, and the test or run that
 covers it. Status gives the state of this revision.
 
@@ -30,30 +31,30 @@ covers it. Status gives the state of this revision.
      - At slow_cold, 1.62 V, two pfet_01v8 thresholds and the NMOS Vgs do
        not fit the supply, so the tail leaves saturation.
      - high
-     - PMOS pair and tail in pfet_01v8_lvt. The stack still does not fit
-       at slow_cold (failure 3).
+     - PMOS pair and tail in pfet_01v8_lvt, then the AC-coupled pair of
+       R14 to R16, which takes the budget from the tank's peak.
      - startup bench (tank common mode, core current, tail headroom).
-     - open
+     - fixed by R14 to R16
    * - R3
      - The short side of the tune window (0.31 V at 1.62 V) cannot carry
        the search error when a band holds only 2 steps.
      - high
-     - Half-window rule, about 3.2 steps per band at typical. Above
-       mid-rail each band tunes only 3.9 to 4.6 MHz at typical, because
-       the gain reverses at the top of the window (failure 4). At
-       fast_cold the search ends 0.90 MHz short of the target
-       (failure 7).
+     - Half-window rule, about 3.2 steps per band at typical. With the
+       AC-coupled core the measured bands tune 12.9 to 53.1 MHz on each
+       side of mid-rail, the least below mid-rail in band 0 at slow_hot,
+       and the system row holds at every corner (run W3). The other
+       bands and the mismatch seeds wait for the model.
      - Tune benches print the range below and above mid-rail, system
-       row.
-     - open
+       row, model_tune rows.
+     - fixed in the measured bands, model open
    * - R4
      - The varactor's accumulation edge sits low in the window, so the
        step-gain ratio exceeds 3.
      - medium
-     - C-V first, then the common mode. The DC stack gives 0.74 V against
-       about 1.1 V wanted (failures 3 and 4).
+     - C-V first, then the common mode. The AC-coupled core holds it near
+       1.0 V (failure 8).
      - varactor_cv bench, kvco_ratio rows.
-     - open
+     - fixed
    * - R5
      - A 10-bit counter with carry cannot close at 725 MHz at the slow
        library corner.
@@ -76,22 +77,24 @@ covers it. Status gives the state of this revision.
      - medium
      - Fixed capacitance from inverted nfet_01v8 devices, never a MIM pad.
      - tune_high at the slow corners.
-     - fixed in the circuit, rows open
+     - fixed
    * - R8
      - The constant-gm reference falls when cold, so the amplitude has no
        margin at slow_cold.
      - medium
      - Tail sized for amplitude at slow_cold with that corner's own
-       reference.
+       reference, which is now an n-diffusion resistor so the current
+       falls less when cold. Band 0 reaches 1.47 Vpp at slow_cold (run
+       W3).
      - startup and bias_start benches.
-     - open
+     - fixed
    * - R9
      - Faults aimed at the system row rerun it at every corner, beyond the
        CI time aim.
      - medium
      - Faults aim at short rows. The system bench has a 20-minute ceiling
-       of one core per corner, which it misses at 24.8 elapsed minutes at
-       typical (failure 6).
+       of one core per corner, which it misses with the extracted core
+       (README, section 1.1).
      - The divider fault. Run times in the README.
      - fixed for faults, ceiling open
    * - R10
@@ -99,10 +102,13 @@ covers it. Status gives the state of this revision.
        gives a ratio that still meets 3.0 by magnitude, and the loop can
        latch at the rail.
      - high
-     - The gain ratio fails on any step that is not positive. The circuit
-       still reverses at the top of the window (failure 4).
-     - tcltest case with a reversed last step, kvco_ratio rows.
-     - measurement fixed, circuit open
+     - The gain ratio fails on any step that is not positive. The
+       AC-coupled core holds every step positive at the four corners
+       (failure 8), but the last step collapses at fast process, 85 C
+       and 1.62 V (failure 11).
+     - tcltest case with a reversed last step, kvco_ratio rows, make
+       crossings.
+     - fixed at the corners, crossing open
    * - R11
      - Dropping en and start during a count leaves a stale search, which
        finishes on a half-length count 70 MHz off with done and no error.
@@ -129,4 +135,36 @@ covers it. Status gives the state of this revision.
      - medium
      - No window port. W is fixed at 48 reference cycles.
      - clutank_cal has no window input.
+     - fixed
+   * - R14
+     - At slow_hot, 1.62 V, the constant-gm current lifts the common mode
+       and the tail's Vdsat together, so no operating point is left, and a
+       replica that copies only Vgs and Vsg cannot follow vdd.
+     - high
+     - Tail six times wider at about the same current. vbp from a
+       wide-swing replica (a narrow copy of the pair device, one Vsg below
+       vdd). Reference resistor in n diffusion, so the tail current rises
+       less with temperature. The tail still dips below Vdsat at the
+       tank's peak (failure 10).
+     - startup bench (both saturation margins, common mode and vbp at every
+       corner).
+     - margin open, rows met
+   * - R15
+     - The tank's peak runs into vtail, so the amplitude misses its row.
+     - high
+     - Budget taken from the peak. The amplitude is voltage-limited at
+       1.3 to 3.0 Vpp, and the common mode sits near 1.0 V, where the
+       varactor C-V sweep puts it at each corner's own swing.
+     - startup bench amplitude at both slow corners, varactor C-V sweep
+       (run V1), kvco_ratio rows.
+     - fixed
+   * - R16
+     - The common-mode step at enable lifts the PMOS gates above vdd minus
+       a threshold and cuts the pair off.
+     - medium
+     - vbp and the gates are held at vss while en is low, so they rise
+       with the common mode.
+     - startup bench from the powered-down state prints gate_step_v, the
+       gates' 2 ns mean above vbp after enable (0.036 V at slow_cold, run
+       R1).
      - fixed

@@ -49,9 +49,9 @@ Cause
    smaller NMOS pair raises the common mode but takes the tail out of
    saturation, first at slow_cold.
 Fix
-   None in this revision. The DC-coupled core is kept, and the AC-coupled
-   PMOS gates of the plan's fallback need their own review first. The
-   startup rows at the slow corners stay pending.
+   None in the DC-coupled core. The AC-coupled PMOS pair of entry 8 sets
+   the common mode with the NMOS pair and a source resistor, and takes the
+   headroom from the tank's peak instead of the DC stack.
 
 4 Tuning gain reverses at the top of the window
 -----------------------------------------------
@@ -82,8 +82,8 @@ Fix
    None in the DC-coupled core. The varactor stays at W = 20 um,
    L = 2 um. The kvco_ratio rows are listed as unmet with their best
    figures, and the measurement fails on any step that is not positive.
-   Closing them needs the common mode near 1.1 V, that is, the reviewed
-   AC-coupled fallback.
+   Closing them needs the common mode near 1.0 to 1.1 V, which the
+   AC-coupled core of entry 8 provides.
 
 5 Noise bench ran with the oscillator off
 -----------------------------------------
@@ -150,5 +150,125 @@ Cause
    (entry 4, tune benches of run W2).
 Fix
    None in the logic, which picks the nearer band as the plan requires.
-   The fix is the tuning curve of entry 4, and the system row stays
-   listed at fast_cold.
+   The fix is the tuning curve of entry 4, which entry 8 restores.
+
+8 Tuning-gain ratio of the AC-coupled core
+------------------------------------------
+
+Symptom
+   The first AC-coupled core (NMOS pair W = 40 um, no source resistor)
+   held the tank common mode at 0.94 V at typical, 0.99 V at slow_hot,
+   0.89 V at slow_cold and 0.90 V at fast_cold while oscillating. Band 16
+   gave gain ratios of 2.70, 3.60, 2.66 and 2.26, with the last 0.2 V
+   step the weakest everywhere but slow_cold (run X1).
+Cause
+   The common mode sat below the varactor's target (run V1 and the C-V
+   table below), and it falls as the swing grows, because the NMOS pair
+   rectifies. Band 31, with the largest swing, had the lowest common mode
+   and the weakest top step, while band 0 at the slow corners, with the
+   smallest swing, wanted a lower common mode than the rest.
+Attempts
+   (a) 55 ohm under the NMOS sources: band 16 met at every corner (worst
+   2.92 at slow_hot), but band 31 gave 3.72 at slow_hot (run X2).
+   (b) 90 ohm, the reference resistor in n diffusion so that the tail
+   current rises less with temperature, and 60 um less fixed
+   capacitance: every band at every corner at or under 2.40 (run X3).
+   (c) The same sizes with the reference diode drawn as 5 um fingers like
+   the tail, which gave 15% less tail current: band 0 at slow_cold rose
+   to 3.37 (run X4). A 1:21 mirror and 90 ohm brought the worst of the
+   twelve runs to 2.83 (run X5).
+Fix
+   Attempt (c) is the committed core. The tune benches on the schematic
+   give ratios of 1.40 to 2.70, the worst in band 31 at slow_hot (run T1).
+   The swing is voltage-limited in most bands, 1.3 to 3.0 Vpp over the
+   corners (run R1), which flattens the capacitance curve as run V1
+   predicts.
+
+The varactor C-V bench drove the varactor pair alone at a set common mode
+and swing per side (run V1). The table gives the largest over the smallest
+of its four capacitance steps at swings of 0.3, 0.4 and 0.5 V per side
+("rev." where a step reverses). While oscillating, the core sits at
+1.00 V and 0.53 to 0.66 V per side at typical, 0.99 to 1.08 V and 0.33 to
+0.52 V at slow_hot, 0.93 to 0.99 V and 0.38 to 0.56 V at slow_cold, and
+0.98 V and 0.67 to 0.76 V at fast_cold (run R1).
+
+======  ==================  ==================  ==================  ==================
+CM (V)  typical             slow_hot            slow_cold           fast_cold
+======  ==================  ==================  ==================  ==================
+0.85    6.01 / 5.05 / 4.06  61.2 / rev. / rev.  2.96 / 1.99 / 1.56  3.30 / 2.26 / 1.73
+0.90    4.31 / 3.22 / 2.49  10.2 / 9.27 / 7.65  2.16 / 1.53 / 1.30  2.46 / 1.71 / 1.40
+0.95    3.20 / 2.30 / 1.82  5.68 / 4.52 / 3.52  2.58 / 1.66 / 1.33  2.18 / 1.51 / 1.26
+1.00    2.36 / 1.74 / 1.46  3.96 / 2.96 / 2.32  3.52 / 2.10 / 1.52  3.01 / 1.87 / 1.43
+1.05    2.05 / 1.51 / 1.26  2.88 / 2.14 / 1.75  4.41 / 2.70 / 1.78  3.95 / 2.38 / 1.65
+1.10    2.78 / 1.84 / 1.43  2.12 / 1.64 / 1.43  4.82 / 3.40 / 2.17  4.63 / 3.03 / 1.97
+1.15    3.59 / 2.29 / 1.65  2.15 / 1.58 / 1.31  5.42 / 4.26 / 2.79  5.12 / 3.83 / 2.46
+======  ==================  ==================  ==================  ==================
+
+9 Slow tail-gate slew at enable
+-------------------------------
+
+Symptom
+   With the tail six times wider, band 0 at slow_cold reached 90% of its
+   amplitude 369 ns after enable, against 300 ns (startup bench, run U1).
+   The core current stayed near zero for the first 110 ns.
+Cause
+   The tail's gate holds about 14 pF, and the 16 uA reference leg at
+   slow_cold pulls it down from vdd at under 0.1 V/ns.
+Fix
+   The reference leg xn5 is eight copies of xn1 and the diode xp6 is
+   scaled to match, so bias_p slews eight times faster for 0.3 mW. The
+   same run gave 179 ns (run U2), and the committed sizes 116 ns (run R1).
+
+10 Tail below saturation at the tank's peak
+-------------------------------------------
+
+Symptom
+   The tail's average saturation margin while oscillating is -0.089 V at
+   slow_hot, -0.033 V at typical, +0.012 V at slow_cold and +0.066 V at
+   fast_cold (startup bench, run R1), against 50 mV at every corner.
+Cause
+   At 1.62 V the tank's peak, the conducting PMOS and the tail share what
+   the common mode leaves. The swing grows until the PMOS pair and the
+   tail enter triode at the peak, so the amplitude is voltage-limited and
+   the tail spends part of each cycle below its Vdsat.
+Attempts
+   (a) A tail of 4000 um instead of 3000 um lowered Vdsat from 0.159 to
+   0.143 V at slow_hot, and the margin stayed near -0.035 V (run X6).
+   (b) vbp 50 mV lower raised the current and the common mode, and band 0
+   at slow_hot rose to a ratio of 3.04 (run X7).
+Fix
+   None. Every row is met with the tail in triode at the peak, and the
+   plan's margin is listed in signoff/pending.
+
+11 Tuning gain collapses at fast process, 85 C and 1.62 V
+---------------------------------------------------------
+
+Symptom
+   At the crossing of fast transistors with 85 C and 1.62 V (low
+   resistors and capacitors), the last 0.2 V step fell to 16.5 MHz/V in
+   band 0 and 14.5 MHz/V in band 31, for gain ratios of 4.91 and 9.28
+   (make crossings, extracted, run C1). The tank common mode was 0.93 to
+   0.97 V, where the varactor wants about 1.1 V at 85 C (run V1). Every
+   other block and row held at the four crossings.
+Cause
+   The common mode is the NMOS pair's Vgs plus the tail current times the
+   source resistor. At the fast process the NMOS threshold is lower, and
+   at 1.62 V the tail leaves saturation, so neither term follows the
+   varactor, whose window moves with temperature but hardly with
+   process.
+Attempts
+   All three were the tune deck on the schematic, band 31 at the crossing
+   and bands 0 and 31 at the four corners and the two hot crossings.
+   (a) Source resistors in n diffusion, for a larger temperature
+   coefficient: the ratio at the crossing fell from 14.3 to 8.30 on the
+   schematic (run X8). (b) The reference resistor in res_high_po again,
+   so that the tail current rises with temperature: 2.77 at the crossing,
+   but band 0 at slow process, 85 C and low resistors rose to 15.3,
+   because the current then follows the resistor's spread (run X9).
+   (c) A reference resistor of both materials in series: 12.2 at the
+   crossing and 4.17 in band 31 at slow_hot (run X10).
+Fix
+   None in this revision, and the crossing is listed in signoff/pending.
+   Holding the common mode to the varactor's window over process needs a
+   common-mode loop that senses the tank and sets the NMOS sources, with
+   its own review and stability bench.

@@ -9,15 +9,21 @@ state machine holds the tune line at mid-rail, counts divided oscillator
 edges over 48 cycles of the 40 MHz reference, and binary-searches the bank
 for the band that holds the synthesizer's target.
 
+The PMOS pair's gates are AC-coupled to the tank through MIM capacitors and
+biased from vbp, so the tank common mode is set by the NMOS pair and a
+90 ohm source resistor alone, near 1.0 V, where the varactors' tuning gain
+is flattest. The core is drawn in Magic, and every bench simulates its
+extracted netlist.
+
 ```
              vdd                                    en
               |                                      |
         +-----------+  bias_p   +--------------------+------------+
-        |  bias     |---------->| core: PMOS tail, PMOS pair,     |
-        | (beta-mul,|           | NMOS pair, fixed capacitance    |
-        |  start-up)|           |   tank_p ===+=== tank_n         |
-        +-----------+           |   varactors | bank (band[4:0])  |
-                                +-------------+-------------------+
+        |  bias     |---------->| core: PMOS tail, PMOS pair with |
+        | (beta-mul,|  vbp      | AC-coupled gates, NMOS pair     |
+        |  replica, |---------->|   tank_p ===+=== tank_n         |
+        |  start-up)|           |   varactors | bank (band[4:0])  |
+        +-----------+           +-------------+-------------------+
                                    |  inductor (lumped, Q 12)  |
                        tank_p -> buffer -> out_p -> synthesizer prescaler
                        tank_n -> buffer -> out_n -> divider (TSPC /4) -> div4
@@ -25,100 +31,144 @@ for the band that holds the synthesizer's target.
                               band[4:0], hold, busy, done, error
 ```
 
-This revision is a first cut on transistors. Every block is schematic, the
-core is not drawn yet, and the real-number model, the logic's flow and the
-datasheet are still to come. signoff/pending lists each row that is not met
-and each part that is not built.
+The real-number model, the logic's flow and the datasheet are still to
+come. signoff/pending lists each row that is not met and each part that is
+not built.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run W2
-(section 1.2), on the schematic. Each figure is the worst of the corners
-that the row names, and the corner column says which. Open rows are in
-signoff/pending.
+The table gives each row of the specification with its figure from run W3
+(section 1.2), with the core extracted from its layout and the bias,
+buffers, divider and inductor as schematic. Each figure is the worst of the
+corners that the row names, and the corner column says which. The system
+row is given from run S3, at the 7 ps step that the bench now uses. Open
+rows are in signoff/pending.
 
-| row | limit | figure | corner | source | status |
-|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.263 GHz (no figure at slow_cold) | fast_cold | schematic | open |
-| high_band_reach | at least 2.60 GHz | 2.696 GHz | slow_hot | schematic | met |
-| mid_overlap | at least 30 % | 58.4 % | slow_hot | schematic | met |
-| kvco_ratio_band0 | at most 3.0 | no figure, last step negative | typical | schematic | open |
-| kvco_ratio_band16 | at most 3.0 | no figure, last step negative | typical | schematic | open |
-| kvco_ratio_band31 | at most 3.0 | no figure, last step negative | typical | schematic | open |
-| amplitude | at least 0.8 Vpp | 0.322 Vpp | slow_cold | schematic | open |
-| settling | at most 300 ns | 255.8 ns | slow_cold | schematic | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | schematic | met |
-| phase_noise | at most -100 dBc/Hz | -124.2 dBc/Hz (estimate) | typical | schematic | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.2 dBc/Hz (estimate) | typical | schematic | met |
-| power | at most 18 mW | 5.93 mW | typical | schematic | met |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | met |
-| system_typical | at least 0 MHz | 11.32 MHz, band 18, done at 8.50 us | typical | schematic | met |
-| system | at least 0 MHz | -0.90 MHz, band 12 | fast_cold | schematic | open |
-| model rows, model_agreement | | not built | | model | open |
-| logic_bench, logic_reset | | not built | | RTL | open |
-| flow rows | | not built | | flow | open |
+| row | limit | figure | corner | source | run | status |
+|---|---|---|---|---|---|---|
+| low_band_reach | at most 2.30 GHz | 2.261 GHz | fast_cold | extracted core | W3 | met |
+| high_band_reach | at least 2.60 GHz | 2.634 GHz | slow_hot | extracted core | W3 | met |
+| mid_overlap | at least 30 % | 68.0 % | slow_hot | extracted core | W3 | met |
+| kvco_ratio_band0 | at most 3.0 | 2.39 | slow_cold | extracted core | W3 | met |
+| kvco_ratio_band16 | at most 3.0 | 2.15 | slow_hot | extracted core | W3 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.56 | slow_hot | extracted core | W3 | met |
+| amplitude | at least 0.8 Vpp | 1.25 Vpp | slow_hot | extracted core | W3 | met |
+| settling | at most 300 ns | 133.8 ns | slow_cold | extracted core | W3 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | W3 | met |
+| phase_noise | at most -100 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | extracted core, open loop from schematic | W3 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | as above | W3 | met |
+| power | at most 18 mW | 6.69 mW | typical | extracted core | W3 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | W3 | met |
+| system_typical | at least 0 MHz | 25.70 MHz, band 20, done at 8.50 us | typical | extracted core | S3 | met |
+| system | at least 0 MHz | 24.48 MHz, band 14 | fast_cold | extracted core | S3 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | fast_cold | extracted core | W3 | met |
+| model rows, model_agreement | | not built | | model | | open |
+| logic_bench, logic_reset | | not built | | RTL | | open |
+| flow rows | | not built | | flow | | open |
 
-The search finds a band with a positive margin at typical (11.32 MHz),
-slow_hot (4.16 MHz) and slow_cold (42.73 MHz). At fast_cold it ends in
-band 12, whose mid-rail frequency is 6.3 MHz below the target, and the
-band tunes only 5.4 MHz above mid-rail. At typical and slow_hot the
-measured bands (0, 15, 16 and 31) reverse their tuning gain above a tune
-of 1.1 V, and at fast_cold the gain there falls to 0.6 to 1.6 MHz/V,
-because the varactors invert (doc/failures.rst, entry 4). The window
-above mid-rail is therefore short. Band 0
-does not reach full amplitude at slow_cold, because the tail leaves
-saturation (entry 3). Both need the tank common mode raised, which is the
-next design step.
+The limit of bank_step_error is the project's own, in
+signoff/clutank_core.toml. At half an LSB every code step still lowers the
+capacitance, so the bank stays monotonic. The drawn core also has zero DRC
+errors in Magic's and the kit's KLayout rules and matches its schematic in
+LVS (run W3).
 
-The frequencies are from transients with a 10 ps maximum step, which
-reads them about 0.19 % (4.6 MHz) low. Run D1 gave band 16 at mid-rail as
-2.42504, 2.42852 and 2.42941 GHz at steps of 10, 5 and 2.5 ps, which
-follows the trapezoidal rule's error in the square of the step. The bias
-is the same in every bench, so the margins and ranges, which are
-differences, carry little of it.
+The table below gives the figures that the benches print beside the rows,
+at each corner (run W3, extracted core). The ranges below and above
+mid-rail are the frequency that a band tunes from its mid-rail frequency
+down to a tune of 0.5 V and up to 1.3 V.
+
+| figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| band 0 at mid-rail (GHz) | 2.183 | 2.092 | 2.118 | 2.291 |
+| band 31 at mid-rail (GHz) | 2.649 | 2.598 | 2.665 | 2.720 |
+| band 0 below / above mid-rail (MHz) | 21.4 / 20.7 | 12.9 / 24.6 | 13.5 / 34.8 | 29.8 / 15.4 |
+| band 31 below / above mid-rail (MHz) | 34.2 / 27.9 | 30.9 / 36.0 | 40.8 / 53.1 | 39.5 / 18.9 |
+| tank common mode, band 31 / band 0 (V) | | 0.99 / 1.08 | 0.92 / 0.99 | |
+| tail saturation margin (V) | | -0.088 | +0.010 | |
+| PMOS pair saturation margin (V) | | +0.168 | +0.360 | |
+| swing reaching the PMOS gates | | 0.90 | 0.91 | |
+| PMOS gates above vbp after enable (V) | | 0.019 | 0.034 | |
+| bank LSB (fF) and unit sigma (fF) | 21.90, 0.096 | 25.54, 0.099 | 25.62, 0.099 | 18.58, 0.097 |
+
+The tail sits below its saturation voltage at the tank's peak at slow_hot,
+because the amplitude is limited by the supply rather than by the current.
+Every row holds there, and the plan's 50 mV margin is listed
+(doc/failures.rst, entry 10). The unit's sigma is estimated from the five
+bit weights of each mismatch sample.
+
+The crossings of the ranges were run once outside CI (run C1). Reach,
+start-up, the divider and the bias hold at all four of them, and the gain
+ratio holds at three. At fast transistors, 85 C and 1.62 V the last tune
+step collapses and the gain ratio reaches 4.91 in band 0 and 9.28 in band
+31, because the tank common mode follows the NMOS threshold
+(doc/failures.rst, entry 11). This is listed in signoff/pending.
+
+The frequency benches use a maximum step of 5 ps, where the trapezoidal
+rule reads an LC oscillator about 0.05 % low. The system bench uses 7 ps.
+At 10 ps its margin at typical was 23.46 MHz in band 20, and at 5 ps
+26.77 MHz in the same band (runs W3 and H1), so the step moved the margin
+by 3.3 MHz, more than the 2 MHz allowed. At 7 ps the margin at
+typical is 25.70 MHz and at 3.5 ps 27.52 MHz, both in band 20 (runs S3 and
+H2), which is within 2 MHz. The search ends in band 24 at slow_hot, 21 at
+slow_cold and 14 at fast_cold, with done 8.50 us after start at every
+corner (run S3).
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so
 the figure is Leeson's formula with the loaded Q from the tank's impedance
 with every load attached, the noise factor from .noise device noise at the
-tank, and the amplitude from a transient.
+tank, and the amplitude and frequency from a transient of the oscillator
+with the extracted core. The loaded Q (8.19) and the noise factor (4.20)
+come from an open-loop copy of the core built from its schematic blocks,
+because the drawn core ties each pair's gates to the tank and cannot be
+opened.
 
 ### 1.1 Run times
 
-Each ngspice run is one thread. The table gives the elapsed time of the
-longest corner of each bench in run W2, taken from its run folder. The
-system bench's four corners started together with the short benches,
-and eight ngspice runs were seen at a time on the 8 cores, so each run had
-a core and its elapsed time stands for its CPU time. The CPU time of each
-run was not recorded separately.
+Each ngspice run is one thread. The table gives the CPU seconds that each
+deck prints (ngspice's total analysis time) for its slowest corner in run
+W3, and for the system bench in run S3. The startup and tune_mid benches
+run two bands, and their CPU time is given per band.
 
-| bench | minutes | corner |
+| bench | CPU s | corner |
 |---|---|---|
-| system | 27.2 | fast_cold |
-| startup | 3.0 | slow_hot |
-| tune_mid | 2.1 | fast_cold |
-| tune_high | 1.2 | typical |
-| tune_low | 1.1 | typical |
-| noise | 1.1 | typical |
-| divider | 0.7 | slow_hot |
-| power | 0.6 | typical |
-| bias_start | under 0.1 | every corner |
+| system, 7 ps | 2030 | fast_cold |
+| system, 10 ps | 1570 | fast_cold |
+| tune_high | 151 | fast_cold |
+| tune_low | 147 | fast_cold |
+| noise | 121 | typical |
+| tune_mid | 113 a band | fast_cold |
+| startup | 110 a band | slow_cold |
+| divider | 89 | slow_hot |
+| power | 38 | typical |
+| bias_start | under 1 | every corner |
 
-The whole of run W2 took 30.7 minutes of wall time and 123.5 minutes of
-CPU time, with the planted fault's run taking 44 s of it. The system bench
-is above its ceiling of 20 minutes of one core, at 24.8 elapsed minutes at
-typical (doc/failures.rst, entry 6).
+Run W3 took 35.5 minutes of wall time on 8 cores, 32 minutes of it for the
+oscillator's configuration and under 2 minutes for the drawn core's. The
+system bench is above its ceiling of 20 minutes of one core (listed). Magic
+writes every finger of the extracted core as a transistor, and
+tcl/merge_fingers.tcl joins parallel fingers before simulation: tune_low at
+typical then took 123 CPU seconds instead of 974, and its lowest frequency
+moved by 0.02 %.
 
 ### 1.2 Runs
 
-The figures in this datasheet and in doc/failures.rst come from these
-runs, all on the schematic.
+The figures in this README and in doc/failures.rst come from these runs.
+Runs X1 to X10 used decks outside the repository, equal to the tune bench
+with the core's sizes as parameters, on the schematic.
 
 | run | what was run |
 |---|---|
-| W1 | `signoff run signoff/clutank.toml`, whole, before the system bench's tolerance fix (failure 6), with a 45-minute time-out |
-| S1 | `signoff sim signoff/clutank.toml system --corner typical`, before the same fix |
-| W2 | `signoff run signoff/clutank.toml`, whole, after the fix |
-| D1 | the system deck cut to 0.4 us with `signoff sim` at typical, at maximum steps of 10, 5 and 2.5 ps |
+| W2 | `signoff run signoff/clutank.toml`, whole, with the first DC-coupled core, schematic |
+| W3 | `signoff run` on signoff/clutank.toml and signoff/clutank_core.toml, whole, extracted core, system bench at 10 ps |
+| S3 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, 7 ps |
+| H1, H2 | the system deck at typical with a maximum step of 5 ps and 3.5 ps, extracted core |
+| C1 | `make crossings`, extracted core |
+| V1 | `make varactor`, the varactor C-V sweep over common mode and swing |
+| T1 | the three tune benches at the four corners, schematic before the core was drawn |
+| R1 | startup, power, divider, noise and bias_start at the four corners, schematic |
+| U1, U2 | startup at slow_cold, schematic, before and after the faster tail-gate slew |
+| X1 to X7 | the core's sizing, from the first AC-coupled cut to the committed sizes |
+| X8 to X10 | attempts at the crossing of fast process, 85 C and 1.62 V |
 
 ## 2 Interface
 
@@ -167,7 +217,49 @@ The search ends at once with done and error, and band returns to 16, if no
 div4 edge arrives within 8 cycles of a window's start, or if the count's
 acknowledge does not return within 8 cycles of the window's end.
 
-## 4 Set-up
+## 4 Core
+
+The core, clutank_core, is the drawn leaf of the IP. Its ports are listed
+below.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | core supply and the one substrate ground |
+| bias_p | input | gate of the PMOS tail, from clutank_bias |
+| vbp | input | bias of the PMOS pair's gates, held at vss while en is low |
+| tune | input | varactor source, drain and n-well |
+| band0 to band4 | input | bank code |
+| tank_p, tank_n | inout | tank nodes, on met5 for the inductor |
+
+The main device sizes are given in the table below. The reasons sit beside
+each device in spice/.
+
+| device | size |
+|---|---|
+| PMOS tail | pfet_01v8_lvt, 3000 um / 0.5 um, 1:21 to the reference diode |
+| PMOS pair | pfet_01v8_lvt, 200 um / 0.35 um each |
+| coupling capacitors | 2 x cap_mim_m3_1 30 x 30 um a side, 3.65 pF |
+| gate resistors | res_high_po_0p35, 6.5 kohm a side, 28 ns with the coupling capacitors |
+| NMOS pair | nfet_01v8, 40 um / 0.3 um each |
+| source resistor | 4 x res_high_po_5p73 in parallel, 90 ohm |
+| varactors | pfet_01v8, 20 um / 2 um a side |
+| fixed capacitance | inverted nfet_01v8, 160 um / 1 um a side, the tank's trim |
+| bank unit | 2 x cap_mim_m3_1 5 x 5 um, nfet_01v8 switch 12 um / 0.15 um |
+
+layout/clutank_core.tcl draws the core from the kit's device generators in
+one Magic script, and `make layout` writes build/layout/clutank_core.gds.
+Both pairs are one row each in the order ABBABAAB with a dummy finger at
+each end, and the tail's three rows carry end dummies. The coupling
+capacitors, gate resistors and varactors are mirrored about the axis
+between tank_p and tank_n. The bank is a 4 x 8 array of 31 units and one
+dummy in which each bit's units are point-symmetric about the array's
+centre. The core measures 178.8 x 203.2 um.
+
+![drawn core](doc/clutank_core.png)
+
+The picture is written by doc/clutank_layout_png.py from the GDS.
+
+## 5 Set-up
 
 The flow needs these tools on the path.
 
@@ -177,20 +269,24 @@ The flow needs these tools on the path.
 | ngspice 45 with the d_cosim code model and Icarus's ivlng.so | every bench |
 | Icarus Verilog 13 | the calibration logic, alone and inside ngspice |
 | tclsh 8.6 with tcllib | measurement scripts and their tests |
-| SKY130 PDK (sky130A) in $PDK_ROOT | device models and the kit's flip-flop netlist |
+| SKY130 PDK (sky130A) in $PDK_ROOT | device models, the kit's flip-flop netlist and Magic's device generators |
+| Magic 8.3 and Netgen | the core's layout, its extraction and LVS, run by `make layout` and signoff |
+| KLayout's Python module ($PYTHON_EXE) | the picture of the drawn core, outside CI |
 
 Two commands do all the set-up and checking.
 
 | command | what it does |
 |---|---|
 | `make` | builds the logic and runs the whole oscillator with the band search for 2.45 GHz at typical, printing the band found and its frequency |
-| `make test` | runs the tcltest cases, the logic testbench, then `signoff run` on each configuration in signoff/ |
+| `make test` | draws and extracts the core, runs the tcltest cases, the logic testbench, then `signoff run` on each configuration in signoff/ |
 
 CI runs `.ci/run`, which installs its Debian packages, builds from source,
-calls `make test` and prints signoff/pending. `make varactor` runs the
-varactor's C-V bench at four corners, outside CI.
+calls `make test` and prints signoff/pending. Two targets run outside CI:
+`make varactor` sweeps the varactor's C-V bench over common mode and swing
+at the four corners, and `make crossings` runs the short benches at the
+crossings of the ranges (crossings/clutank_crossings.toml).
 
-## 5 Contents
+## 6 Contents
 
 The repository holds these folders.
 
@@ -199,10 +295,12 @@ The repository holds these folders.
 | spice/ | one hand-written subcircuit a block; clutank_bank.spice is generated by gen_bank.tcl |
 | rtl/ | clutank_cal, clutank_counter and the clock gate in SystemVerilog |
 | benches/ | one ngspice deck a bench, the fixture around clutank_vco and the d_cosim wrapper |
-| tcl/ | measurement procedures and the post scripts of the benches |
+| tcl/ | measurement procedures, the post scripts of the benches and the finger merge of the extraction |
+| layout/ | the Magic script that draws clutank_core |
 | tests/ | tcltest cases, the logic testbench and its frequency stand-in, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| signoff/ | the configurations of the oscillator and of the drawn core, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, outside CI |
+| doc/ | design review, design failures and the picture of the core |
 
 The inductor (spice/clutank_inductor.spice) is the one ideal element of the
 IP. Magic extracts no inductance, so it stays a lumped model of 2.5 nH with
