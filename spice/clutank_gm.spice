@@ -29,13 +29,13 @@ xpair_pn   drain_n  pgate_n  top      vdd   sky130_fd_pr__pfet_01v8_lvt
 +          ad=29  as=30.45  pd=211.6  ps=222.18
 
 * ---------------------------------------------------------------- gate coupling
-* 3.65 pF a side, five times the PMOS gate; bottom plates on the gates
+* 3.65 pF a side, over five times the PMOS gate; bottom plates on the gates
 xcouple_p1 gate_p   pgate_p  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcouple_p2 gate_p   pgate_p  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcouple_n1 gate_n   pgate_n  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 xcouple_n2 gate_n   pgate_n  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
-* 6.5 kohm, 28 ns with the coupling MIMs and the gate
+* 6.5 kohm, under 30 ns with the coupling MIMs and the gate
 xgate_p    pgate_p  vbp      vss   sky130_fd_pr__res_high_po_0p35  l=6
 xgate_n    pgate_n  vbp      vss   sky130_fd_pr__res_high_po_0p35  l=6
 

@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * clutank_varactor.spice    pfet_01v8 tuning varactor pair
 * ----------------------------------------------------------------------------
-* Gates on the tank, source, drain and n-well on tune. With the tank common
-* mode near 0.75 V the gate inverts at the troughs of the swing above a tune
-* of about 1.1 V, so the top 0.2 V step reverses. L = 2 um keeps the Q near
-* 24; longer devices gave the same curve with more loss.
+* Gates on the tank, source, drain and n-well on tune. The core holds the
+* tank common mode near 1.0 V, where the steps over 0.5 to 1.3 V are most
+* even; below about 0.9 V the troughs of the swing invert the gate at the
+* top of the window. L = 2 um keeps the Q near 24; longer devices gave the
+* same curve with more loss.
 
 .subckt clutank_varactor tank_p tank_n tune
 
