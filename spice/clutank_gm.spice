@@ -8,7 +8,7 @@
 .subckt clutank_gm vdd vss bias_p vbp drain_p drain_n gate_p gate_n
 
 * ---------------------------------------------------------------- tail
-* 1:125 to the reference diode; six times the first cut's width halves Vdsat
+* 1:21 to the reference diode; six times the first cut's width halves Vdsat
 xtail_a    top      bias_p  vdd      vdd   sky130_fd_pr__pfet_01v8_lvt
 +          w=1000  l=0.5  nf=200
 +          ad=145  as=146.45  pd=1058  ps=1068.58

@@ -42,7 +42,6 @@ proc merge_fingers::is_mosfet {model} {
 proc merge_fingers::merge {text} {
     variable widest
     set kept {}
-    set order {}
     set line_number 0
     set inside 0
     set ended 0
@@ -70,7 +69,6 @@ proc merge_fingers::merge {text} {
             set key [list $model [dict get $values l] [dict get $values w] \
                 $gate $body {*}$ends]
             if {![info exists members($key)]} {
-                lappend order $key
                 lappend kept [list group $key]
                 set nodes($key) [list $drain $source]
             }
@@ -90,7 +88,7 @@ proc merge_fingers::merge {text} {
     if {$inside != 1 || !$ended} {
         fail "expected one .subckt with its .ends, found $inside"
     }
-    if {[llength $order] == 0} {
+    if {[array size members] == 0} {
         fail "no transistor found"
     }
 
