@@ -7,22 +7,24 @@ CONFIGS          = $(wildcard signoff/*.toml)
 SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
 CROSSING_BENCHES = bias_start startup tune_low tune_high divider
+TABLES           = tests/cases/model/typical.tables
+FAST_TABLES      = tests/cases/model/fast_cold.tables
 
-.PHONY: all build layout netlists test test-tcl test-logic signoff varactor crossings clean
+.PHONY: all build layout netlists test test-tcl test-logic model signoff varactor crossings clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
 	signoff sim signoff/clutank.toml system --corner typical
 
-build: build/system_logic.vvp build/clutank_cal_tb.vvp build/netlist/clutank_core.spice
+build: build/system_logic.vvp build/clutank_model_tb.vvp build/netlist/clutank_core.spice
 
 build/system_logic.vvp: benches/system_logic.sv $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ -s system_logic $^
 
-build/clutank_cal_tb.vvp: tests/clutank_cal_tb.sv tests/clutank_vco_standin.sv $(RTL)
+build/clutank_model_tb.vvp: model/clutank_model_tb.sv model/clutank_vco_model.sv $(RTL)
 	mkdir -p build
-	iverilog -g2012 -o $@ -s clutank_cal_tb $^
+	iverilog -g2012 -o $@ -s clutank_model_tb $^
 
 # generated bank netlist
 netlists:
@@ -33,8 +35,15 @@ test: build test-tcl test-logic signoff
 test-tcl:
 	tclsh tests/all.tcl
 
-test-logic: build/clutank_cal_tb.vvp
-	tclsh tests/logic.tcl build/clutank_cal_tb.vvp
+# band search testbench and reset test on the model
+test-logic:
+	tclsh tests/logic.tcl -tables $(TABLES) -fast-tables $(FAST_TABLES) -gate
+
+# tuning curves and 61 searches on the model, then their figures
+model: build/clutank_model_tb.vvp
+	mkdir -p build/model
+	vvp -n build/clutank_model_tb.vvp +tables=$(TABLES) > build/model/runner.txt
+	tclsh tcl/model_figures.tcl build/model/runner.txt $(TABLES)
 
 signoff: build
 	@for config in $(SIGNOFF); do \

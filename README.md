@@ -297,7 +297,8 @@ The repository holds these folders.
 | benches/ | one ngspice deck a bench, the fixture around clutank_vco and the d_cosim wrapper |
 | tcl/ | measurement procedures, the post scripts of the benches and the finger merge of the extraction |
 | layout/ | the Magic script that draws clutank_core |
-| tests/ | tcltest cases, the logic testbench and its frequency stand-in, inputs in tests/cases/, planted faults in tests/faults/ |
+| model/ | the real-number model of the oscillator and divider, and the testbench that runs the band search on it over the target range |
+| tests/ | tcltest cases, the logic and reset testbenches and the command that runs them, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations of the oscillator and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
 | doc/ | design review, design failures and the picture of the core |
