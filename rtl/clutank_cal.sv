@@ -20,8 +20,9 @@ module clutank_cal (
   // Schedule in reference cycles
   // --------------------------------------------------------------------------
 
-  // Sixteen cycles from start, less two in the reset synchronizer and one idle
-  localparam logic [5:0] AMPLITUDE_CYCLES = 6'd13;
+  // hold leads the first count by sixteen cycles (400 ns), so a clamp of
+  // 100 ns settles the tune within 20 mV of vdd/2 before it
+  localparam logic [5:0] AMPLITUDE_CYCLES = 6'd14;
   localparam logic [5:0] SETTLE_CYCLES    = 6'd2;
   localparam logic [5:0] WINDOW_CYCLES    = 6'd48;
   localparam logic [5:0] CROSS_CYCLES     = 6'd4;

@@ -12,7 +12,7 @@ module clutank_cal_tb;
   localparam real REF_HALF_NS     = 12.5;
   localparam real REF_HZ          = 40.0e6;
   localparam int  WINDOW_CYCLES   = 48;
-  localparam int  SEARCH_CYCLES   = 340;
+  localparam int  SEARCH_CYCLES   = 341;
   localparam int  LIMIT_CYCLES    = 400;    // 10 us
   localparam int  TIMEOUT_CYCLES  = 30;
   localparam int  DISCHARGE_LIMIT = 400;
@@ -219,14 +219,16 @@ module clutank_cal_tb;
     return best;
   endfunction
 
-  // The nearest band, or its neighbour when the two lie within a count
+  // The nearest band, or its neighbour when the two lie within two counts.
+  // Each of the two compared counts can be off by one, which is the
+  // search's budget of half a step plus one count.
   function automatic logic band_expected(input int code, input real goal_hz);
     int best;
     best = nearest_band(goal_hz);
     if (code == best)
       return 1'b1;
     return (code == best - 1 || code == best + 1)
-        && $abs(band_hz(code) - goal_hz) - $abs(band_hz(best) - goal_hz) < COUNT_HZ;
+        && $abs(band_hz(code) - goal_hz) - $abs(band_hz(best) - goal_hz) < 2.0 * COUNT_HZ;
   endfunction
 
   function automatic real target_hz();
