@@ -10,7 +10,7 @@ CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 TABLES           = tests/cases/model/typical.tables
 FAST_TABLES      = tests/cases/model/fast_cold.tables
 
-.PHONY: all build layout netlists test test-tcl test-logic model signoff varactor crossings clean
+.PHONY: all build layout netlists test test-tcl test-logic model model-tables signoff varactor crossings clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
@@ -44,6 +44,15 @@ model: build/clutank_model_tb.vvp
 	mkdir -p build/model
 	vvp -n build/clutank_model_tb.vvp +tables=$(TABLES) > build/model/runner.txt
 	tclsh tcl/model_figures.tcl build/model/runner.txt $(TABLES)
+
+# tables of the logic testbench, copied from the model bench without mismatch
+model-tables: build
+	signoff sim signoff/clutank.toml model --corner typical,fast_cold --samples 0 -j 2
+	for corner in typical fast_cold; do \
+	    { echo "# Copied by make model-tables from the model bench at $$corner"; \
+	      cat build/signoff/clutank.sim.model/spec/model/$$corner/clutank.tables; \
+	    } > tests/cases/model/$$corner.tables; \
+	done
 
 signoff: build
 	@for config in $(SIGNOFF); do \

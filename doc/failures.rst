@@ -272,3 +272,39 @@ Fix
    Holding the common mode to the varactor's window over process needs a
    common-mode loop that senses the tank and sets the NMOS sources, with
    its own review and stability bench.
+
+12 Model frequency 0.6% below the oscillator
+--------------------------------------------
+
+Symptom
+   The first tables, from a 30 ns sinusoidal drive of the extracted core,
+   put every band 0.58 to 0.61% below the tune benches at 0.9 V, typical
+   (model equation on the tables against run T2, a ``signoff sim`` of the
+   three tune benches on the extracted core).
+Cause
+   Two parts. The swing shifts vbp and the PMOS gates through the gate
+   resistors, with a time constant near 130 ns, and the shift lowers the
+   core's capacitance by about 25 fF. A 700 ns drive settled at 1710.6 fF
+   in band 16, where the oscillator, measured through its inductor
+   current, held 1714.1 fF after 600 ns. The drive also left out the
+   buffers, which add 14 fF across the tank.
+Fix
+   The drive settles for 300 ns before its first tune sweep and 50 ns
+   after the band switch, and it carries both buffers with their loads.
+   The tables then put band 16 within 0.3% of the core and inductor alone,
+   which run without the buffers (run T3, a development run of the model
+   bench at typical).
+
+13 Clamp too slow by 1.5 ns
+---------------------------
+
+Symptom
+   In the logic testbench on the model, a 100 ns clamp left the tune 21.2
+   mV from vdd/2 when the first count window opened, against 20 mV
+   (case clamp_100ns).
+Cause
+   hold rose on the third reference edge after start and run 15 cycles
+   later, so the clamp had 375 ns where the rule allows for 400 ns.
+Fix
+   One more amplitude cycle, so that hold leads the first count by 16
+   reference cycles. done now rises 341 cycles (8.525 us) after start.

@@ -1,0 +1,648 @@
+# ----------------------------------------------------------------------------
+# tables.tcl                model tables from the extracted core
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval tables {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    variable tunes       {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
+    variable frequency   2.45e9
+    variable hold        2.5e-9
+
+    # The probes need the conductance only, which settles within a few ns.
+    # The capacitance needs the slow bias shift settled (model_drive.spice).
+    variable probe_settle 6e-9
+    variable settle       300e-9
+    variable switch_wait  50e-9
+
+    # Probe amplitudes span 1 to 3 Vpp, the swing the core reaches over
+    # the bands and corners.
+    variable probes    {0.5 1.0 1.5}
+
+    # Band 16 sets the amplitude, bands 0 and 31 put every unit on and off
+    variable amplitude_band 16
+
+    # The settling row's limit, which the startup bench holds on transistors
+    variable startup_ns 300
+
+    # units per bit of the binary bank
+    variable bit_units {1 2 4 8 16}
+}
+
+proc tables::fail {where message} {
+    return -code error -errorcode [list TABLES $where] "tables::$where: $message"
+}
+
+# ----------------------------------------------------------------------------
+# SPICE values
+# ----------------------------------------------------------------------------
+
+proc tables::spice_number {text} {
+    set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12
+        f 1e-15}
+    set lower [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} \
+            $lower -> mantissa suffix]} {
+        fail spice_number "'$text' is not a SPICE number"
+    }
+    if {$suffix eq {}} {
+        return [expr {double($mantissa)}]
+    }
+    foreach {name scale} $suffixes {
+        if {[string match $name* $suffix]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    fail spice_number "'$text' has an unknown scale '$suffix'"
+}
+
+# Joins continuation lines and drops comments. Returns lists of words.
+proc tables::card_words {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                fail card_words "a continuation line opens the netlist"
+            }
+            lset cards end [concat [lindex $cards end] \
+                [regexp -all -inline {\S+} [string range $line 1 end]]]
+            continue
+        }
+        lappend cards [regexp -all -inline {\S+} $line]
+    }
+    return $cards
+}
+
+proc tables::parameter {words name} {
+    foreach word $words {
+        if {[regexp -nocase "^${name}=(.+)\$" $word -> value]} {
+            return $value
+        }
+    }
+    return {}
+}
+
+# ----------------------------------------------------------------------------
+# Extracted netlist
+# ----------------------------------------------------------------------------
+
+# A unit is a switch nfet whose gate is a bit's on net, with a MIM from each
+# of its plates to one side of the tank. Its capacitance is that
+# of every capacitor from the tank to its plates, wiring included. Returns
+# one list per unit, {bit switch probes}, sorted by bit and switch name. A
+# probe is a capacitor current to save and the sign that turns it into
+# current out of tank_p.
+proc tables::bank_units {text} {
+    variable bit_units
+    set switches {}
+    set mims [dict create]
+    set tank_caps [dict create]
+    foreach words [card_words $text] {
+        set name [string tolower [lindex $words 0]]
+        if {[string match x* $name]} {
+            if {[lsearch -glob $words *__nfet_01v8] == 5
+                    && [regexp {^xbank_on([0-4])$} [lindex $words 2] -> bit]} {
+                lappend switches [list $bit [lindex $words 0] [lindex $words 1] \
+                    [lindex $words 3]]
+                continue
+            }
+            if {[lsearch -glob $words *__cap_mim_m3_1] != 3} {
+                continue
+            }
+            set probe "@c.xcore.$name.c1\[i\]"
+            set mim 1
+        } elseif {[string match c* $name] && [llength $words] == 4} {
+            set probe "@c.xcore.$name\[i\]"
+            set mim 0
+        } else {
+            continue
+        }
+
+        # the current runs from the first node to the second
+        lassign [lrange $words 1 2] first second
+        foreach {tank other sign} [list $first $second 1 $second $first -1] {
+            if {$tank in {tank_p tank_n}} {
+                if {$tank eq "tank_n"} {
+                    set sign [expr {-$sign}]
+                }
+                dict lappend tank_caps $other [list $probe $sign]
+                if {$mim} {
+                    dict lappend mims $other $tank
+                }
+            }
+        }
+    }
+
+    # The bit's inverter also has its gate on the on net, and no MIM
+    set units {}
+    foreach switch $switches {
+        lassign $switch bit name drain source
+        if {![dict exists $mims $drain] && ![dict exists $mims $source]} {
+            continue
+        }
+        set sides {}
+        set probes {}
+        foreach plate [list $drain $source] {
+            if {![dict exists $mims $plate] || [llength [dict get $mims $plate]] != 1} {
+                fail bank_units "switch $name plate $plate has no single MIM to the tank"
+            }
+            lappend sides [dict get $mims $plate]
+            lappend probes {*}[dict get $tank_caps $plate]
+        }
+        if {[lsort $sides] ne {tank_n tank_p}} {
+            fail bank_units "switch $name reaches one side of the tank only"
+        }
+        lappend units [list $bit $name $probes]
+    }
+    set units [lsort -index 1 -dictionary $units]
+    set units [lsort -index 0 -integer $units]
+
+    foreach expected $bit_units bit {0 1 2 3 4} {
+        set found [llength [lsearch -all -index 0 $units $bit]]
+        if {$found != $expected} {
+            fail bank_units "bit $bit has $found units, expected $expected"
+        }
+    }
+    return $units
+}
+
+# Varactor devices: pfet_01v8 with the gate on the tank and every other
+# terminal on tune. Returns their cards, one each side at least.
+proc tables::varactor_cards {text} {
+    set cards {}
+    set sides {}
+    foreach words [card_words $text] {
+        if {[lsearch -glob $words *__pfet_01v8] != 5} {
+            continue
+        }
+        lassign $words name drain gate source body
+        if {$drain eq "tune" && $source eq "tune" && $body eq "tune"
+                && $gate in {tank_p tank_n}} {
+            lappend cards [join $words]
+            lappend sides $gate
+        }
+    }
+    foreach side {tank_p tank_n} {
+        if {$side ni $sides} {
+            fail varactor_cards "no varactor device on $side"
+        }
+    }
+    return $cards
+}
+
+# ----------------------------------------------------------------------------
+# Inductor
+# ----------------------------------------------------------------------------
+
+# Differential inductance, series loss and capacitance of the lumped model
+proc tables::inductor {text} {
+    set inductance 0.0
+    set series {}
+    set shunt 0.0
+    set ground 0.0
+    set grounds 0
+    foreach words [card_words $text] {
+        set name [string tolower [lindex $words 0]]
+        if {[string match .* $name] || [llength $words] < 4} {
+            continue
+        }
+        set value [spice_number [lindex $words 3]]
+        set nodes [lrange $words 1 2]
+        switch -glob -- $name {
+            l* {
+                set inductance [expr {$inductance + $value}]
+            }
+            r* {
+                if {$series ne {}} {
+                    fail inductor "more than one resistor"
+                }
+                set series $value
+            }
+            c* {
+                if {"0" in $nodes} {
+                    set ground [expr {$ground + $value}]
+                    incr grounds
+                } else {
+                    set shunt [expr {$shunt + $value}]
+                }
+            }
+            default {
+                fail inductor "unexpected element [lindex $words 0]"
+            }
+        }
+    }
+    if {$inductance <= 0 || $series eq {}} {
+        fail inductor "no inductance or no series resistor found"
+    }
+    if {$grounds != 0 && $grounds != 2} {
+        fail inductor "$grounds capacitors to ground, expected one each side"
+    }
+
+    # Two equal capacitors to ground are half of one across the tank
+    return [dict create inductance $inductance series $series \
+        capacitance [expr {$shunt + $ground / 4.0}]]
+}
+
+# The tank's parallel loss at a frequency: R / (R^2 + (w L)^2)
+proc tables::inductor_conductance {inductor frequency} {
+    set reactance [expr {2 * acos(-1) * $frequency * [dict get $inductor inductance]}]
+    set series [dict get $inductor series]
+    return [expr {$series / ($series ** 2 + $reactance ** 2)}]
+}
+
+# Resonance of a series-loss inductor with a capacitance across it
+proc tables::tank_frequency {inductor capacitance} {
+    set inductance [dict get $inductor inductance]
+    set series [dict get $inductor series]
+    set omega_squared [expr {1.0 / ($inductance * $capacitance)
+        - ($series / $inductance) ** 2}]
+    if {$omega_squared <= 0} {
+        fail tank_frequency "the tank does not resonate"
+    }
+    return [expr {sqrt($omega_squared) / (2 * acos(-1))}]
+}
+
+# ----------------------------------------------------------------------------
+# Fundamental of a current under a sine drive
+# ----------------------------------------------------------------------------
+
+# Weights that integrate a sampled signal times sin and cos of the drive
+# over a window of whole periods, by trapezoids of the product cut at the
+# window's edges. Returns the first sample's index and the two weight lists.
+proc tables::weights {times frequency from to} {
+    measure::check_inside weights $times $from $to
+    set periods [expr {($to - $from) * $frequency}]
+    if {abs($periods - round($periods)) > 1e-6 || round($periods) < 1} {
+        fail weights "the window holds $periods periods, not a whole number"
+    }
+    set first [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
+    set last [expr {min([llength $times] - 1,
+        [lsearch -sorted -real -bisect $times $to] + 1)}]
+    set span [lrange $times $first $last]
+
+    set count [llength $span]
+    set weight [lrepeat $count 0.0]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set left [lindex $span $k]
+        set right [lindex $span $k+1]
+        set low [expr {max($left, $from)}]
+        set high [expr {min($right, $to)}]
+        if {$high <= $low} {
+            continue
+        }
+        set step [expr {$right - $left}]
+        set width [expr {$high - $low}]
+        set centre [expr {0.5 * ($low + $high)}]
+        lset weight $k [expr {[lindex $weight $k] + $width * ($right - $centre) / $step}]
+        lset weight $k+1 [expr {[lindex $weight $k+1] + $width * ($centre - $left) / $step}]
+    }
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set scale [expr {2.0 / ($to - $from)}]
+    set sine [lmap time $span part $weight {
+        expr {$scale * $part * sin($omega * $time)}
+    }]
+    set cosine [lmap time $span part $weight {
+        expr {$scale * $part * cos($omega * $time)}
+    }]
+    return [list $first $sine $cosine]
+}
+
+proc tables::project {values weights} {
+    lassign $weights first sine cosine
+    set values [lrange $values $first [expr {$first + [llength $sine] - 1}]]
+    set in_phase 0.0
+    set quadrature 0.0
+    foreach value $values part_sine $sine part_cosine $cosine {
+        set in_phase [expr {$in_phase + $value * $part_sine}]
+        set quadrature [expr {$quadrature + $value * $part_cosine}]
+    }
+    return [list $in_phase $quadrature]
+}
+
+# The drive is amplitude * sin(2 pi f t). Returns the conductance and the
+# capacitance that carry the current's fundamental.
+proc tables::capacitance {weights current amplitude frequency} {
+    lassign [project $current $weights] in_phase quadrature
+    return [list [expr {$in_phase / $amplitude}] \
+        [expr {$quadrature / (2 * acos(-1) * $frequency * $amplitude)}]]
+}
+
+proc tables::admittance {times current amplitude frequency from to} {
+    measure::check_series admittance $times $current current
+    if {$amplitude <= 0} {
+        fail admittance "amplitude $amplitude is not positive"
+    }
+    return [capacitance [weights $times $frequency $from $to] $current \
+        $amplitude $frequency]
+}
+
+# Measuring window of tune step k of a sweep that starts at start: the last
+# whole periods of its hold
+proc tables::window {step start} {
+    variable hold
+    variable frequency
+    set to [expr {$start + ($step + 1) * $hold - 0.1e-9}]
+    set periods [expr {int(($hold - 0.5e-9) * $frequency)}]
+    return [list [expr {$to - $periods / $frequency}] $to]
+}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+proc tables::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc tables::run_ngspice {folder deck} {
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set text {}
+    catch {
+        set channel [open [file join $folder $log]]
+        set text [read $channel]
+        close $channel
+    }
+    if {$status != 0 || [regexp -line {^\s*Error\M.*$} $text error_line]} {
+        if {![info exists error_line]} {
+            set error_line $message
+        }
+        fail run_ngspice "$deck failed: $error_line (log $log)"
+    }
+
+    # reset clears the count, so each analysis prints its own
+    set seconds 0.0
+    foreach {line value} [regexp -all -inline \
+            {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        set seconds [expr {$seconds + $value}]
+    }
+    return $seconds
+}
+
+proc tables::deck_head {title header netlist} {
+    variable root
+    return [join [list $title \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $root spice clutank_bias.spice]" \
+        ".include [file join $root spice clutank_buffer.spice]" \
+        ".include [file join $root benches model_drive.spice]" \
+        ""] \n]
+}
+
+# Core drives, one tran a setting, each written to its own file. Each unit's
+# probes are summed into one column, unit_K, of its capacitance current.
+proc tables::core_deck {title header netlist settings start stop {units {}}} {
+    set saves {}
+    set sums {}
+    set columns {}
+    set index 0
+    foreach unit $units {
+        set terms {}
+        foreach probe [lindex $unit 2] {
+            lassign $probe name sign
+            lappend saves $name
+            lappend terms [expr {$sign > 0 ? "+" : "-"}] $name
+        }
+        lappend sums "let unit_$index = 0.5 * (0 [join $terms])"
+        lappend columns unit_$index
+        incr index
+    }
+
+    set text [deck_head $title $header $netlist]
+    append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach setting $settings {
+        lassign $setting name amplitude first second settle
+        append text "alterparam amplitude = $amplitude\n"
+        append text "alterparam first = $first\n"
+        append text "alterparam second = $second\n"
+        append text "alterparam settle = $settle\n"
+        append text "reset\n"
+        append text "tran 5p $stop $start 5p\n"
+        append text "let drive = -i(vdrive)\n"
+        append text "let tank_cm = 0.5 * (v(tank_p) + v(tank_n))\n"
+        foreach line $sums {
+            append text "$line\n"
+        }
+        append text "wrdata $name.dat drive tank_cm [join $columns]\n"
+        append text "rusage time\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc tables::varactor_deck {title header devices amplitude common stop} {
+    variable root
+    set text [join [list $title \
+        ".include $header" \
+        ".include $devices" \
+        ".include [file join $root benches model_varactor.spice]" \
+        ".param amplitude = $amplitude" \
+        ".param common = $common" \
+        ".save i(vdrive_p) i(vdrive_n)" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 5p $stop 0 5p" \
+        "let drive_p = -i(vdrive_p)" \
+        "let drive_n = -i(vdrive_n)" \
+        "wrdata varactor.dat drive_p drive_n" \
+        "rusage time" \
+        ".endc" \
+        ".end" \
+        ""] \n]
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+# Root of the total conductance over the probe amplitudes, by straight lines
+# between neighbouring probes
+proc tables::balance_amplitude {amplitudes conductances} {
+    foreach a0 [lrange $amplitudes 0 end-1] a1 [lrange $amplitudes 1 end] \
+            g0 [lrange $conductances 0 end-1] g1 [lrange $conductances 1 end] {
+        if {$g0 <= 0 && $g1 >= 0} {
+            return [expr {$a0 + ($a1 - $a0) * (0 - $g0) / ($g1 - $g0)}]
+        }
+    }
+    fail balance_amplitude "the tank's total conductance [join $conductances {, }] S\
+        does not cross zero between [lindex $amplitudes 0] and\
+        [lindex $amplitudes end] V"
+}
+
+proc tables::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Builds every table at one corner and sample. Returns the table text and
+# a dict of figures.
+proc tables::make {header netlist folder vdd corner seed} {
+    variable root
+    variable tunes
+    variable frequency
+    variable probe_settle
+    variable settle
+    variable switch_wait
+    variable hold
+    variable probes
+    variable amplitude_band
+    variable startup_ns
+
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set units [bank_units $text]
+    set varactors [varactor_cards $text]
+    set channel [open [file join $root spice clutank_inductor.spice]]
+    set inductor [inductor [read $channel]]
+    close $channel
+    set wire_cap [dict get $inductor capacitance]
+    set cpu 0.0
+
+    # tune step nearest mid-rail
+    set middle 0
+    foreach tune $tunes {
+        if {abs($tune - $vdd / 2.0) < abs([lindex $tunes $middle] - $vdd / 2.0)} {
+            set middle [lsearch -exact $tunes $tune]
+        }
+    }
+    lassign [window $middle $probe_settle] from to
+
+    # amplitude, where the core's conductance cancels the tank's loss
+    set settings {}
+    foreach amplitude $probes {
+        lappend settings [list probe_$amplitude $amplitude $amplitude_band \
+            $amplitude_band $probe_settle]
+    }
+    write_file [file join $folder amplitude.sp] [core_deck "model tables: amplitude" \
+        $header $netlist $settings [expr {$from - 0.1e-9}] [expr {$to + 0.1e-9}]]
+    set cpu [expr {$cpu + [run_ngspice $folder amplitude.sp]}]
+    set totals {}
+    foreach amplitude $probes {
+        set table [measure::read_table [file join $folder probe_$amplitude.dat]]
+        set times [measure::column $table time]
+        lassign [admittance $times [measure::column $table drive] $amplitude \
+            $frequency $from $to] conductance capacitance
+        set resonance [tank_frequency $inductor [expr {$capacitance + $wire_cap}]]
+        lappend totals [expr {$conductance + [inductor_conductance $inductor $resonance]}]
+    }
+    set amplitude [balance_amplitude $probes $totals]
+
+    # every unit on, then every unit off
+    set sweep [expr {[llength $tunes] * $hold}]
+    set again [expr {$settle + $sweep + $switch_wait}]
+    write_file [file join $folder bank.sp] [core_deck "model tables: bank" \
+        $header $netlist [list [list bank $amplitude 0 31 $settle]] \
+        $settle [expr {$again + $sweep}] $units]
+    set cpu [expr {$cpu + [run_ngspice $folder bank.sp]}]
+
+    set table [measure::read_table [file join $folder bank.dat]]
+    set times [measure::column $table time]
+    set drive [measure::column $table drive]
+    set common [measure::column $table tank_cm]
+    foreach state {on off} start [list $settle $again] {
+        set step 0
+        foreach tune $tunes {
+            lassign [window $step $start] from to
+            set weights [weights $times $frequency $from $to]
+            lappend total($state) [lindex [capacitance $weights $drive $amplitude \
+                $frequency] 1]
+            lappend commons [measure::average $times $common $from $to]
+            for {set index 0} {$index < [llength $units]} {incr index} {
+                lappend unit_cap($state,$index) [lindex [capacitance $weights \
+                    [measure::column $table unit_$index] $amplitude $frequency] 1]
+            }
+            incr step
+        }
+    }
+    set common [mean $commons]
+
+    # varactor pair alone, at the core's swing and common mode
+    set devices [file join $folder varactor_devices.spice]
+    write_file $devices [join [list "* varactor devices of the extracted core" \
+        ".subckt model_varactor tank_p tank_n tune" {*}$varactors ".ends model_varactor" ""] \n]
+    set varactor_settle 1e-9
+    write_file [file join $folder varactor.sp] [varactor_deck "model tables: varactor" \
+        $header $devices $amplitude $common \
+        [expr {$varactor_settle + [llength $tunes] * $hold}]]
+    set cpu [expr {$cpu + [run_ngspice $folder varactor.sp]}]
+    set table [measure::read_table [file join $folder varactor.dat]]
+    set times [measure::column $table time]
+    set step 0
+    foreach tune $tunes {
+        lassign [window $step $varactor_settle] from to
+        set p_cap [lindex [admittance $times [measure::column $table drive_p] \
+            $amplitude $frequency $from $to] 1]
+        set n_cap [lindex [admittance $times [measure::column $table drive_n] \
+            $amplitude $frequency $from $to] 1]
+        lappend varactor [expr {0.5 * ($p_cap - $n_cap)}]
+        incr step
+    }
+
+    # fixed part: each drive less its units and the varactor
+    set rests {}
+    foreach state {on off} {
+        set step 0
+        foreach tune $tunes {
+            set bank 0.0
+            for {set index 0} {$index < [llength $units]} {incr index} {
+                set bank [expr {$bank + [lindex $unit_cap($state,$index) $step]}]
+            }
+            lappend rests [expr {[lindex $total($state) $step] - $bank
+                - [lindex $varactor $step]}]
+            incr step
+        }
+    }
+    set fixed [expr {[mean $rests] + $wire_cap}]
+
+    # table file
+    set lines [list "# Clutank model tables, written by tcl/tables.tcl from the\
+        extracted core" "# capacitances differential, in farads"]
+    lappend lines [format "%-14s %s" corner $corner] [format "%-14s %s" seed $seed] \
+        [format "%-14s %s" vdd_v $vdd] \
+        [format "%-14s %.6g" inductance_h [dict get $inductor inductance]] \
+        [format "%-14s %.6g" series_ohm [dict get $inductor series]] \
+        [format "%-14s %.6g" fixed_f $fixed] \
+        [format "%-14s %.4f" amplitude_vpp [expr {2 * $amplitude}]] \
+        [format "%-14s %s" startup_ns $startup_ns] \
+        [format "%-14s %s" tune_v [join $tunes]] \
+        [format "%-14s %s" varactor_f [join [lmap value $varactor {format %.6g $value}]]]
+    set index 0
+    foreach unit $units {
+        lassign $unit bit
+        lappend lines [format "unit %2d %d %.6g %.6g" $index $bit \
+            [mean $unit_cap(on,$index)] [mean $unit_cap(off,$index)]]
+        lappend on_values [mean $unit_cap(on,$index)]
+        lappend off_values [mean $unit_cap(off,$index)]
+        incr index
+    }
+
+    set figures [dict create \
+        amplitude_vpp [expr {2 * $amplitude}] \
+        tank_cm_v $common \
+        fixed_ff [expr {1e15 * $fixed}] \
+        fixed_spread_ff [expr {1e15 * ([tcl::mathfunc::max {*}$rests]
+            - [tcl::mathfunc::min {*}$rests])}] \
+        unit_on_ff [expr {1e15 * [mean $on_values]}] \
+        unit_off_ff [expr {1e15 * [mean $off_values]}] \
+        varactor_low_ff [expr {1e15 * [lindex $varactor end]}] \
+        varactor_high_ff [expr {1e15 * [lindex $varactor 0]}] \
+        tables_cpu_s $cpu]
+    return [list "[join $lines \n]\n" $figures]
+}
