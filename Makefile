@@ -2,7 +2,8 @@
 # Makefile                  build, run and test the Clutank IP
 # ----------------------------------------------------------------------------
 
-RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv
+RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv \
+                   rtl/clutank_clock_buffer.sv
 CONFIGS          = $(wildcard signoff/*.toml)
 SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc

@@ -73,9 +73,19 @@ module clutank_counter (
   // Upper count
   // --------------------------------------------------------------------------
 
+  logic prescale_clock;
+
+  // The prescaler MSB drives its own clock buffer, where the flow declares the
+  // divided clock. A generated clock on the register's own output stops the
+  // clock tree builder.
+  clutank_clock_buffer clock_buffer (
+    .A (prescale[1]),
+    .X (prescale_clock)
+  );
+
   // The upper count advances on the falling edge of the prescaler MSB, which
   // is the 3-to-0 wrap, so {upper, prescale} is the plain edge count.
-  always_ff @(negedge prescale[1] or negedge count_reset_n) begin
+  always_ff @(negedge prescale_clock or negedge count_reset_n) begin
     if (!count_reset_n)
       upper <= 10'd0;
     else
