@@ -48,6 +48,7 @@ module clutank_counter (
 
   logic       gated_div4;
   logic       count_reset_n;
+  logic [1:0] ring;
   logic [1:0] prescale;
   logic [9:0] upper;
 
@@ -62,12 +63,17 @@ module clutank_counter (
   // run rises, so no gated edge comes near its recovery time.
   assign count_reset_n = div4_reset_n & ~clear_sync[1];
 
+  // The prescaler is a two-bit Johnson ring (00, 01, 11, 10), so no gate
+  // but an inverter lies between its registers at div4. Its MSB is already the
+  // binary MSB, and the LSB is decoded on the way to the reference domain.
   always_ff @(posedge gated_div4 or negedge count_reset_n) begin
     if (!count_reset_n)
-      prescale <= 2'b00;
+      ring <= 2'b00;
     else
-      prescale <= {prescale[1] ^ prescale[0], ~prescale[0]};
+      ring <= {ring[0], ~ring[1]};
   end
+
+  assign prescale = {ring[1], ring[1] ^ ring[0]};
 
   // --------------------------------------------------------------------------
   // Upper count
@@ -79,7 +85,7 @@ module clutank_counter (
   // divided clock. A generated clock on the register's own output stops the
   // clock tree builder.
   clutank_clock_buffer clock_buffer (
-    .A (prescale[1]),
+    .A (ring[1]),
     .X (prescale_clock)
   );
 
