@@ -9,7 +9,7 @@ SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
 CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 
-.PHONY: all build layout netlists test test-tcl test-logic signoff varactor crossings clean
+.PHONY: all build layout netlists test test-tcl test-logic signoff varactor crossings flow clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
@@ -64,6 +64,10 @@ varactor:
 crossings: build
 	signoff sim crossings/clutank_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) -j 8
+
+# routed calibration logic through the stock OpenROAD flow, slack at slow and fast
+flow:
+	tclsh flow/clutank_flow.tcl
 
 clean:
 	rm -rf build

@@ -60,9 +60,11 @@ covers it. Status gives the state of this revision.
        library corner.
      - high
      - Only a 2-bit prescaler at div4, gated at its source. The upper
-       count is clocked by its MSB.
-     - Flow slack rows (not built yet).
-     - open
+       count is clocked by its MSB through a clock buffer. The prescaler
+       is a Johnson ring, because a binary one with an xor2 in its loop
+       missed the slow corner (failure 12).
+     - Flow slack rows (make flow, run F1).
+     - fixed
    * - R6
      - The acknowledge was left out of the schedule, and a search with no
        div4 or a dropped enable can hang with hold high.

@@ -272,3 +272,42 @@ Fix
    Holding the common mode to the varactor's window over process needs a
    common-mode loop that senses the tank and sets the NMOS sources, with
    its own review and stability bench.
+
+12 Binary prescaler misses the slow corner
+------------------------------------------
+
+Symptom
+   With a binary prescaler, whose MSB register takes the xor2 of both bits,
+   the routed logic missed setup by 0.20 ns at ss_n40C_1v60 and by 0.06 ns
+   at ss_100C_1v60 (run F0). The logic testbench passed.
+Cause
+   At ss_n40C_1v60 a dfrtp_1 takes 0.77 ns from its clock to a falling Q
+   and needs 0.35 ns of setup for a falling D, which leaves 0.26 ns of the
+   1.379 ns period before the 5 % derate. The xor2 took 0.38 ns.
+Fix
+   A two-bit Johnson ring (00, 01, 11, 10), with only an inverter in its
+   loop. Its MSB equals the binary MSB, so the upper count is clocked as
+   before, and the LSB is decoded by an xor2 on the way to the reference
+   domain, whose crossing is bounded by a reference period. The ring's
+   setup slack is 0.16 ns at ss_n40C_1v60 (run F1).
+   tests/faults/flow_binary_prescaler.patch plants the binary prescaler
+   again.
+
+13 Balanced div4 tree fails the clock gate's enable check
+---------------------------------------------------------
+
+Symptom
+   With the flow's own clock tree, the second register of the run
+   synchronizer was clocked 0.30 ns after the clock gate, and the gate's
+   enable check missed by 0.13 ns at ss_n40C_1v60 (run F2).
+Cause
+   The tree builder treats the clock gate as a sink of its own and puts
+   the ungated registers behind two more clkbuf_16, to balance them with
+   the gated ones. No timed path joins the two groups, because the count
+   reset between them is bounded with the clock latency ignored.
+Fix
+   div4 and the gated div4 get no tree, and CTS_ARGS names only clk_ref
+   and the prescaler clock. The seven ungated registers and the gate's
+   clock pin sit on the div4 net itself, and the two ring registers on the
+   gate's output. The enable check then has 0.17 ns at ss_n40C_1v60
+   (run F1).

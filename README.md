@@ -31,9 +31,9 @@ extracted netlist.
                               band[4:0], hold, busy, done, error
 ```
 
-The real-number model, the logic's flow and the datasheet are still to
-come. signoff/pending lists each row that is not met and each part that is
-not built.
+The real-number model and the datasheet are still to come.
+signoff/pending lists each row that is not met and each part that is not
+built.
 
 ## 1 Results
 
@@ -64,7 +64,9 @@ rows are in signoff/pending.
 | bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | fast_cold | extracted core | W3 | met |
 | model rows, model_agreement | | not built | | model | | open |
 | logic_bench, logic_reset | | not built | | RTL | | open |
-| flow rows | | not built | | flow | | open |
+| flow_slack_slow | at least 0 ns | 0.061 ns | ss_n40C_1v60 library | routed logic | F1 | met |
+| flow_slack_fast | at least 0 ns | 0.062 ns | ff_n40C_1v95 library | routed logic | F1 | met |
+| flow_violations | at most 0 | 0 | | routed logic | F1 | met |
 
 The limit of bank_step_error is the project's own, in
 signoff/clutank_core.toml. At half an LSB every code step still lowers the
@@ -150,6 +152,9 @@ tcl/merge_fingers.tcl joins parallel fingers before simulation: tune_low at
 typical then took 123 CPU seconds instead of 974, and its lowest frequency
 moved by 0.02 %.
 
+`make flow` took 211 seconds of wall time on 2 cores (run F1), of which
+pin access and detailed routing took about two thirds.
+
 ### 1.2 Runs
 
 The figures in this README and in doc/failures.rst come from these runs.
@@ -169,6 +174,9 @@ with the core's sizes as parameters, on the schematic.
 | U1, U2 | startup at slow_cold, schematic, before and after the faster tail-gate slew |
 | X1 to X7 | the core's sizing, from the first AC-coupled cut to the committed sizes |
 | X8 to X10 | attempts at the crossing of fast process, 85 C and 1.62 V |
+| F0 | `make flow` with tests/faults/flow_binary_prescaler.patch applied |
+| F1 | `make flow` on 2 cores |
+| F2 | the flow of run F1 with CTS_ARGS empty, timed by flow/judge_corner.tcl |
 
 ## 2 Interface
 
@@ -216,6 +224,55 @@ which begins 400 ns after start, so the clamp's time constant must be
 The search ends at once with done and error, and band returns to 16, if no
 div4 edge arrives within 8 cycles of a window's start, or if the count's
 acknowledge does not return within 8 cycles of the window's end.
+
+### 3.1 Logic implementation
+
+clutank_cal runs in two clock domains. Only the prescaler and the
+synchronizers of clutank_counter run at div4, and the 10-bit upper count
+runs at a quarter of that rate. The clocks are given in the table below.
+
+| clock | source | period |
+|---|---|---|
+| clk_ref | port clk_ref | 25 ns |
+| div4 | port div4 | 1.379 ns, the top band at the fast corner |
+| gated_div4 | clock gate output (sky130_fd_sc_hd__dlclkp_1) | as div4 |
+| prescale_clock | clock buffer after the prescaler MSB (sky130_fd_sc_hd__clkbuf_1) | 4 x div4 |
+
+run gates div4 at the clock gate, and clear resets the prescaler. The
+prescaler is a two-bit Johnson ring, so only an inverter lies between its
+registers, and its MSB clocks the upper count on its falling edge. The
+count's LSB is decoded from the ring on its way to the reference domain.
+run, clear and the acknowledge cross through two-register synchronizers,
+and the count is read only after the acknowledge has fallen.
+
+flow/clutank_cal.sdc bounds each crossing with set_max_delay, with the
+clock latency ignored and no hold check. The bound is one div4 period for
+run, clear and the acknowledge, and one reference period for the count.
+The count reset from the div4 synchronizers changes only while the gated
+clock is stopped, so it is bounded by one div4 period and has no removal
+check. Every path carries a 5 % derate, early and late, on cells and nets.
+
+`make flow` takes the logic through OpenROAD-flow-scripts on sky130hd with
+a slow and a fast corner, then times the routed netlist and its extracted
+parasitics in OpenSTA with one library loaded at a time. The slow library
+is ss_n40C_1v60, where a dfrtp_1 is about 4 % slower than at ss_100C_1v60,
+and the fast one is ff_n40C_1v95. The script prints slow_slack_ns,
+fast_slack_ns (each the worse of setup and hold) and route_violations, and
+keeps its work in build/flow/, or in $SIGNOFF_DIR/flow under signoff. div4
+and the gated div4 get no clock tree (doc/failures.rst, entry 13).
+
+The routed logic of run F1 holds 962 cells in 8771 um2 on a die of 140.1 x
+140.1 um. Its slack is given in the table below.
+
+| slack (ns) | ss_n40C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| setup | 0.156 | 1.041 |
+| hold | 0.061 | 0.062 |
+
+The tightest setup path at the slow corner is the ring's own loop (0.156
+ns), followed by the run synchronizer into the acknowledge (0.160 ns) and
+into the clock gate's enable (0.168 ns). The tightest hold check at both corners is the removal of the
+reference-domain reset at the state machine's registers.
 
 ## 4 Core
 
@@ -271,6 +328,7 @@ The flow needs these tools on the path.
 | tclsh 8.6 with tcllib | measurement scripts and their tests |
 | SKY130 PDK (sky130A) in $PDK_ROOT | device models, the kit's flip-flop netlist and Magic's device generators |
 | Magic 8.3 and Netgen | the core's layout, its extraction and LVS, run by `make layout` and signoff |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys, OpenROAD, OpenSTA and KLayout | the calibration logic's flow, run by `make flow` |
 | KLayout's Python module ($PYTHON_EXE) | the picture of the drawn core, outside CI |
 
 Two commands do all the set-up and checking.
@@ -284,7 +342,8 @@ CI runs `.ci/run`, which installs its Debian packages, builds from source,
 calls `make test` and prints signoff/pending. Two targets run outside CI:
 `make varactor` sweeps the varactor's C-V bench over common mode and swing
 at the four corners, and `make crossings` runs the short benches at the
-crossings of the ranges (crossings/clutank_crossings.toml).
+crossings of the ranges (crossings/clutank_crossings.toml). `make flow`
+routes the calibration logic and prints its slack (section 3.1).
 
 ## 6 Contents
 
@@ -293,7 +352,8 @@ The repository holds these folders.
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; clutank_bank.spice is generated by gen_bank.tcl |
-| rtl/ | clutank_cal, clutank_counter and the clock gate in SystemVerilog |
+| rtl/ | clutank_cal, clutank_counter, the clock gate and the clock buffer in SystemVerilog |
+| flow/ | the logic's flow script, its ORFS settings and hooks, the SDC, the kit-cell views of the clock gate and buffer, and the per-corner timing script |
 | benches/ | one ngspice deck a bench, the fixture around clutank_vco and the d_cosim wrapper |
 | tcl/ | measurement procedures, the post scripts of the benches and the finger merge of the extraction |
 | layout/ | the Magic script that draws clutank_core |
