@@ -2,7 +2,8 @@
 # Makefile                  build, run and test the Clutank IP
 # ----------------------------------------------------------------------------
 
-RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv
+RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv \
+                   rtl/clutank_clock_buffer.sv
 CONFIGS          = $(wildcard signoff/*.toml)
 SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
@@ -10,7 +11,7 @@ CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 TABLES           = tests/cases/model/typical.tables
 FAST_TABLES      = tests/cases/model/fast_cold.tables
 
-.PHONY: all build layout netlists test test-tcl test-logic model model-tables signoff varactor crossings clean
+.PHONY: all build layout netlists test test-tcl test-logic model model-tables signoff varactor crossings flow clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
@@ -81,6 +82,10 @@ varactor:
 crossings: build
 	signoff sim crossings/clutank_crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) -j 8
+
+# routed calibration logic through the stock OpenROAD flow, slack at slow and fast
+flow:
+	tclsh flow/clutank_flow.tcl
 
 clean:
 	rm -rf build
