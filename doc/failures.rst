@@ -347,3 +347,24 @@ Cause
 Fix
    One more amplitude cycle, so that hold leads the first count by 16
    reference cycles. done now rises 341 cycles (8.525 us) after start.
+
+16 Neighbour check stricter than the count
+------------------------------------------
+
+Symptom
+   With the typical tables of the model, the logic testbench case
+   sweep_2420mhz kept band 18 where band 17 lies 3.5 MHz nearer at
+   vdd/2, and the case failed (case sweep_2420mhz, listed as a miss).
+Cause
+   The testbench accepted the neighbour only when the two bands lay
+   within one count (3.33 MHz) of the same distance from the target. Each
+   of the two compared counts is quantized by up to one count, so band 17
+   counted 723 and band 18 counted 729 against 726, and the tie went to
+   band 18 as the search is meant to break it. The search's budget in
+   each band is half a step plus one count on each compared count.
+Fix
+   The testbench accepts the neighbour within two counts, and the tune
+   rows of the model judge whether the band kept can still reach its
+   target. The case passes with the typical and fast_cold tables of the
+   model (tests/logic.tcl on the tables that make model-tables copied,
+   run M2).
