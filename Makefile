@@ -11,7 +11,7 @@ CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 TABLES           = tests/cases/model/typical.tables
 FAST_TABLES      = tests/cases/model/fast_cold.tables
 
-.PHONY: all build layout netlists test test-tcl test-logic model model-tables signoff varactor crossings flow clean
+.PHONY: all build layout netlists test test-tcl test-logic model model-tables plots signoff varactor crossings flow clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
@@ -54,6 +54,33 @@ model-tables: build
 	      cat build/signoff/clutank.sim.model/spec/model/$$corner/clutank.tables; \
 	    } > tests/cases/model/$$corner.tables; \
 	done
+
+# datasheet plots from the runs of make test and make model-tables, outside CI
+SPEC_RUNS        = build/signoff/clutank/spec
+MODEL_RUN        = build/signoff/clutank.sim.model/spec/model/typical
+PLOT_RUN         = CI1
+MODEL_PLOT_RUN   = M2
+PLOT_DATA        = build/plots
+
+plots:
+	mkdir -p $(PLOT_DATA)
+	tclsh doc/plots/plot_data.tcl curves $(MODEL_RUN)/runner.txt $(PLOT_DATA)/curves.dat
+	tclsh doc/plots/plot_data.tcl kvco 1.8 $(PLOT_DATA)/kvco.dat \
+	    $(SPEC_RUNS)/tune_low/typical 0 $(SPEC_RUNS)/tune_mid/typical 16 \
+	    $(SPEC_RUNS)/tune_high/typical 31
+	for corner in slow_hot slow_cold; do \
+	    for band in 0 31; do \
+	        tclsh doc/plots/plot_data.tcl envelope 1.62 $(PLOT_DATA)/startup_$${corner}_$$band.dat \
+	            $(SPEC_RUNS)/startup/$$corner $$band || exit 1; \
+	    done; \
+	done
+	gnuplot -e "data='$(PLOT_DATA)/curves.dat'; out='doc/tuning_curves.png'; run='$(MODEL_PLOT_RUN)'" \
+	    doc/plots/tuning_curves.gp
+	gnuplot -e "data='$(PLOT_DATA)/kvco.dat'; out='doc/kvco.png'; run='$(PLOT_RUN)'" \
+	    doc/plots/kvco.gp
+	gnuplot -e "hot0='$(PLOT_DATA)/startup_slow_hot_0.dat'; hot31='$(PLOT_DATA)/startup_slow_hot_31.dat'; \
+	    cold0='$(PLOT_DATA)/startup_slow_cold_0.dat'; cold31='$(PLOT_DATA)/startup_slow_cold_31.dat'; \
+	    out='doc/startup.png'; run='$(PLOT_RUN)'" doc/plots/startup.gp
 
 signoff: build
 	@for config in $(SIGNOFF); do \
