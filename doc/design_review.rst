@@ -69,9 +69,11 @@ covers it. Status gives the state of this revision.
      - The acknowledge was left out of the schedule, and a search with no
        div4 or a dropped enable can hang with hold high.
      - medium
-     - 54 cycles per trial, 8.5 us to done. Timeouts on the first edge and
-       on the acknowledge end with done and error.
-     - Logic testbench cases with div4 held low and an interrupted search.
+     - 54 cycles per trial, done 341 cycles (8.525 us) after start.
+       Timeouts on the first edge and on the acknowledge end with done
+       and error.
+     - logic_bench cases with div4 held low and an interrupted search,
+       logic_reset.
      - fixed
    * - R7
      - A MIM pad for the fixed capacitance puts band 31 below 2.60 GHz at
@@ -97,7 +99,10 @@ covers it. Status gives the state of this revision.
      - Faults aim at short rows. The system bench has a 20-minute ceiling
        of one core per corner, which it misses with the extracted core
        (README, section 1.1).
-     - The divider fault. Run times in the README.
+     - The divider fault aims at divider_top_band, the model fault at
+       model_tune_low (32 model runs, each making its own tables), the
+       logic fault at logic_bench and the prescaler fault at
+       flow_slack_slow. Run times in the README.
      - fixed for faults, ceiling open
    * - R10
      - A step of negative gain inside the window (inversion at the top)
@@ -108,7 +113,8 @@ covers it. Status gives the state of this revision.
        AC-coupled core holds every step positive at the four corners
        (failure 8), but the last step collapses at fast process, 85 C
        and 1.62 V (failure 11).
-     - tcltest case with a reversed last step, kvco_ratio rows, make
+     - tcltest cases with a reversed last step, for the tune benches and
+       for the model's tuning curves, kvco_ratio rows, model rows, make
        crossings.
      - fixed at the corners, crossing open
    * - R11
@@ -129,8 +135,10 @@ covers it. Status gives the state of this revision.
        the 400 ns wait this bounds the clamp's time constant to 100 ns,
        a rule given in the README's calibration section.
      - system bench starts the tune from 0 V through the 500 ohm clamp.
-       The model's clamp term is not built yet.
-     - fixed in the rule, model open
+       The model's clamp has its own time constant, and logic_bench
+       checks the tune at the first count with a 100 ns clamp, and that a
+       300 ns clamp is caught (failure 15).
+     - fixed
    * - R13
      - Window settings of 16, 24 and 32 cycles break the tune-range budget
        made for 48.
