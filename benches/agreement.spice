@@ -1,15 +1,16 @@
 * ----------------------------------------------------------------------------
 * agreement.spice           oscillator at one tune through four bands
 * ----------------------------------------------------------------------------
-* The first band holds 400 ns and each later one 200 ns, because the swing
-* moves vbp and the PMOS gates with a time constant near 130 ns.
+* The swing moves vbp and the PMOS gates with a time constant near 130 ns,
+* and the step to band 31 moves the swing most, so band 31 holds 500 ns and
+* the bands before it 400, 300 and 300 ns. Each is measured over its last
+* 100 ns.
 
 .param tune_level = 0.9
-.param first_hold = 400n  hold = 200n
 
-.param t1 = {first_hold}
-.param t2 = {t1 + hold}
-.param t3 = {t2 + hold}
+.param t1 = 400n
+.param t2 = {t1 + 300n}
+.param t3 = {t2 + 300n}
 
 xfixture  vdd  en  out_p  div4  fixture
 

@@ -9,11 +9,13 @@
 * The swing shifts vbp and the PMOS gates through the gate resistors with a
 * time constant near 130 ns, which moves the tank's capacitance by about 1%.
 * The first tune sweep therefore waits 300 ns, which leaves about 3 fF of
-* it, and the sweep after the band switch 50 ns more.
+* it. The swing steps to the second band's own at the band switch, and the
+* second sweep waits 150 ns more, because only that step's part of the
+* shift is left to settle.
 
-.param amplitude = 0.8  frequency = 2.45g
+.param amplitude = 0.8  second_amplitude = 0.8  frequency = 2.45g
 .param first = 0  second = 31
-.param settle = 300n  hold = 2.5n  switch_wait = 50n
+.param settle = 300n  hold = 2.5n  switch_wait = 150n
 
 .param sweep = {9 * hold}
 .param switch = {settle + sweep}
@@ -74,5 +76,9 @@ cwire_on    out_n  0  10f
 cinput_p    out_p  0  16f
 cinput_n    out_n  0  16f
 
-* tank voltage
-vdrive    tank_p    tank_n    sin(0 {amplitude} {frequency})
+* tank voltage, its amplitude ramped over 1 ns at the band switch
+.param omega = {6.283185307179586 * frequency}
+vdrive    tank_p    drive     0
+bdrive    drive     tank_n    v = ({amplitude} + ({second_amplitude} - {amplitude})
++                                  * min(max((time - {switch}) / 1e-9, 0), 1))
++                                 * sin({omega} * time)

@@ -368,3 +368,37 @@ Fix
    target. The case passes with the typical and fast_cold tables of the
    model (tests/logic.tcl on the tables that make model-tables copied,
    run M2).
+
+17 Model off by 0.53% in band 31 at fast_cold
+---------------------------------------------
+
+Symptom
+   model_agreement missed at fast_cold with 0.531%, the model putting
+   band 31 at 2.7275 GHz and the core at 2.7131 GHz. The error in band 31
+   went from +0.53% at fast_cold to -0.36% at slow_cold, and stayed
+   within 0.26% in the other bands (run M1, ``signoff sim`` of the model
+   and agreement benches at the four corners).
+Cause
+   Two parts. The tables were taken at band 16's amplitude, but the swing
+   grows from band 0 to band 31 (2.65 to 3.04 Vpp at fast_cold, 1.51 to
+   2.24 Vpp at slow_cold), and the core's own capacitance and the
+   varactor's follow the swing. Tables taken at band 31's amplitude put
+   band 31 within 0.14% of the core at both corners. The agreement bench
+   also measured band 31 from 100 to 200 ns after the band switch, while
+   its frequency still rose by 0.08 to 0.17% every 50 ns at the slow
+   corners, because the swing moves vbp and the PMOS gates with a time
+   constant near 130 ns.
+Fix
+   The tables hold the fixed part, the amplitude and the varactor at
+   band 0 with every unit on and at band 31 with every unit off, each at
+   its own amplitude, and the model takes both between their two ends by
+   the band code. The drive steps to band 31's amplitude at the band
+   switch and waits 150 ns before the second sweep. The agreement bench
+   holds band 31 for 500 ns. The largest error is then 0.46% in band 31
+   at slow_hot, 0.24% at slow_cold, 0.16% at fast_cold and 0.06% at
+   typical (run A2, the agreement bench at the four corners). At slow_hot
+   the model lies 0.16 to 0.46% below the core in every band. The
+   amplitude from the probes is 14% below the oscillator's there in band
+   0 (1.10 against 1.28 Vpp), because the probes settle for 6 ns, before
+   the swing has moved the bias. The tables now cost about 140 CPU
+   seconds a corner and seed instead of 87.

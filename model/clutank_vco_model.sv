@@ -36,22 +36,27 @@ module clutank_vco_model #(
   real   half_vdd;
   real   inductance;
   real   series_resistance;
-  real   fixed_capacitance;
-  real   amplitude_vpp;
+  real   fixed_bottom;
+  real   fixed_top;
+  real   amplitude_bottom_vpp;
+  real   amplitude_top_vpp;
   real   startup_ns;
 
   int    points;
-  real   tune_points     [MAX_POINTS];
-  real   varactor_points [MAX_POINTS];
-  int    varactor_count;
+  real   tune_points    [MAX_POINTS];
+  real   varactor_bottom[MAX_POINTS];
+  real   varactor_top   [MAX_POINTS];
+  int    bottom_count;
+  int    top_count;
   int    unit_bit        [UNITS];
   real   unit_on         [UNITS];
   real   unit_off        [UNITS];
   bit    unit_seen       [UNITS];
   real   tank_capacitance[32];
+  real   top_share       [32];
   real   damping;
 
-  localparam int KEYS = 10;
+  localparam int KEYS = 13;
 
   string key_names       [KEYS];
   bit    key_seen        [KEYS];
@@ -63,10 +68,15 @@ module clutank_vco_model #(
   // Tank equation
   // --------------------------------------------------------------------------
 
+  // The swing grows from band 0 to band 31, and the varactor's capacitance
+  // under it is taken between the tables at the two end bands by the code.
   // Procedural loops are slow in vvp, so a table on an even grid is
   // indexed directly and only an uneven one is searched.
-  function automatic real varactor(input real volts);
-    int segment;
+  function automatic real varactor(input int code, input real volts);
+    int  segment;
+    real fraction;
+    real bottom;
+    real top;
     if (even_grid) begin
       segment = $rtoi($floor((volts - tune_points[0]) / grid_step));
       if (segment < 0)
@@ -78,17 +88,20 @@ module clutank_vco_model #(
       while (segment < points - 2 && volts >= tune_points[segment + 1])
         segment++;
     end
-    return varactor_points[segment]
-         + (varactor_points[segment + 1] - varactor_points[segment])
-         * (volts - tune_points[segment])
-         / (tune_points[segment + 1] - tune_points[segment]);
+    fraction = (volts - tune_points[segment])
+             / (tune_points[segment + 1] - tune_points[segment]);
+    bottom   = varactor_bottom[segment]
+             + (varactor_bottom[segment + 1] - varactor_bottom[segment]) * fraction;
+    top      = varactor_top[segment]
+             + (varactor_top[segment + 1] - varactor_top[segment]) * fraction;
+    return bottom + (top - bottom) * top_share[code];
   endfunction
 
-  // tank_capacitance holds fixed_f and the bank, damping (R/L)^2
+  // tank_capacitance holds the fixed part and the bank, damping (R/L)^2
   function automatic real frequency_at(input int code, input real volts);
     real capacitance;
     real omega_squared;
-    capacitance   = tank_capacitance[code] + varactor(volts);
+    capacitance   = tank_capacitance[code] + varactor(code, volts);
     omega_squared = 1.0 / (inductance * capacitance) - damping;
     if (capacitance <= 0.0 || omega_squared <= 0.0)
       $fatal(1, "clutank_vco_model: no oscillation in band %0d at %.3f V (C = %g F)",
@@ -211,10 +224,11 @@ module clutank_vco_model #(
     if (file == 0)
       $fatal(1, "clutank_vco_model: cannot open %s", path);
 
-    line_number    = 0;
-    units_read     = 0;
-    points         = 0;
-    varactor_count = 0;
+    line_number  = 0;
+    units_read   = 0;
+    points       = 0;
+    bottom_count = 0;
+    top_count    = 0;
     for (int unit = 0; unit < UNITS; unit++)
       unit_seen[unit] = 1'b0;
     for (int name = 0; name < KEYS; name++)
@@ -261,19 +275,23 @@ module clutank_vco_model #(
         $fatal(1, "clutank_vco_model: %s line %0d: %s given twice", path, line_number, key);
       key_seen[slot] = 1'b1;
 
-      if (key == "tune_v" || key == "varactor_f") begin
+      if (key == "tune_v" || key == "varactor_band0_f" || key == "varactor_band31_f") begin
         if (words.size() - 1 > MAX_POINTS)
           $fatal(1, "clutank_vco_model: %s line %0d: more than %0d points",
                  path, line_number, MAX_POINTS);
         for (int point = 1; point < words.size(); point++)
           if (key == "tune_v")
             tune_points[point - 1] = number(line_number, point);
+          else if (key == "varactor_band0_f")
+            varactor_bottom[point - 1] = number(line_number, point);
           else
-            varactor_points[point - 1] = number(line_number, point);
+            varactor_top[point - 1] = number(line_number, point);
         if (key == "tune_v")
           points = words.size() - 1;
+        else if (key == "varactor_band0_f")
+          bottom_count = words.size() - 1;
         else
-          varactor_count = words.size() - 1;
+          top_count = words.size() - 1;
         continue;
       end
 
@@ -281,14 +299,16 @@ module clutank_vco_model #(
         $fatal(1, "clutank_vco_model: %s line %0d: %s takes one value, not %0d",
                path, line_number, key, words.size() - 1);
       case (slot)
-        0: corner            = words[1];
-        1: seed              = whole(line_number, 1);
-        2: vdd               = number(line_number, 1);
-        3: inductance        = number(line_number, 1);
-        4: series_resistance = number(line_number, 1);
-        5: fixed_capacitance = number(line_number, 1);
-        6: amplitude_vpp     = number(line_number, 1);
-        7: startup_ns        = number(line_number, 1);
+        0:  corner               = words[1];
+        1:  seed                 = whole(line_number, 1);
+        2:  vdd                  = number(line_number, 1);
+        3:  inductance           = number(line_number, 1);
+        4:  series_resistance    = number(line_number, 1);
+        5:  startup_ns           = number(line_number, 1);
+        6:  fixed_bottom         = number(line_number, 1);
+        7:  amplitude_bottom_vpp = number(line_number, 1);
+        8:  fixed_top            = number(line_number, 1);
+        9:  amplitude_top_vpp    = number(line_number, 1);
       endcase
     end
     $fclose(file);
@@ -303,15 +323,15 @@ module clutank_vco_model #(
     if (units_read != UNITS)
       $fatal(1, "clutank_vco_model: %s holds %0d unit lines, the bank has %0d",
              path, units_read, UNITS);
-    if (points < 2 || varactor_count != points)
-      $fatal(1, "clutank_vco_model: %s holds %0d tune_v points and %0d varactor_f points",
-             path, points, varactor_count);
+    if (points < 2 || bottom_count != points || top_count != points)
+      $fatal(1, "clutank_vco_model: %s holds %0d tune_v points, %0d varactor_band0_f and %0d varactor_band31_f points",
+             path, points, bottom_count, top_count);
     for (int point = 1; point < points; point++)
       if (tune_points[point] <= tune_points[point - 1])
         $fatal(1, "clutank_vco_model: %s: tune_v does not rise at point %0d", path, point);
     if (vdd <= 0.0 || inductance <= 0.0 || series_resistance < 0.0
-        || fixed_capacitance <= 0.0 || startup_ns < 0.0)
-      $fatal(1, "clutank_vco_model: %s: vdd_v, inductance_h, fixed_f must be positive and series_ohm, startup_ns not negative",
+        || fixed_bottom <= 0.0 || fixed_top <= 0.0 || startup_ns < 0.0)
+      $fatal(1, "clutank_vco_model: %s: vdd_v, inductance_h and the fixed capacitance must be positive and series_ohm, startup_ns not negative",
              path);
 
     grid_step = (tune_points[points - 1] - tune_points[0]) / (points - 1);
@@ -320,9 +340,11 @@ module clutank_vco_model #(
       if ($abs(tune_points[point] - tune_points[0] - point * grid_step) > 1.0e-9 * grid_step)
         even_grid = 1'b0;
 
-    // Fixed and bank capacitance for every code
+    // Fixed and bank capacitance for every code, the fixed part taken
+    // between its two end bands like the varactor
     for (int code = 0; code < 32; code++) begin
-      tank_capacitance[code] = fixed_capacitance;
+      top_share[code]        = code / 31.0;
+      tank_capacitance[code] = fixed_bottom + (fixed_top - fixed_bottom) * top_share[code];
       for (int unit = 0; unit < UNITS; unit++)
         tank_capacitance[code] += code[unit_bit[unit]] ? unit_off[unit] : unit_on[unit];
     end
@@ -331,8 +353,9 @@ module clutank_vco_model #(
   endtask
 
   initial begin
-    key_names = '{"corner", "seed", "vdd_v", "inductance_h", "series_ohm",
-                  "fixed_f", "amplitude_vpp", "startup_ns", "tune_v", "varactor_f"};
+    key_names = '{"corner", "seed", "vdd_v", "inductance_h", "series_ohm", "startup_ns",
+                  "fixed_band0_f", "amplitude_band0_vpp", "fixed_band31_f",
+                  "amplitude_band31_vpp", "tune_v", "varactor_band0_f", "varactor_band31_f"};
     read_tables();
     loaded = 1'b1;
   end
@@ -426,6 +449,10 @@ module clutank_vco_model #(
       end else begin
         step_tune = tune_at(step_start_ns);
         moving    = $abs(step_tune - step_goal) > SETTLED_V;
+
+        // the clamp snaps to its goal within SETTLED_V, and so does the tank
+        if (!moving)
+          step_tune = step_goal;
       end
 
       // tune moving, one short step by the midpoint rule

@@ -11,7 +11,7 @@ namespace eval agreement {
     variable bands      {0 15 16 31}
 
     # segment ends in the deck, and the stretch of each that is measured
-    variable ends       {400e-9 600e-9 800e-9 1000e-9}
+    variable ends       {400e-9 700e-9 1000e-9 1500e-9}
     variable measured   100e-9
     variable record     300e-9
 }

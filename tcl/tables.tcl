@@ -15,14 +15,14 @@ namespace eval tables {
     # The capacitance needs the slow bias shift settled (model_drive.spice).
     variable probe_settle 6e-9
     variable settle       300e-9
-    variable switch_wait  50e-9
+    variable switch_wait  150e-9
 
-    # Probe amplitudes span 1 to 3 Vpp, the swing the core reaches over
-    # the bands and corners.
-    variable probes    {0.5 1.0 1.5}
-
-    # Band 16 sets the amplitude, bands 0 and 31 put every unit on and off
-    variable amplitude_band 16
+    # The swing grows from band 0 to band 31, and the fixed and varactor
+    # capacitance move with it, so both are taken at each end band's own
+    # amplitude. Each end's probes span the swing that band reaches over
+    # the corners, 1.4 to 2.7 Vpp in band 0 and 2.0 to 3.1 Vpp in band 31.
+    variable ends      {0 31}
+    variable probes    {0 {0.5 1.0 1.5} 31 {0.8 1.3 1.8}}
 
     # The settling row's limit, which the startup bench holds on transistors
     variable startup_ns 300
@@ -425,8 +425,9 @@ proc tables::core_deck {title header netlist settings start stop {units {}}} {
     append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     foreach setting $settings {
-        lassign $setting name amplitude first second settle
+        lassign $setting name amplitude second_amplitude first second settle
         append text "alterparam amplitude = $amplitude\n"
+        append text "alterparam second_amplitude = $second_amplitude\n"
         append text "alterparam first = $first\n"
         append text "alterparam second = $second\n"
         append text "alterparam settle = $settle\n"
@@ -444,7 +445,7 @@ proc tables::core_deck {title header netlist settings start stop {units {}}} {
     return $text
 }
 
-proc tables::varactor_deck {title header devices amplitude common stop} {
+proc tables::varactor_deck {title header devices amplitude common stop name} {
     variable root
     set text [join [list $title \
         ".include $header" \
@@ -460,7 +461,7 @@ proc tables::varactor_deck {title header devices amplitude common stop} {
         "tran 5p $stop 0 5p" \
         "let drive_p = -i(vdrive_p)" \
         "let drive_n = -i(vdrive_n)" \
-        "wrdata varactor.dat drive_p drive_n" \
+        "wrdata $name.dat drive_p drive_n" \
         "rusage time" \
         ".endc" \
         ".end" \
@@ -500,8 +501,8 @@ proc tables::make {header netlist folder vdd corner seed} {
     variable settle
     variable switch_wait
     variable hold
+    variable ends
     variable probes
-    variable amplitude_band
     variable startup_ns
 
     set channel [open $netlist]
@@ -524,39 +525,49 @@ proc tables::make {header netlist folder vdd corner seed} {
     }
     lassign [window $middle $probe_settle] from to
 
-    # amplitude, where the core's conductance cancels the tank's loss
+    # amplitude of each end band, where the core's conductance cancels the
+    # tank's loss
     set settings {}
-    foreach amplitude $probes {
-        lappend settings [list probe_$amplitude $amplitude $amplitude_band \
-            $amplitude_band $probe_settle]
+    foreach band $ends {
+        foreach amplitude [dict get $probes $band] {
+            lappend settings [list probe_${band}_$amplitude $amplitude $amplitude \
+                $band $band $probe_settle]
+        }
     }
     write_file [file join $folder amplitude.sp] [core_deck "model tables: amplitude" \
         $header $netlist $settings [expr {$from - 0.1e-9}] [expr {$to + 0.1e-9}]]
     set cpu [expr {$cpu + [run_ngspice $folder amplitude.sp]}]
-    set totals {}
-    foreach amplitude $probes {
-        set table [measure::read_table [file join $folder probe_$amplitude.dat]]
-        set times [measure::column $table time]
-        lassign [admittance $times [measure::column $table drive] $amplitude \
-            $frequency $from $to] conductance capacitance
-        set resonance [tank_frequency $inductor [expr {$capacitance + $wire_cap}]]
-        lappend totals [expr {$conductance + [inductor_conductance $inductor $resonance]}]
+    foreach band $ends {
+        set totals {}
+        foreach amplitude [dict get $probes $band] {
+            set table [measure::read_table [file join $folder probe_${band}_$amplitude.dat]]
+            set times [measure::column $table time]
+            lassign [admittance $times [measure::column $table drive] $amplitude \
+                $frequency $from $to] conductance capacitance
+            set resonance [tank_frequency $inductor [expr {$capacitance + $wire_cap}]]
+            lappend totals [expr {$conductance + [inductor_conductance $inductor $resonance]}]
+        }
+        dict set swing $band [balance_amplitude [dict get $probes $band] $totals]
     }
-    set amplitude [balance_amplitude $probes $totals]
 
-    # every unit on, then every unit off
+    # every unit on in band 0, then every unit off in band 31, each at its
+    # own amplitude
+    set states [list on 0 $settle off 31 [expr {$settle + [llength $tunes] * $hold
+        + $switch_wait}]]
     set sweep [expr {[llength $tunes] * $hold}]
-    set again [expr {$settle + $sweep + $switch_wait}]
+    set again [lindex $states end]
     write_file [file join $folder bank.sp] [core_deck "model tables: bank" \
-        $header $netlist [list [list bank $amplitude 0 31 $settle]] \
-        $settle [expr {$again + $sweep}] $units]
+        $header $netlist [list [list bank [dict get $swing 0] [dict get $swing 31] \
+        0 31 $settle]] $settle [expr {$again + $sweep}] $units]
     set cpu [expr {$cpu + [run_ngspice $folder bank.sp]}]
 
     set table [measure::read_table [file join $folder bank.dat]]
     set times [measure::column $table time]
     set drive [measure::column $table drive]
     set common [measure::column $table tank_cm]
-    foreach state {on off} start [list $settle $again] {
+    foreach {state band start} $states {
+        set amplitude [dict get $swing $band]
+        set commons {}
         set step 0
         foreach tune $tunes {
             lassign [window $step $start] from to
@@ -570,34 +581,39 @@ proc tables::make {header netlist folder vdd corner seed} {
             }
             incr step
         }
+        dict set centre $band [mean $commons]
     }
-    set common [mean $commons]
 
-    # varactor pair alone, at the core's swing and common mode
+    # varactor pair alone, at each end band's swing and common mode
     set devices [file join $folder varactor_devices.spice]
     write_file $devices [join [list "* varactor devices of the extracted core" \
         ".subckt model_varactor tank_p tank_n tune" {*}$varactors ".ends model_varactor" ""] \n]
     set varactor_settle 1e-9
-    write_file [file join $folder varactor.sp] [varactor_deck "model tables: varactor" \
-        $header $devices $amplitude $common \
-        [expr {$varactor_settle + [llength $tunes] * $hold}]]
-    set cpu [expr {$cpu + [run_ngspice $folder varactor.sp]}]
-    set table [measure::read_table [file join $folder varactor.dat]]
-    set times [measure::column $table time]
-    set step 0
-    foreach tune $tunes {
-        lassign [window $step $varactor_settle] from to
-        set p_cap [lindex [admittance $times [measure::column $table drive_p] \
-            $amplitude $frequency $from $to] 1]
-        set n_cap [lindex [admittance $times [measure::column $table drive_n] \
-            $amplitude $frequency $from $to] 1]
-        lappend varactor [expr {0.5 * ($p_cap - $n_cap)}]
-        incr step
+    foreach band $ends {
+        set amplitude [dict get $swing $band]
+        write_file [file join $folder varactor_$band.sp] [varactor_deck \
+            "model tables: varactor, band $band" $header $devices $amplitude \
+            [dict get $centre $band] [expr {$varactor_settle + [llength $tunes] * $hold}] \
+            varactor_$band]
+        set cpu [expr {$cpu + [run_ngspice $folder varactor_$band.sp]}]
+        set table [measure::read_table [file join $folder varactor_$band.dat]]
+        set times [measure::column $table time]
+        set step 0
+        foreach tune $tunes {
+            lassign [window $step $varactor_settle] from to
+            set p_cap [lindex [admittance $times [measure::column $table drive_p] \
+                $amplitude $frequency $from $to] 1]
+            set n_cap [lindex [admittance $times [measure::column $table drive_n] \
+                $amplitude $frequency $from $to] 1]
+            lappend varactor($band) [expr {0.5 * ($p_cap - $n_cap)}]
+            incr step
+        }
     }
 
-    # fixed part: each drive less its units and the varactor
-    set rests {}
-    foreach state {on off} {
+    # fixed part of each end: its drive less its units and its varactor
+    set spread 0.0
+    foreach {state band start} $states {
+        set rests {}
         set step 0
         foreach tune $tunes {
             set bank 0.0
@@ -605,24 +621,31 @@ proc tables::make {header netlist folder vdd corner seed} {
                 set bank [expr {$bank + [lindex $unit_cap($state,$index) $step]}]
             }
             lappend rests [expr {[lindex $total($state) $step] - $bank
-                - [lindex $varactor $step]}]
+                - [lindex $varactor($band) $step]}]
             incr step
         }
+        set fixed($band) [expr {[mean $rests] + $wire_cap}]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$rests]
+            - [tcl::mathfunc::min {*}$rests])}]
     }
-    set fixed [expr {[mean $rests] + $wire_cap}]
 
     # table file
     set lines [list "# Clutank model tables, written by tcl/tables.tcl from the\
         extracted core" "# capacitances differential, in farads"]
-    lappend lines [format "%-14s %s" corner $corner] [format "%-14s %s" seed $seed] \
-        [format "%-14s %s" vdd_v $vdd] \
-        [format "%-14s %.6g" inductance_h [dict get $inductor inductance]] \
-        [format "%-14s %.6g" series_ohm [dict get $inductor series]] \
-        [format "%-14s %.6g" fixed_f $fixed] \
-        [format "%-14s %.4f" amplitude_vpp [expr {2 * $amplitude}]] \
-        [format "%-14s %s" startup_ns $startup_ns] \
-        [format "%-14s %s" tune_v [join $tunes]] \
-        [format "%-14s %s" varactor_f [join [lmap value $varactor {format %.6g $value}]]]
+    lappend lines [format "%-20s %s" corner $corner] [format "%-20s %s" seed $seed] \
+        [format "%-20s %s" vdd_v $vdd] \
+        [format "%-20s %.6g" inductance_h [dict get $inductor inductance]] \
+        [format "%-20s %.6g" series_ohm [dict get $inductor series]] \
+        [format "%-20s %s" startup_ns $startup_ns]
+    foreach band $ends {
+        lappend lines [format "%-20s %.6g" fixed_band${band}_f $fixed($band)] \
+            [format "%-20s %.4f" amplitude_band${band}_vpp [expr {2 * [dict get $swing $band]}]]
+    }
+    lappend lines [format "%-20s %s" tune_v [join $tunes]]
+    foreach band $ends {
+        lappend lines [format "%-20s %s" varactor_band${band}_f \
+            [join [lmap value $varactor($band) {format %.6g $value}]]]
+    }
     set index 0
     foreach unit $units {
         lassign $unit bit
@@ -633,16 +656,17 @@ proc tables::make {header netlist folder vdd corner seed} {
         incr index
     }
 
-    set figures [dict create \
-        amplitude_vpp [expr {2 * $amplitude}] \
-        tank_cm_v $common \
-        fixed_ff [expr {1e15 * $fixed}] \
-        fixed_spread_ff [expr {1e15 * ([tcl::mathfunc::max {*}$rests]
-            - [tcl::mathfunc::min {*}$rests])}] \
-        unit_on_ff [expr {1e15 * [mean $on_values]}] \
-        unit_off_ff [expr {1e15 * [mean $off_values]}] \
-        varactor_low_ff [expr {1e15 * [lindex $varactor end]}] \
-        varactor_high_ff [expr {1e15 * [lindex $varactor 0]}] \
-        tables_cpu_s $cpu]
+    set figures [dict create]
+    foreach band $ends {
+        dict set figures amplitude_band${band}_vpp [expr {2 * [dict get $swing $band]}]
+        dict set figures tank_cm_band${band}_v [dict get $centre $band]
+        dict set figures fixed_band${band}_ff [expr {1e15 * $fixed($band)}]
+        dict set figures varactor_band${band}_low_ff [expr {1e15 * [lindex $varactor($band) end]}]
+        dict set figures varactor_band${band}_high_ff [expr {1e15 * [lindex $varactor($band) 0]}]
+    }
+    dict set figures fixed_spread_ff [expr {1e15 * $spread}]
+    dict set figures unit_on_ff [expr {1e15 * [mean $on_values]}]
+    dict set figures unit_off_ff [expr {1e15 * [mean $off_values]}]
+    dict set figures tables_cpu_s $cpu
     return [list "[join $lines \n]\n" $figures]
 }

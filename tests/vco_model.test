@@ -62,9 +62,9 @@ proc load_tables {path} {
     return $tables
 }
 
-proc varactor {tables tune} {
+proc varactor {tables key tune} {
     set tunes [dict get $tables tune_v]
-    set values [dict get $tables varactor_f]
+    set values [dict get $tables $key]
     set last [expr {[llength $tunes] - 2}]
     set index 0
     while {$index < $last && $tune >= [lindex $tunes $index+1]} {
@@ -77,9 +77,15 @@ proc varactor {tables tune} {
     return [expr {$value_a + ($value_b - $value_a) * ($tune - $tune_a) / ($tune_b - $tune_a)}]
 }
 
-# A unit is on while its bit of the code is 0
+# A unit is on while its bit of the code is 0. The fixed part and the
+# varactor go from their band 0 tables to their band 31 tables with the code.
 proc frequency {tables code tune} {
-    set capacitance [expr {[dict get $tables fixed_f] + [varactor $tables $tune]}]
+    set share [expr {$code / 31.0}]
+    set bottom [expr {[dict get $tables fixed_band0_f]
+        + [varactor $tables varactor_band0_f $tune]}]
+    set top [expr {[dict get $tables fixed_band31_f]
+        + [varactor $tables varactor_band31_f $tune]}]
+    set capacitance [expr {$bottom + ($top - $bottom) * $share}]
     foreach unit [dict get $tables units] {
         lassign $unit index bit on off
         set capacitance [expr {$capacitance + ((($code >> $bit) & 1) ? $off : $on)}]
@@ -191,8 +197,8 @@ test vco-model-8 {one varactor point short} -body {
     run_model [edited_tables short_varactor.tables {{lines} {
         lmap line $lines {regsub { 4.5e-14$} $line {}}
     }}]
-} -match glob -result {1 {FATAL: *: */short_varactor.tables holds 6 tune_v points and 5\
-    varactor_f points*}}
+} -match glob -result {1 {FATAL: *: */short_varactor.tables holds 6 tune_v points,\
+    5 varactor_band0_f and 6 varactor_band31_f points*}}
 
 test vco-model-9 {unit missing} -body {
     run_model [edited_tables no_unit.tables {{lines} {
@@ -204,13 +210,13 @@ test vco-model-10 {unit on the wrong bit} -body {
     run_model [edited_tables wrong_bit.tables {{lines} {
         lmap line $lines {regsub {^unit 7   3} $line {unit 7   2}}
     }}]
-} -match glob -result {1 {FATAL: *: */wrong_bit.tables line 19: unit 7 belongs to bit 3, not 2*}}
+} -match glob -result {1 {FATAL: *: */wrong_bit.tables line 22: unit 7 belongs to bit 3, not 2*}}
 
 test vco-model-11 {garbled number} -body {
     run_model [edited_tables garbled.tables {{lines} {
-        lmap line $lines {regsub {^fixed_f .*} $line {fixed_f       1.17e-12x}}
+        lmap line $lines {regsub {^fixed_band0_f .*} $line {fixed_band0_f 1.17e-12x}}
     }}]
-} -match glob -result {1 {FATAL: *: */garbled.tables line 7: '1.17e-12x' is not a number*}}
+} -match glob -result {1 {FATAL: *: */garbled.tables line 8: '1.17e-12x' is not a number*}}
 
 test vco-model-12 {unparsed line} -body {
     run_model [edited_tables junk.tables {{lines} {

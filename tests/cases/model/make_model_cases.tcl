@@ -116,15 +116,20 @@ proc write_runner {name bands {options {}}} {
 }
 
 # Units are equal unless the case spreads them, unit i then carrying
-# 20 + i fF when on and 2 + 0.1 i fF when off.
-proc write_tables {name vdd tunes varactor spread} {
+# 20 + i fF when on and 2 + 0.1 i fF when off. Band 31's fixed part and
+# varactor equal band 0's unless the case gives its own.
+proc write_tables {name vdd tunes varactor spread {top_fixed 1.17e-12} {top_varactor {}}} {
+    if {$top_varactor eq {}} {
+        set top_varactor $varactor
+    }
     set channel [open [file join $::output $name] w]
     fconfigure $channel -translation lf
     puts $channel "# written by make_model_cases.tcl"
     foreach {key value} [list corner typical seed 0 vdd_v $vdd inductance_h 2.5e-09 \
-            series_ohm 3.2 fixed_f 1.17e-12 amplitude_vpp 1.6 startup_ns 140 \
-            tune_v $tunes varactor_f $varactor] {
-        puts $channel [format "%-14s%s" $key $value]
+            series_ohm 3.2 startup_ns 140 fixed_band0_f 1.17e-12 amplitude_band0_vpp 1.6 \
+            fixed_band31_f $top_fixed amplitude_band31_vpp 2.0 tune_v $tunes \
+            varactor_band0_f $varactor varactor_band31_f $top_varactor] {
+        puts $channel [format "%-21s%s" $key $value]
     }
     for {set unit 0} {$unit < 31} {incr unit} {
         set bit [expr {$unit == 0 ? 0 : int(floor(log($unit + 1) / log(2) + 1e-9))}]
@@ -191,4 +196,5 @@ set even_varactor "1.15e-13 1.10e-13 1.03e-13 9.4e-14 8.4e-14 7.3e-14 6.3e-14 5.
 write_tables figures_1v8.tables 1.8 $even_tunes $even_varactor 0
 write_tables figures_1v62.tables 1.62 $even_tunes $even_varactor 0
 write_tables units.tables 1.8 "0.5 0.6 0.75 0.9 1.1 1.3" \
-    "1.15e-13 1.10e-13 9.9e-14 8.4e-14 6.3e-14 4.5e-14" 1
+    "1.15e-13 1.10e-13 9.9e-14 8.4e-14 6.3e-14 4.5e-14" 1 1.15e-12 \
+    "1.12e-13 1.08e-13 9.8e-14 8.5e-14 6.6e-14 4.9e-14"
