@@ -383,7 +383,8 @@ Cause
    grows from band 0 to band 31 (2.65 to 3.04 Vpp at fast_cold, 1.51 to
    2.24 Vpp at slow_cold), and the core's own capacitance and the
    varactor's follow the swing. Tables taken at band 31's amplitude put
-   band 31 within 0.14% of the core at both corners. The agreement bench
+   band 31 within 0.08% of the core at both corners (run X11, the tables
+   at seed 0 with band 31 setting the amplitude). The agreement bench
    also measured band 31 from 100 to 200 ns after the band switch, while
    its frequency still rose by 0.08 to 0.17% every 50 ns at the slow
    corners, because the swing moves vbp and the PMOS gates with a time
