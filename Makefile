@@ -59,7 +59,7 @@ model-tables: build
 SPEC_RUNS        = build/signoff/clutank/spec
 MODEL_RUN        = build/signoff/clutank.sim.model/spec/model/typical
 PLOT_RUN         = CI1
-MODEL_PLOT_RUN   = M2
+MODEL_PLOT_RUN   = M3
 PLOT_DATA        = build/plots
 
 plots:

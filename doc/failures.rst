@@ -393,13 +393,18 @@ Fix
    The tables hold the fixed part, the amplitude and the varactor at
    band 0 with every unit on and at band 31 with every unit off, each at
    its own amplitude, and the model takes both between their two ends by
-   the band code. The drive steps to band 31's amplitude at the band
-   switch and waits 150 ns before the second sweep. The agreement bench
-   holds band 31 for 500 ns. The largest error is then 0.46% in band 31
-   at slow_hot, 0.24% at slow_cold, 0.16% at fast_cold and 0.06% at
-   typical (run A2, the agreement bench at the four corners). At slow_hot
-   the model lies 0.16 to 0.46% below the core in every band. The
-   amplitude from the probes is 14% below the oscillator's there in band
-   0 (1.10 against 1.28 Vpp), because the probes settle for 6 ns, before
-   the swing has moved the bias. The tables now cost about 140 CPU
-   seconds a corner and seed instead of 87.
+   the band code. The agreement bench holds band 31 for 500 ns. With the
+   drive stepping to band 31's amplitude and settling 150 ns more, the
+   largest error was 0.46% in band 31 at slow_hot, where the model lay
+   0.16 to 0.46% below the core in every band (run A2, the agreement bench
+   at the four corners). The bias shift there settles with 190 ns, so
+   300 ns of drive still left about 4 fF of it. Each band is now held at
+   the middle tune for 122.5 ns, and the settled capacitance is taken from
+   three windows at 40, 80 and 120 ns, which follow one exponential. This
+   gave the settled value within 0.5 fF of one taken from windows at 160
+   to 280 ns (run X12, the drive deck at typical and slow_hot recorded
+   from its start). The largest error of the four bands is then 0.17% at
+   slow_hot, 0.13% at typical, 0.11% at fast_cold and 0.11% at slow_cold
+   (run X13, the committed tables at seed 0 against the core of run A2),
+   and the tables take 68 to 77 CPU seconds a corner and seed instead of
+   87.

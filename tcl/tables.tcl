@@ -12,10 +12,11 @@ namespace eval tables {
     variable hold        2.5e-9
 
     # The probes need the conductance only, which settles within a few ns.
-    # The capacitance needs the slow bias shift settled (model_drive.spice).
-    variable probe_settle 6e-9
-    variable settle       300e-9
-    variable switch_wait  150e-9
+    # The capacitance needs the slow bias shift settled (model_drive.spice),
+    # which is taken from three equally spaced windows at the middle tune.
+    variable probe_settle 8e-9
+    variable settle       122.5e-9
+    variable shift_times  {40e-9 80e-9 120e-9}
 
     # The swing grows from band 0 to band 31, and the fixed and varactor
     # capacitance move with it, so both are taken at each end band's own
@@ -404,7 +405,7 @@ proc tables::deck_head {title header netlist} {
 
 # Core drives, one tran a setting, each written to its own file. Each unit's
 # probes are summed into one column, unit_K, of its capacitance current.
-proc tables::core_deck {title header netlist settings start stop {units {}}} {
+proc tables::core_deck {title header netlist settings start stop middle {units {}}} {
     set saves {}
     set sums {}
     set columns {}
@@ -424,6 +425,7 @@ proc tables::core_deck {title header netlist settings start stop {units {}}} {
     set text [deck_head $title $header $netlist]
     append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "alterparam middle_tune = $middle\n"
     foreach setting $settings {
         lassign $setting name amplitude second_amplitude first second settle
         append text "alterparam amplitude = $amplitude\n"
@@ -487,6 +489,23 @@ proc tables::balance_amplitude {amplitudes conductances} {
         [lindex $amplitudes end] V"
 }
 
+# Settled value of a capacitance that moves as one exponential, from three
+# samples equally spaced in time. Returns the value and the ratio of each
+# step to the one before. A shift under 0.1 fF is taken as settled.
+proc tables::settled_capacitance {values} {
+    lassign $values first second third
+    if {abs($second - $first) < 1e-16 && abs($third - $second) < 1e-16} {
+        return [list $third 0.0]
+    }
+    set ratio [expr {($third - $second) / ($second - $first)}]
+    if {$ratio <= 0.0 || $ratio >= 0.95} {
+        fail settled_capacitance "the bias shift moved the capacitance by\
+            [format %.3g [expr {1e15 * ($second - $first)}]] and then\
+            [format %.3g [expr {1e15 * ($third - $second)}]] fF, not as one settling exponential"
+    }
+    return [list [expr {$third + ($third - $second) * $ratio / (1.0 - $ratio)}] $ratio]
+}
+
 proc tables::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
@@ -499,7 +518,7 @@ proc tables::make {header netlist folder vdd corner seed} {
     variable frequency
     variable probe_settle
     variable settle
-    variable switch_wait
+    variable shift_times
     variable hold
     variable ends
     variable probes
@@ -523,19 +542,22 @@ proc tables::make {header netlist folder vdd corner seed} {
             set middle [lsearch -exact $tunes $tune]
         }
     }
-    lassign [window $middle $probe_settle] from to
+    set middle_tune [lindex $tunes $middle]
 
     # amplitude of each end band, where the core's conductance cancels the
-    # tank's loss
+    # tank's loss, from the last 4 periods at the middle tune
+    set to $probe_settle
+    set from [expr {$to - 4.0 / $frequency}]
     set settings {}
     foreach band $ends {
         foreach amplitude [dict get $probes $band] {
             lappend settings [list probe_${band}_$amplitude $amplitude $amplitude \
-                $band $band $probe_settle]
+                $band $band [expr {$probe_settle + 1e-9}]]
         }
     }
     write_file [file join $folder amplitude.sp] [core_deck "model tables: amplitude" \
-        $header $netlist $settings [expr {$from - 0.1e-9}] [expr {$to + 0.1e-9}]]
+        $header $netlist $settings [expr {$from - 0.1e-9}] [expr {$to + 0.1e-9}] \
+        $middle_tune]
     set cpu [expr {$cpu + [run_ngspice $folder amplitude.sp]}]
     foreach band $ends {
         set totals {}
@@ -552,28 +574,46 @@ proc tables::make {header netlist folder vdd corner seed} {
 
     # every unit on in band 0, then every unit off in band 31, each at its
     # own amplitude
-    set states [list on 0 $settle off 31 [expr {$settle + [llength $tunes] * $hold
-        + $switch_wait}]]
     set sweep [expr {[llength $tunes] * $hold}]
-    set again [lindex $states end]
+    set switch [expr {$settle + $sweep}]
+    set states [list on 0 0.0 $settle off 31 $switch [expr {$switch + $settle}]]
+    set first_window [expr {[lindex $shift_times 0] - 3.0 / $frequency - 0.1e-9}]
     write_file [file join $folder bank.sp] [core_deck "model tables: bank" \
         $header $netlist [list [list bank [dict get $swing 0] [dict get $swing 31] \
-        0 31 $settle]] $settle [expr {$again + $sweep}] $units]
+        0 31 $settle]] $first_window [expr {$switch + $settle + $sweep}] $middle_tune $units]
     set cpu [expr {$cpu + [run_ngspice $folder bank.sp]}]
 
     set table [measure::read_table [file join $folder bank.dat]]
     set times [measure::column $table time]
     set drive [measure::column $table drive]
     set common [measure::column $table tank_cm]
-    foreach {state band start} $states {
+    foreach {state band begin start} $states {
         set amplitude [dict get $swing $band]
+
+        # bias shift, settled value from three windows at the middle tune
+        set shift_values {}
+        foreach time $shift_times {
+            set centre_time [expr {$begin + $time}]
+            lappend shift_values [lindex [admittance $times $drive $amplitude $frequency \
+                [expr {$centre_time - 3.0 / $frequency}] \
+                [expr {$centre_time + 3.0 / $frequency}]] 1]
+        }
+        lassign [settled_capacitance $shift_values] final ratio
+        set spacing [expr {[lindex $shift_times 1] - [lindex $shift_times 0]}]
+        set last [expr {$begin + [lindex $shift_times end]}]
+        dict set shift $band [list $final $ratio]
+
         set commons {}
         set step 0
         foreach tune $tunes {
             lassign [window $step $start] from to
             set weights [weights $times $frequency $from $to]
-            lappend total($state) [lindex [capacitance $weights $drive $amplitude \
-                $frequency] 1]
+
+            # what the shift has still to move at this window
+            set remaining [expr {($final - [lindex $shift_values end])
+                * $ratio ** ((0.5 * ($from + $to) - $last) / $spacing)}]
+            lappend total($state) [expr {[lindex [capacitance $weights $drive $amplitude \
+                $frequency] 1] + $remaining}]
             lappend commons [measure::average $times $common $from $to]
             for {set index 0} {$index < [llength $units]} {incr index} {
                 lappend unit_cap($state,$index) [lindex [capacitance $weights \
@@ -612,7 +652,7 @@ proc tables::make {header netlist folder vdd corner seed} {
 
     # fixed part of each end: its drive less its units and its varactor
     set spread 0.0
-    foreach {state band start} $states {
+    foreach {state band begin start} $states {
         set rests {}
         set step 0
         foreach tune $tunes {
@@ -663,6 +703,13 @@ proc tables::make {header netlist folder vdd corner seed} {
         dict set figures fixed_band${band}_ff [expr {1e15 * $fixed($band)}]
         dict set figures varactor_band${band}_low_ff [expr {1e15 * [lindex $varactor($band) end]}]
         dict set figures varactor_band${band}_high_ff [expr {1e15 * [lindex $varactor($band) 0]}]
+    }
+    foreach band $ends {
+        lassign [dict get $shift $band] final ratio
+        if {$ratio > 0} {
+            set spacing [expr {[lindex $shift_times 1] - [lindex $shift_times 0]}]
+            dict set figures bias_settle_band${band}_ns [expr {-1e9 * $spacing / log($ratio)}]
+        }
     }
     dict set figures fixed_spread_ff [expr {1e15 * $spread}]
     dict set figures unit_on_ff [expr {1e15 * [mean $on_values]}]

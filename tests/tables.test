@@ -173,4 +173,32 @@ test balance-3 {no crossing fails} -body {
     tables::balance_amplitude {0.5 1.0 1.5} {-3e-3 -2e-3 -1e-3}
 } -returnCodes error -match glob -result {*does not cross zero*}
 
+# ----------------------------------------------------------------------------
+# Settled capacitance under the bias shift
+# ----------------------------------------------------------------------------
+
+# 2100 fF plus 20 fF decaying with 130 ns, sampled at 40, 80 and 120 ns
+test settled-1 {the settled value and the step ratio of one exponential} -body {
+    set values [lmap time {40 80 120} {expr {2100e-15 + 20e-15 * exp(-$time / 130.0)}}]
+    lassign [tables::settled_capacitance $values] final ratio
+    list [near $final 2100e-15 1e-20] [near $ratio [expr {exp(-40 / 130.0)}] 1e-9]
+} -result {1 1}
+
+test settled-2 {a rising capacitance settles the same way} -body {
+    set values [lmap time {40 80 120} {expr {1900e-15 - 8e-15 * exp(-$time / 190.0)}}]
+    near [lindex [tables::settled_capacitance $values] 0] 1900e-15 1e-20
+} -result 1
+
+test settled-3 {changes under 0.1 fF are taken as settled} -body {
+    tables::settled_capacitance {2100.00e-15 2100.05e-15 2100.02e-15}
+} -result {2100.02e-15 0.0}
+
+test settled-4 {a shift that turns back fails} -body {
+    tables::settled_capacitance {2100e-15 2098e-15 2099e-15}
+} -returnCodes error -match glob -result {*not as one settling exponential*}
+
+test settled-5 {a shift too slow to extrapolate fails} -body {
+    tables::settled_capacitance {2100e-15 2098e-15 2096.1e-15}
+} -returnCodes error -match glob -result {*not as one settling exponential*}
+
 cleanupTests

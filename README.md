@@ -31,9 +31,8 @@ extracted netlist.
                               band[4:0], hold, busy, done, error
 ```
 
-The real-number model and the datasheet are still to come.
-signoff/pending lists each row that is not met and each part that is not
-built.
+The datasheet is doc/datasheet.rst. signoff/pending lists each figure of
+the plan that is not met.
 
 ## 1 Results
 
@@ -212,7 +211,7 @@ bank bits from the MSB down. Each trial waits 2 cycles, counts div4 edges
 over 48 cycles and waits 4 cycles for the count to cross into the reference
 domain, 54 cycles in all. A count above N.F x 12 clears the bit. After the
 five bits the neighbour on the target's side is counted, and the nearer of
-the two codes is kept. done rises and hold falls 340 cycles (8.5 us) after
+the two codes is kept. done rises and hold falls 341 cycles (8.525 us) after
 start. The window is fixed at 48 cycles, because the tuning range of each
 band is budgeted for the count resolution of that window (3.3 MHz).
 
@@ -330,6 +329,7 @@ The flow needs these tools on the path.
 | Magic 8.3 and Netgen | the core's layout, its extraction and LVS, run by `make layout` and signoff |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys, OpenROAD, OpenSTA and KLayout | the calibration logic's flow, run by `make flow` |
 | KLayout's Python module ($PYTHON_EXE) | the picture of the drawn core, outside CI |
+| gnuplot | the datasheet's plots, outside CI |
 
 Two commands do all the set-up and checking.
 
@@ -344,6 +344,11 @@ calls `make test` and prints signoff/pending. Two targets run outside CI:
 at the four corners, and `make crossings` runs the short benches at the
 crossings of the ranges (crossings/clutank_crossings.toml). `make flow`
 routes the calibration logic and prints its slack (section 3.1).
+`make model-tables` runs the model bench at typical and fast_cold without
+mismatch and copies its tables to tests/cases/model/ for the logic
+testbench. `make plots` draws the datasheet's plots from the runs of
+`make test` and `make model-tables` (SPEC_RUNS and MODEL_RUN name the
+folders, PLOT_RUN and MODEL_PLOT_RUN the runs printed on them).
 
 ## 6 Contents
 
@@ -361,7 +366,7 @@ The repository holds these folders.
 | tests/ | tcltest cases, the logic and reset testbenches and the command that runs them, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configurations of the oscillator and of the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |
-| doc/ | design review, design failures and the picture of the core |
+| doc/ | the datasheet, design review and design failures, the plots with their scripts in doc/plots/, and the picture of the core |
 
 The inductor (spice/clutank_inductor.spice) is the one ideal element of the
 IP. Magic extracts no inductance, so it stays a lumped model of 2.5 nH with
