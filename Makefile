@@ -4,8 +4,8 @@
 
 RTL              = rtl/clutank_cal.sv rtl/clutank_counter.sv rtl/clutank_clock_gate.sv \
                    rtl/clutank_clock_buffer.sv
-CONFIGS          = $(wildcard signoff/*.toml)
-SIGNOFF          = $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_MAIN     = signoff/clutank.toml
+SIGNOFF_CORE     = signoff/clutank_core.toml
 CROSSINGS        = slow_cold_typical_rc,fast_hot_low_supply,slow_low_rc,fast_high_rc
 CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 TABLES           = tests/cases/model/typical.tables
@@ -82,11 +82,17 @@ plots:
 	    cold0='$(PLOT_DATA)/startup_slow_cold_0.dat'; cold31='$(PLOT_DATA)/startup_slow_cold_31.dat'; \
 	    out='doc/startup.png'; run='$(PLOT_RUN)'" doc/plots/startup.gp
 
+# The core's configuration runs beside the oscillator's at the lowest
+# priority, so it takes the cores that the system bench leaves idle.
 signoff: build
-	@for config in $(SIGNOFF); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@nice -n 19 signoff run $(SIGNOFF_CORE) > build/logs/clutank_core.log 2>&1 & core=$$!; \
+	echo "signoff run $(SIGNOFF_MAIN)"; \
+	signoff run $(SIGNOFF_MAIN); main=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run $(SIGNOFF_CORE)"; \
+	cat build/logs/clutank_core.log; \
+	test $$main -eq 0 && test $$core_status -eq 0
 
 # drawn core from its Magic script
 layout: build/layout/clutank_core.gds

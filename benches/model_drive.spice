@@ -7,19 +7,19 @@
 * source because it stands for the tank's own voltage, not for a driver.
 *
 * The swing shifts vbp and the PMOS gates through the gate resistors with a
-* time constant of 130 to 190 ns, which moves the tank's capacitance by
-* about 1%. Each band is held at the tune nearest vdd/2 for 122.5 ns before
-* its sweep, and tcl/tables.tcl takes the settled capacitance from three
-* windows in that time, as the shift follows one exponential by then. The
-* swing steps to the second band's own at the band switch.
+* time constant of 100 to 190 ns, which moves the tank's capacitance by
+* about 1%. Each band is held for 122.5 ns, and tcl/tables.tcl takes the
+* settled capacitance from three windows at 40, 80 and 120 ns, as the shift
+* follows one exponential by then. The swing steps to the second band's
+* own at the band switch. The tune stays at the grid point nearest vdd/2,
+* because the units and the fixed part do not depend on it and the
+* varactor is taken alone (model_varactor.spice).
 
 .param amplitude = 0.8  second_amplitude = 0.8  frequency = 2.45g
 .param first = 0  second = 31  middle_tune = 0.9
-.param settle = 122.5n  hold = 2.5n
+.param settle = 122.5n
 
-.param sweep = {9 * hold}
-.param switch = {settle + sweep}
-.param again = {switch + settle}
+.param switch = {settle}
 
 * supply, enable and bias
 vsupply   vdd       0         {vdd}
@@ -43,28 +43,7 @@ rb2       b2_src    b2        1k
 rb3       b3_src    b3        1k
 rb4       b4_src    b4        1k
 
-* tune, at middle_tune while a band settles, then 0.5 to 1.3 V in 0.1 V
-* steps, once for each code
-vtune     tune_src  0         pwl(0 {middle_tune} {settle} {middle_tune}
-+                                 {settle + 50p} 0.5 {settle + 1 * hold} 0.5
-+                                 {settle + 1 * hold + 50p} 0.6 {settle + 2 * hold} 0.6
-+                                 {settle + 2 * hold + 50p} 0.7 {settle + 3 * hold} 0.7
-+                                 {settle + 3 * hold + 50p} 0.8 {settle + 4 * hold} 0.8
-+                                 {settle + 4 * hold + 50p} 0.9 {settle + 5 * hold} 0.9
-+                                 {settle + 5 * hold + 50p} 1.0 {settle + 6 * hold} 1.0
-+                                 {settle + 6 * hold + 50p} 1.1 {settle + 7 * hold} 1.1
-+                                 {settle + 7 * hold + 50p} 1.2 {settle + 8 * hold} 1.2
-+                                 {settle + 8 * hold + 50p} 1.3 {switch} 1.3
-+                                 {switch + 50p} {middle_tune} {again} {middle_tune}
-+                                 {again + 50p} 0.5 {again + 1 * hold} 0.5
-+                                 {again + 1 * hold + 50p} 0.6 {again + 2 * hold} 0.6
-+                                 {again + 2 * hold + 50p} 0.7 {again + 3 * hold} 0.7
-+                                 {again + 3 * hold + 50p} 0.8 {again + 4 * hold} 0.8
-+                                 {again + 4 * hold + 50p} 0.9 {again + 5 * hold} 0.9
-+                                 {again + 5 * hold + 50p} 1.0 {again + 6 * hold} 1.0
-+                                 {again + 6 * hold + 50p} 1.1 {again + 7 * hold} 1.1
-+                                 {again + 7 * hold + 50p} 1.2 {again + 8 * hold} 1.2
-+                                 {again + 8 * hold + 50p} 1.3)
+vtune     tune_src  0         {middle_tune}
 rtune     tune_src  tune      50
 
 xcore     vdd  0  bias_p  vbp  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core

@@ -403,8 +403,13 @@ Fix
    three windows at 40, 80 and 120 ns, which follow one exponential. This
    gave the settled value within 0.5 fF of one taken from windows at 160
    to 280 ns (run X12, the drive deck at typical and slow_hot recorded
-   from its start). The largest error of the four bands is then 0.17% at
-   slow_hot, 0.13% at typical, 0.11% at fast_cold and 0.11% at slow_cold
-   (run X13, the committed tables at seed 0 against the core of run A2),
-   and the tables take 68 to 77 CPU seconds a corner and seed instead of
-   87.
+   from its start). Windows at 30, 60 and 90 ns put band 31 0.48% low at
+   slow_hot, and gave band 31 a time constant of 25 to 80 ns against 98 to
+   153 ns from the later windows, so the shift had not yet come down to
+   one exponential there (run X14). The units, which the shift does not reach, are the mean of
+   the same windows, and the drive no longer sweeps the tune, because the
+   varactor is taken alone. The largest error of the four bands is then
+   0.17% at slow_hot, 0.14% at typical, 0.12% at fast_cold and 0.11% at
+   slow_cold (run X13, the committed tables at seed 0 against the core of
+   run A2), and the tables take 50 to 66 CPU seconds a corner and seed
+   instead of 87.

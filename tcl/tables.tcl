@@ -447,28 +447,32 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
     return $text
 }
 
-proc tables::varactor_deck {title header devices amplitude common stop name} {
+# Varactor drives, one tran a setting {name amplitude common}, each written
+# to its own file
+proc tables::varactor_deck {title header devices settings stop} {
     variable root
-    set text [join [list $title \
+    set lines [list $title \
         ".include $header" \
         ".include $devices" \
         ".include [file join $root benches model_varactor.spice]" \
-        ".param amplitude = $amplitude" \
-        ".param common = $common" \
         ".save i(vdrive_p) i(vdrive_n)" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 5p $stop 0 5p" \
-        "let drive_p = -i(vdrive_p)" \
-        "let drive_n = -i(vdrive_n)" \
-        "wrdata $name.dat drive_p drive_n" \
-        "rusage time" \
-        ".endc" \
-        ".end" \
-        ""] \n]
-    return $text
+        "set wr_vecnames"]
+    foreach setting $settings {
+        lassign $setting name amplitude common
+        lappend lines "alterparam amplitude = $amplitude" \
+            "alterparam common = $common" \
+            "reset" \
+            "tran 5p $stop 0 5p" \
+            "let drive_p = -i(vdrive_p)" \
+            "let drive_n = -i(vdrive_n)" \
+            "wrdata $name.dat drive_p drive_n" \
+            "rusage time"
+    }
+    lappend lines ".endc" ".end" ""
+    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -574,54 +578,40 @@ proc tables::make {header netlist folder vdd corner seed} {
 
     # every unit on in band 0, then every unit off in band 31, each at its
     # own amplitude
-    set sweep [expr {[llength $tunes] * $hold}]
-    set switch [expr {$settle + $sweep}]
-    set states [list on 0 0.0 $settle off 31 $switch [expr {$switch + $settle}]]
+    set states [list on 0 0.0 off 31 $settle]
     set first_window [expr {[lindex $shift_times 0] - 3.0 / $frequency - 0.1e-9}]
     write_file [file join $folder bank.sp] [core_deck "model tables: bank" \
         $header $netlist [list [list bank [dict get $swing 0] [dict get $swing 31] \
-        0 31 $settle]] $first_window [expr {$switch + $settle + $sweep}] $middle_tune $units]
+        0 31 $settle]] $first_window [expr {2 * $settle}] $middle_tune $units]
     set cpu [expr {$cpu + [run_ngspice $folder bank.sp]}]
 
+    # Each state's total settles from three windows, and its units, which
+    # the bias shift does not reach, are the mean of the same windows.
     set table [measure::read_table [file join $folder bank.dat]]
     set times [measure::column $table time]
     set drive [measure::column $table drive]
     set common [measure::column $table tank_cm]
-    foreach {state band begin start} $states {
+    foreach {state band begin} $states {
         set amplitude [dict get $swing $band]
-
-        # bias shift, settled value from three windows at the middle tune
         set shift_values {}
+        set commons {}
         foreach time $shift_times {
             set centre_time [expr {$begin + $time}]
-            lappend shift_values [lindex [admittance $times $drive $amplitude $frequency \
-                [expr {$centre_time - 3.0 / $frequency}] \
-                [expr {$centre_time + 3.0 / $frequency}]] 1]
-        }
-        lassign [settled_capacitance $shift_values] final ratio
-        set spacing [expr {[lindex $shift_times 1] - [lindex $shift_times 0]}]
-        set last [expr {$begin + [lindex $shift_times end]}]
-        dict set shift $band [list $final $ratio]
-
-        set commons {}
-        set step 0
-        foreach tune $tunes {
-            lassign [window $step $start] from to
+            set from [expr {$centre_time - 3.0 / $frequency}]
+            set to [expr {$centre_time + 3.0 / $frequency}]
             set weights [weights $times $frequency $from $to]
-
-            # what the shift has still to move at this window
-            set remaining [expr {($final - [lindex $shift_values end])
-                * $ratio ** ((0.5 * ($from + $to) - $last) / $spacing)}]
-            lappend total($state) [expr {[lindex [capacitance $weights $drive $amplitude \
-                $frequency] 1] + $remaining}]
+            lappend shift_values [lindex [capacitance $weights $drive $amplitude \
+                $frequency] 1]
             lappend commons [measure::average $times $common $from $to]
             for {set index 0} {$index < [llength $units]} {incr index} {
                 lappend unit_cap($state,$index) [lindex [capacitance $weights \
                     [measure::column $table unit_$index] $amplitude $frequency] 1]
             }
-            incr step
         }
-        dict set centre $band [mean $commons]
+        lassign [settled_capacitance $shift_values] final ratio
+        set total($state) $final
+        dict set shift $band $ratio
+        dict set centre $band [lindex $commons end]
     }
 
     # varactor pair alone, at each end band's swing and common mode
@@ -629,13 +619,15 @@ proc tables::make {header netlist folder vdd corner seed} {
     write_file $devices [join [list "* varactor devices of the extracted core" \
         ".subckt model_varactor tank_p tank_n tune" {*}$varactors ".ends model_varactor" ""] \n]
     set varactor_settle 1e-9
+    set settings {}
+    foreach band $ends {
+        lappend settings [list varactor_$band [dict get $swing $band] [dict get $centre $band]]
+    }
+    write_file [file join $folder varactor.sp] [varactor_deck "model tables: varactor" \
+        $header $devices $settings [expr {$varactor_settle + [llength $tunes] * $hold}]]
+    set cpu [expr {$cpu + [run_ngspice $folder varactor.sp]}]
     foreach band $ends {
         set amplitude [dict get $swing $band]
-        write_file [file join $folder varactor_$band.sp] [varactor_deck \
-            "model tables: varactor, band $band" $header $devices $amplitude \
-            [dict get $centre $band] [expr {$varactor_settle + [llength $tunes] * $hold}] \
-            varactor_$band]
-        set cpu [expr {$cpu + [run_ngspice $folder varactor_$band.sp]}]
         set table [measure::read_table [file join $folder varactor_$band.dat]]
         set times [measure::column $table time]
         set step 0
@@ -650,23 +642,15 @@ proc tables::make {header netlist folder vdd corner seed} {
         }
     }
 
-    # fixed part of each end: its drive less its units and its varactor
-    set spread 0.0
-    foreach {state band begin start} $states {
-        set rests {}
-        set step 0
-        foreach tune $tunes {
-            set bank 0.0
-            for {set index 0} {$index < [llength $units]} {incr index} {
-                set bank [expr {$bank + [lindex $unit_cap($state,$index) $step]}]
-            }
-            lappend rests [expr {[lindex $total($state) $step] - $bank
-                - [lindex $varactor($band) $step]}]
-            incr step
+    # fixed part of each end: its settled total less its units and its
+    # varactor at the middle tune
+    foreach {state band begin} $states {
+        set bank 0.0
+        for {set index 0} {$index < [llength $units]} {incr index} {
+            set bank [expr {$bank + [mean $unit_cap($state,$index)]}]
         }
-        set fixed($band) [expr {[mean $rests] + $wire_cap}]
-        set spread [expr {max($spread, [tcl::mathfunc::max {*}$rests]
-            - [tcl::mathfunc::min {*}$rests])}]
+        set fixed($band) [expr {$total($state) - $bank
+            - [lindex $varactor($band) $middle] + $wire_cap}]
     }
 
     # table file
@@ -705,13 +689,12 @@ proc tables::make {header netlist folder vdd corner seed} {
         dict set figures varactor_band${band}_high_ff [expr {1e15 * [lindex $varactor($band) 0]}]
     }
     foreach band $ends {
-        lassign [dict get $shift $band] final ratio
+        set ratio [dict get $shift $band]
         if {$ratio > 0} {
             set spacing [expr {[lindex $shift_times 1] - [lindex $shift_times 0]}]
             dict set figures bias_settle_band${band}_ns [expr {-1e9 * $spacing / log($ratio)}]
         }
     }
-    dict set figures fixed_spread_ff [expr {1e15 * $spread}]
     dict set figures unit_on_ff [expr {1e15 * [mean $on_values]}]
     dict set figures unit_off_ff [expr {1e15 * [mean $off_values]}]
     dict set figures tables_cpu_s $cpu
