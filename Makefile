@@ -84,11 +84,17 @@ plots:
 
 # The core's configuration runs beside the oscillator's at the lowest
 # priority, so it takes the cores that the system bench leaves idle.
+# signoff splits its cores evenly among the four faults of the oscillator's
+# configuration, so at -j 8 the model fault would run its 32 model benches
+# two at a time for a quarter of an hour. At -j 16 they run four at a time,
+# and the runs before them share the 8 cores.
+SIGNOFF_JOBS     = 16
+
 signoff: build
 	@mkdir -p build/logs
 	@nice -n 19 signoff run $(SIGNOFF_CORE) > build/logs/clutank_core.log 2>&1 & core=$$!; \
-	echo "signoff run $(SIGNOFF_MAIN)"; \
-	signoff run $(SIGNOFF_MAIN); main=$$?; \
+	echo "signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN); main=$$?; \
 	wait $$core; core_status=$$?; \
 	echo "signoff run $(SIGNOFF_CORE)"; \
 	cat build/logs/clutank_core.log; \

@@ -8,35 +8,25 @@
 *
 * The swing shifts vbp and the PMOS gates through the gate resistors with a
 * time constant of 100 to 190 ns, which moves the tank's capacitance by
-* about 1%. Each band is held for 122.5 ns, and tcl/tables.tcl takes the
-* settled capacitance from three windows at 40, 80 and 120 ns, as the shift
-* follows one exponential by then. The swing steps to the second band's
-* own at the band switch. The tune stays at the grid point nearest vdd/2,
-* because the units and the fixed part do not depend on it and the
-* varactor is taken alone (model_varactor.spice).
+* about 1%. tcl/tables.tcl takes the settled capacitance from three windows
+* at 30, 60 and 90 ns, as the shift follows one exponential by then. The
+* tune stays at the grid point nearest vdd/2, because the units and the
+* fixed part do not depend on it and the varactor is taken alone
+* (model_varactor.spice).
 
-.param amplitude = 0.8  second_amplitude = 0.8  frequency = 2.45g
-.param first = 0  second = 31  middle_tune = 0.9
-.param settle = 122.5n
-
-.param switch = {settle}
+.param amplitude = 0.8  frequency = 2.45g  band = 0  middle_tune = 0.9
 
 * supply, enable and bias
 vsupply   vdd       0         {vdd}
 ven       en        0         {vdd}
 xbias     vdd  0  en  bias_p  vbp  clutank_bias
 
-* band word, first code, then the second from the switch on
-vb0       b0_src    0         pwl(0 {vdd * (first % 2)} {switch} {vdd * (first % 2)}
-+                                 {switch + 100p} {vdd * (second % 2)})
-vb1       b1_src    0         pwl(0 {vdd * (floor(first / 2) % 2)} {switch} {vdd * (floor(first / 2) % 2)}
-+                                 {switch + 100p} {vdd * (floor(second / 2) % 2)})
-vb2       b2_src    0         pwl(0 {vdd * (floor(first / 4) % 2)} {switch} {vdd * (floor(first / 4) % 2)}
-+                                 {switch + 100p} {vdd * (floor(second / 4) % 2)})
-vb3       b3_src    0         pwl(0 {vdd * (floor(first / 8) % 2)} {switch} {vdd * (floor(first / 8) % 2)}
-+                                 {switch + 100p} {vdd * (floor(second / 8) % 2)})
-vb4       b4_src    0         pwl(0 {vdd * (floor(first / 16) % 2)} {switch} {vdd * (floor(first / 16) % 2)}
-+                                 {switch + 100p} {vdd * (floor(second / 16) % 2)})
+* band word through 1 kohm
+vb0       b0_src    0         {vdd * (band % 2)}
+vb1       b1_src    0         {vdd * (floor(band / 2) % 2)}
+vb2       b2_src    0         {vdd * (floor(band / 4) % 2)}
+vb3       b3_src    0         {vdd * (floor(band / 8) % 2)}
+vb4       b4_src    0         {vdd * (floor(band / 16) % 2)}
 rb0       b0_src    b0        1k
 rb1       b1_src    b1        1k
 rb2       b2_src    b2        1k
@@ -58,9 +48,5 @@ cwire_on    out_n  0  10f
 cinput_p    out_p  0  16f
 cinput_n    out_n  0  16f
 
-* tank voltage, its amplitude ramped over 1 ns at the band switch
-.param omega = {6.283185307179586 * frequency}
-vdrive    tank_p    drive     0
-bdrive    drive     tank_n    v = ({amplitude} + ({second_amplitude} - {amplitude})
-+                                  * min(max((time - {switch}) / 1e-9, 0), 1))
-+                                 * sin({omega} * time)
+* tank voltage
+vdrive    tank_p    tank_n    sin(0 {amplitude} {frequency})

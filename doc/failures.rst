@@ -398,18 +398,20 @@ Fix
    largest error was 0.46% in band 31 at slow_hot, where the model lay
    0.16 to 0.46% below the core in every band (run A2, the agreement bench
    at the four corners). The bias shift there settles with 190 ns, so
-   300 ns of drive still left about 4 fF of it. Each band is now held at
-   the middle tune for 122.5 ns, and the settled capacitance is taken from
-   three windows at 40, 80 and 120 ns, which follow one exponential. This
-   gave the settled value within 0.5 fF of one taken from windows at 160
-   to 280 ns (run X12, the drive deck at typical and slow_hot recorded
-   from its start). Windows at 30, 60 and 90 ns put band 31 0.48% low at
-   slow_hot, and gave band 31 a time constant of 25 to 80 ns against 98 to
-   153 ns from the later windows, so the shift had not yet come down to
-   one exponential there (run X14). The units, which the shift does not reach, are the mean of
-   the same windows, and the drive no longer sweeps the tune, because the
-   varactor is taken alone. The largest error of the four bands is then
-   0.17% at slow_hot, 0.14% at typical, 0.12% at fast_cold and 0.11% at
-   slow_cold (run X13, the committed tables at seed 0 against the core of
-   run A2), and the tables take 50 to 66 CPU seconds a corner and seed
-   instead of 87.
+   300 ns of drive still left about 4 fF of it. The drive now takes each
+   end band in a run of its own from power-up, at the middle tune, and
+   the settled capacitance comes from three windows at 30, 60 and 90 ns,
+   where the shift follows one exponential. Windows at 40, 80 and 120 ns
+   gave the settled value within 0.5 fF of windows at 160 to 280 ns, and
+   those at 30, 60 and 90 ns within 0.8 fF (run X12, the drive deck at
+   typical and slow_hot recorded from its start). The same windows taken
+   after a band switch inside one run put band 31 0.48% low at slow_hot,
+   with a time constant of 25 to 80 ns against 98 to 153 ns in the other
+   runs, so the shift left from the first band had not come down to one
+   exponential (run X14). The units, which the shift does not reach, are
+   the mean of the same windows, and the drive no longer sweeps the tune,
+   because the varactor is taken alone. The largest error of the four
+   bands is then 0.18% at slow_hot, 0.14% at typical, 0.12% at fast_cold
+   and 0.09% at slow_cold (run X13, the committed tables at seed 0
+   against the core of run A2), and the tables take 34 to 35 CPU seconds
+   a corner and seed instead of 87.

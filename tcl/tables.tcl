@@ -15,8 +15,8 @@ namespace eval tables {
     # The capacitance needs the slow bias shift settled (model_drive.spice),
     # which is taken from three equally spaced windows at the middle tune.
     variable probe_settle 8e-9
-    variable settle       122.5e-9
-    variable shift_times  {40e-9 80e-9 120e-9}
+    variable settle       92.5e-9
+    variable shift_times  {30e-9 60e-9 90e-9}
 
     # The swing grows from band 0 to band 31, and the fixed and varactor
     # capacitance move with it, so both are taken at each end band's own
@@ -403,7 +403,8 @@ proc tables::deck_head {title header netlist} {
         ""] \n]
 }
 
-# Core drives, one tran a setting, each written to its own file. Each unit's
+# Core drives, one tran a setting {name amplitude band}, each written to its
+# own file at the tune nearest vdd/2 (middle). Each unit's
 # probes are summed into one column, unit_K, of its capacitance current.
 proc tables::core_deck {title header netlist settings start stop middle {units {}}} {
     set saves {}
@@ -423,16 +424,14 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
     }
 
     set text [deck_head $title $header $netlist]
+    append text ".option klu\n"
     append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "alterparam middle_tune = $middle\n"
     foreach setting $settings {
-        lassign $setting name amplitude second_amplitude first second settle
+        lassign $setting name amplitude band
         append text "alterparam amplitude = $amplitude\n"
-        append text "alterparam second_amplitude = $second_amplitude\n"
-        append text "alterparam first = $first\n"
-        append text "alterparam second = $second\n"
-        append text "alterparam settle = $settle\n"
+        append text "alterparam band = $band\n"
         append text "reset\n"
         append text "tran 5p $stop $start 5p\n"
         append text "let drive = -i(vdrive)\n"
@@ -555,8 +554,7 @@ proc tables::make {header netlist folder vdd corner seed} {
     set settings {}
     foreach band $ends {
         foreach amplitude [dict get $probes $band] {
-            lappend settings [list probe_${band}_$amplitude $amplitude $amplitude \
-                $band $band [expr {$probe_settle + 1e-9}]]
+            lappend settings [list probe_${band}_$amplitude $amplitude $band]
         }
     }
     write_file [file join $folder amplitude.sp] [core_deck "model tables: amplitude" \
@@ -576,27 +574,30 @@ proc tables::make {header netlist folder vdd corner seed} {
         dict set swing $band [balance_amplitude [dict get $probes $band] $totals]
     }
 
-    # every unit on in band 0, then every unit off in band 31, each at its
-    # own amplitude
-    set states [list on 0 0.0 off 31 $settle]
+    # every unit on in band 0, then every unit off in band 31, each from
+    # power-up at its own amplitude
+    set states {on 0 off 31}
+    set settings {}
+    foreach {state band} $states {
+        lappend settings [list bank_$state [dict get $swing $band] $band]
+    }
     set first_window [expr {[lindex $shift_times 0] - 3.0 / $frequency - 0.1e-9}]
     write_file [file join $folder bank.sp] [core_deck "model tables: bank" \
-        $header $netlist [list [list bank [dict get $swing 0] [dict get $swing 31] \
-        0 31 $settle]] $first_window [expr {2 * $settle}] $middle_tune $units]
+        $header $netlist $settings $first_window $settle $middle_tune $units]
     set cpu [expr {$cpu + [run_ngspice $folder bank.sp]}]
 
     # Each state's total settles from three windows, and its units, which
     # the bias shift does not reach, are the mean of the same windows.
-    set table [measure::read_table [file join $folder bank.dat]]
-    set times [measure::column $table time]
-    set drive [measure::column $table drive]
-    set common [measure::column $table tank_cm]
-    foreach {state band begin} $states {
+    foreach {state band} $states {
+        set table [measure::read_table [file join $folder bank_$state.dat]]
+        set times [measure::column $table time]
+        set drive [measure::column $table drive]
+        set common [measure::column $table tank_cm]
         set amplitude [dict get $swing $band]
         set shift_values {}
         set commons {}
         foreach time $shift_times {
-            set centre_time [expr {$begin + $time}]
+            set centre_time $time
             set from [expr {$centre_time - 3.0 / $frequency}]
             set to [expr {$centre_time + 3.0 / $frequency}]
             set weights [weights $times $frequency $from $to]
@@ -644,7 +645,7 @@ proc tables::make {header netlist folder vdd corner seed} {
 
     # fixed part of each end: its settled total less its units and its
     # varactor at the middle tune
-    foreach {state band begin} $states {
+    foreach {state band} $states {
         set bank 0.0
         for {set index 0} {$index < [llength $units]} {incr index} {
             set bank [expr {$bank + [mean $unit_cap($state,$index)]}]
