@@ -42,11 +42,15 @@ covers it. Status gives the state of this revision.
      - Half-window rule, about 3.2 steps per band at typical. With the
        AC-coupled core the measured bands tune 12.9 to 53.1 MHz on each
        side of mid-rail, the least below mid-rail in band 0 at slow_hot,
-       and the system row holds at every corner (run W3). The other
-       bands and the mismatch seeds wait for the model.
+       and the system row holds at every corner (run CI2). On the model,
+       the least half window of any band and mismatch seed is 0.94 steps
+       below mid-rail at slow_cold and 1.26 steps above it at fast_cold,
+       and what is left after half a step and one count is at least
+       2.3 MHz at slow_cold, 5.0 at slow_hot, 8.1 at fast_cold and 12.8
+       at typical (run CI2).
      - Tune benches print the range below and above mid-rail, system
-       row, model_tune rows.
-     - fixed in the measured bands, model open
+       row, model_tune rows, the model bench's half-window figures.
+     - fixed
    * - R4
      - The varactor's accumulation edge sits low in the window, so the
        step-gain ratio exceeds 3.

@@ -31,50 +31,55 @@ extracted netlist.
                               band[4:0], hold, busy, done, error
 ```
 
-The datasheet is doc/datasheet.rst. signoff/pending lists each figure of
-the plan that is not met.
+The datasheet is doc/datasheet.rst. signoff/pending lists each open item
+with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run W3
+The table gives each row of the specification with its figure from run CI2
 (section 1.2), with the core extracted from its layout and the bias,
 buffers, divider and inductor as schematic. Each figure is the worst of the
-corners that the row names, and the corner column says which. The system
-row is given from run S3, at the 7 ps step that the bench now uses. Open
-rows are in signoff/pending.
+corners that the row names, and the corner column says which. The model
+rows are the worst of 8 mismatch samples at each corner. Open items are in
+signoff/pending, and doc/datasheet.rst gives every corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.261 GHz | fast_cold | extracted core | W3 | met |
-| high_band_reach | at least 2.60 GHz | 2.634 GHz | slow_hot | extracted core | W3 | met |
-| mid_overlap | at least 30 % | 68.0 % | slow_hot | extracted core | W3 | met |
-| kvco_ratio_band0 | at most 3.0 | 2.39 | slow_cold | extracted core | W3 | met |
-| kvco_ratio_band16 | at most 3.0 | 2.15 | slow_hot | extracted core | W3 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.56 | slow_hot | extracted core | W3 | met |
-| amplitude | at least 0.8 Vpp | 1.25 Vpp | slow_hot | extracted core | W3 | met |
-| settling | at most 300 ns | 133.8 ns | slow_cold | extracted core | W3 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | W3 | met |
-| phase_noise | at most -100 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | extracted core, open loop from schematic | W3 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | as above | W3 | met |
-| power | at most 18 mW | 6.69 mW | typical | extracted core | W3 | met |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | W3 | met |
-| system_typical | at least 0 MHz | 25.70 MHz, band 20, done at 8.50 us | typical | extracted core | S3 | met |
-| system | at least 0 MHz | 24.48 MHz, band 14 | fast_cold | extracted core | S3 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | fast_cold | extracted core | W3 | met |
-| model rows, model_agreement | | not built | | model | | open |
-| logic_bench, logic_reset | | not built | | RTL | | open |
-| flow_slack_slow | at least 0 ns | 0.061 ns | ss_n40C_1v60 library | routed logic | F1 | met |
-| flow_slack_fast | at least 0 ns | 0.062 ns | ff_n40C_1v95 library | routed logic | F1 | met |
-| flow_violations | at most 0 | 0 | | routed logic | F1 | met |
+| low_band_reach | at most 2.30 GHz | 2.261 GHz | fast_cold | extracted core | CI2 | met |
+| high_band_reach | at least 2.60 GHz | 2.634 GHz | slow_hot | extracted core | CI2 | met |
+| mid_overlap | at least 30 % | 68.0 % | slow_hot | extracted core | CI2 | met |
+| kvco_ratio_band0 | at most 3.0 | 2.39 | slow_cold | extracted core | CI2 | met |
+| kvco_ratio_band16 | at most 3.0 | 2.15 | slow_hot | extracted core | CI2 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.56 | slow_hot | extracted core | CI2 | met |
+| amplitude | at least 0.8 Vpp | 1.25 Vpp | slow_hot | extracted core | CI2 | met |
+| settling | at most 300 ns | 133.8 ns | slow_cold | extracted core | CI2 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI2 | met |
+| model_overlap | at least 30 % | 68.5 % | slow_hot | model, extracted-core tables | CI2 | met |
+| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | CI2 | met |
+| model_tune_low | at least 0.5 V | 0.674 V | slow_cold | model, extracted-core tables | CI2 | met |
+| model_tune_high | at most 1.3 V | 1.094 V | fast_cold | model, extracted-core tables | CI2 | met |
+| model_agreement | at most 0.5 % | 0.18 % | slow_hot | model against extracted core | CI2 | met |
+| phase_noise | at most -100 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | extracted core, open loop from schematic | CI2 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | as above | CI2 | met |
+| power | at most 18 mW | 6.69 mW | typical | extracted core | CI2 | met |
+| system_typical | at least 0 MHz | 25.67 MHz, band 20, done at 8.525 us | typical | extracted core | CI2 | met |
+| system | at least 0 MHz | 11.30 MHz, band 13 | fast_cold | extracted core | CI2 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI2 | met |
+| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI2 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI2 | met |
+| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI2 | met |
+| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI2 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI2 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | fast_cold | extracted core | CI2 | met |
 
 The limit of bank_step_error is the project's own, in
 signoff/clutank_core.toml. At half an LSB every code step still lowers the
 capacitance, so the bank stays monotonic. The drawn core also has zero DRC
 errors in Magic's and the kit's KLayout rules and matches its schematic in
-LVS (run W3).
+LVS (run CI2).
 
 The table below gives the figures that the benches print beside the rows,
-at each corner (run W3, extracted core). The ranges below and above
+at each corner (run CI2, extracted core). The ranges below and above
 mid-rail are the frequency that a band tunes from its mid-rail frequency
 down to a tune of 0.5 V and up to 1.3 V.
 
@@ -89,7 +94,7 @@ down to a tune of 0.5 V and up to 1.3 V.
 | PMOS pair saturation margin (V) | | +0.168 | +0.360 | |
 | swing reaching the PMOS gates | | 0.90 | 0.91 | |
 | PMOS gates above vbp after enable (V) | | 0.019 | 0.034 | |
-| bank LSB (fF) and unit sigma (fF) | 21.90, 0.096 | 25.54, 0.099 | 25.62, 0.099 | 18.58, 0.097 |
+| bank LSB, mean of 8 samples, and unit sigma, largest of 8 (fF) | 21.90, 0.102 | 25.55, 0.106 | 25.62, 0.107 | 18.58, 0.097 |
 
 The tail sits below its saturation voltage at the tank's peak at slow_hot,
 because the amplitude is limited by the supply rather than by the current.
@@ -110,9 +115,13 @@ At 10 ps its margin at typical was 23.46 MHz in band 20, and at 5 ps
 26.77 MHz in the same band (runs W3 and H1), so the step moved the margin
 by 3.3 MHz, more than the 2 MHz allowed. At 7 ps the margin at
 typical is 25.70 MHz and at 3.5 ps 27.52 MHz, both in band 20 (runs S3 and
-H2), which is within 2 MHz. The search ends in band 24 at slow_hot, 21 at
-slow_cold and 14 at fast_cold, with done 8.50 us after start at every
-corner (run S3).
+H2), which is within 2 MHz. In run CI2 the search ends in band 20 at
+typical, 24 at slow_hot, 21 at slow_cold and 13 at fast_cold, with done
+8.525 us after start at every corner. Run S3, made before the change of
+doc/failures.rst, entry 15, with done at 8.50 us, ended in band 14 at
+fast_cold with a margin of 24.48 MHz. Band 13 lies 5.1 MHz below the
+target at vdd/2 there, and its window leaves 11.30 MHz, so both bands
+hold the target within the search's error.
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so
 the figure is Leeson's formula with the loaded Q from the tank's impedance
@@ -127,7 +136,9 @@ opened.
 
 Each ngspice run is one thread. The table gives the CPU seconds that each
 deck prints (ngspice's total analysis time) for its slowest corner in run
-W3, and for the system bench in run S3. The startup and tune_mid benches
+W3, and for the system bench in run S3, unless the row names another run.
+Under the load of CI, with more runs than cores, the same deck takes about
+twice the CPU seconds. The startup and tune_mid benches
 run two bands, and their CPU time is given per band.
 
 | bench | CPU s | corner |
@@ -142,8 +153,20 @@ run two bands, and their CPU time is given per band.
 | divider | 89 | slow_hot |
 | power | 38 | typical |
 | bias_start | under 1 | every corner |
+| agreement, transient | 607 | fast_cold, run CI2 |
+| agreement, tables | 74 | fast_cold, run CI2 |
+| model, tables | 34 alone, 80 in CI | every corner, runs M3 and CI2 |
 
-Run W3 took 35.5 minutes of wall time on 8 cores, 32 minutes of it for the
+Run CI2, the whole of `.ci/run` on a clean clone, took 55.3 minutes of
+wall time on 8 cores. In the oscillator's configuration the rows took
+47.7 minutes, most of it the system bench at fast_cold, which starts
+after the tune, startup, divider and 32 model runs, and the four faults
+took 7.2 minutes more. The model bench runs 32 times for its rows and 32
+times for the fault that it catches. signoff gives each fault an equal
+share of its jobs, so `make test` runs the oscillator's configuration with
+16 jobs, and the model fault's runs go four at a time. The core's
+configuration ran beside it at low priority and ended first. Run W3 took
+35.5 minutes of wall time on 8 cores, 32 minutes of it for the
 oscillator's configuration and under 2 minutes for the drawn core's. The
 system bench is above its ceiling of 20 minutes of one core (listed). Magic
 writes every finger of the extracted core as a transistor, and
@@ -176,6 +199,20 @@ with the core's sizes as parameters, on the schematic.
 | F0 | `make flow` with tests/faults/flow_binary_prescaler.patch applied |
 | F1 | `make flow` on 2 cores |
 | F2 | the flow of run F1 with CTS_ARGS empty, timed by flow/judge_corner.tcl |
+| W1 | `signoff run signoff/clutank.toml`, the first whole run, schematic |
+| S1 | `signoff sim signoff/clutank.toml system` at typical, before `.option xtrtol=7`, schematic |
+| T2 | `signoff sim` of the three tune benches at typical, extracted core |
+| T3 | the model bench at typical while its drive was being set up, extracted core |
+| M1 | `signoff sim signoff/clutank.toml model agreement` at the four corners, tables at band 16's amplitude |
+| M2 | `make model-tables` with the tables of run M1 |
+| M3 | `make model-tables` with the committed tables, for the tuning curves |
+| A2 | `signoff sim signoff/clutank.toml agreement` at the four corners, tables at both end bands after 300 ns of drive |
+| X11 | the tables at seed 0 with band 0 and band 31 setting the amplitude, at slow_cold and fast_cold, by a script outside the repository |
+| X12 | the drive deck at typical and slow_hot in band 0, recorded from its start |
+| X13 | the committed tables at seed 0 at the four corners, and the model's frequencies against the core of run A2 |
+| X14 | the tables with windows at 30, 60 and 90 ns after a band switch inside one run |
+| CI1 | `.ci/run` on a clean clone with tables after 300 ns of drive, stopped in its fault phase after about 70 minutes, with every row passed |
+| CI2 | `.ci/run` on a clean clone, the committed revision |
 
 ## 2 Interface
 
@@ -260,18 +297,55 @@ fast_slack_ns (each the worse of setup and hold) and route_violations, and
 keeps its work in build/flow/, or in $SIGNOFF_DIR/flow under signoff. div4
 and the gated div4 get no clock tree (doc/failures.rst, entry 13).
 
-The routed logic of run F1 holds 962 cells in 8771 um2 on a die of 140.1 x
-140.1 um. Its slack is given in the table below.
+The routed logic of run CI2 holds 1216 cells, taps included, in 8941 um2
+on a die of 141.6 x 141.6 um. Its slack is given in the table below.
 
 | slack (ns) | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| setup | 0.156 | 1.041 |
-| hold | 0.061 | 0.062 |
+| setup | 0.135 | 1.037 |
+| hold | 0.175 | 0.093 |
 
-The tightest setup path at the slow corner is the ring's own loop (0.156
-ns), followed by the run synchronizer into the acknowledge (0.160 ns) and
-into the clock gate's enable (0.168 ns). The tightest hold check at both corners is the removal of the
-reference-domain reset at the state machine's registers.
+In run F1 the tightest setup path at the slow corner was the ring's own
+loop (0.156 ns), followed by the run synchronizer into the acknowledge
+(0.160 ns) and into the clock gate's enable (0.168 ns), and the tightest
+hold check at both corners was the removal of the reference-domain reset
+at the state machine's registers (0.061 and 0.062 ns). The paths of run
+CI2 were not read.
+
+### 3.2 Model
+
+model/clutank_vco_model.sv is a timed real-number model of the oscillator
+and its divider for Icarus. The frequency follows the tank's equation,
+
+    f = sqrt(1 / (L C) - (R / L)^2) / (2 pi),
+
+with L and R the inductor's inductance and series loss and C the sum of
+the fixed part, the 31 bank units, on or off by the band code, and the
+varactor at the present tune. div4 toggles every second cycle of the
+integrated phase, and stays low for the amplitude's start-up time after
+en. While hold is high the tune relaxes to vdd/2 with the clamp's time
+constant (CLAMP_NS).
+
+The model reads a table file that the model bench writes at each corner
+and mismatch seed from the extracted core (tcl/tables.tcl). The core,
+with its bias and buffers, is driven by an ideal sine source across the
+tank at 2.45 GHz, and the fundamental of the drive current gives its
+conductance and capacitance. The amplitude of band 0 and of band 31 is
+where the core's conductance cancels the inductor's loss. Each end band
+is then driven at its own amplitude, and each unit's capacitor currents
+give its on and off capacitance. The swing shifts the PMOS gates' bias
+with a time constant of 100 to 190 ns, so the settled capacitance is
+extrapolated from three windows at 30, 60 and 90 ns. The varactor pair
+is driven alone at each end's swing and common mode for its capacitance
+against tune. The model takes the fixed part and the varactor between
+their two ends by the band code, because the swing grows from band 0 to
+band 31 (doc/failures.rst, entry 17).
+
+The model bench (tcl/model_bench.tcl) then runs clutank_cal on the model
+for every target from 2.30 to 2.60 GHz in 5 MHz steps, and traces the 32
+tuning curves. The agreement bench (tcl/agreement.tcl) makes tables
+without mismatch and compares the model with a transient of the
+oscillator at a tune of 0.9 V in bands 0, 15, 16 and 31.
 
 ## 4 Core
 
@@ -336,7 +410,7 @@ Two commands do all the set-up and checking.
 | command | what it does |
 |---|---|
 | `make` | builds the logic and runs the whole oscillator with the band search for 2.45 GHz at typical, printing the band found and its frequency |
-| `make test` | draws and extracts the core, runs the tcltest cases, the logic testbench, then `signoff run` on each configuration in signoff/ |
+| `make test` | draws and extracts the core, runs the tcltest cases and the logic testbench, then `signoff run` on the oscillator's configuration with 16 jobs and, beside it at low priority, on the core's |
 
 CI runs `.ci/run`, which installs its Debian packages, builds from source,
 calls `make test` and prints signoff/pending. Two targets run outside CI:
