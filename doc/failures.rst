@@ -415,3 +415,23 @@ Fix
    and 0.09% at slow_cold (run X13, the committed tables at seed 0
    against the core of run A2), and the tables take 34 to 35 CPU seconds
    a corner and seed instead of 87.
+
+18 Clean-clone CI over its hour
+-------------------------------
+
+Symptom
+   The rows of the oscillator's configuration took 53.4 minutes, and the
+   model fault then ran its 32 model benches two at a time, so the run
+   was stopped after about 70 minutes with the fault unfinished (run
+   CI1).
+Cause
+   signoff starts the benches in the order of the rows, so the system
+   bench at fast_cold, 36 minutes of one core, starts only after the 32
+   model runs, which then took about 165 s each. In the fault phase
+   signoff splits its 8 jobs evenly among the four faults, two each.
+Fix
+   The tables were made cheaper (entry 17), and the model bench takes
+   about 45 s alone. `make test` gives signoff 16 jobs, so the model
+   fault runs four at a time, and runs the core's configuration beside
+   the oscillator's at low priority. The whole of `.ci/run` then took
+   55.3 minutes (run CI2).
