@@ -58,7 +58,7 @@ model-tables: build
 # datasheet plots from the runs of make test and make model-tables, outside CI
 SPEC_RUNS        = build/signoff/clutank/spec
 MODEL_RUN        = build/signoff/clutank.sim.model/spec/model/typical
-PLOT_RUN         = CI1
+PLOT_RUN         = CI2
 MODEL_PLOT_RUN   = M3
 PLOT_DATA        = build/plots
 

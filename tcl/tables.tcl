@@ -80,15 +80,6 @@ proc tables::card_words {text} {
     return $cards
 }
 
-proc tables::parameter {words name} {
-    foreach word $words {
-        if {[regexp -nocase "^${name}=(.+)\$" $word -> value]} {
-            return $value
-        }
-    }
-    return {}
-}
-
 # ----------------------------------------------------------------------------
 # Extracted netlist
 # ----------------------------------------------------------------------------
@@ -597,9 +588,8 @@ proc tables::make {header netlist folder vdd corner seed} {
         set shift_values {}
         set commons {}
         foreach time $shift_times {
-            set centre_time $time
-            set from [expr {$centre_time - 3.0 / $frequency}]
-            set to [expr {$centre_time + 3.0 / $frequency}]
+            set from [expr {$time - 3.0 / $frequency}]
+            set to [expr {$time + 3.0 / $frequency}]
             set weights [weights $times $frequency $from $to]
             lappend shift_values [lindex [capacitance $weights $drive $amplitude \
                 $frequency] 1]
