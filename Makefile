@@ -83,12 +83,12 @@ plots:
 	    out='doc/startup.png'; run='$(PLOT_RUN)'" doc/plots/startup.gp
 
 # The core's configuration runs beside the oscillator's at the lowest
-# priority, so it takes the cores that the system bench leaves idle.
-# signoff splits its cores evenly among the four faults of the oscillator's
-# configuration, so at -j 8 the model fault would run its 32 model benches
-# two at a time for a quarter of an hour. At -j 16 they run four at a time,
-# and the runs before them share the 8 cores.
-SIGNOFF_JOBS     = 16
+# priority, so it takes the cores that the other runs leave idle. Every
+# run is one ngspice thread and the work is bound by CPU time, so more jobs
+# than cores only slow each run. 12 jobs on 8 cores give the four system
+# runs, the longest, two thirds of a core each from the start, so they end
+# about when the shorter runs beside them do.
+SIGNOFF_JOBS     = 12
 
 signoff: build
 	@mkdir -p build/logs

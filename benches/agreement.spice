@@ -12,7 +12,7 @@
 .param t2 = {t1 + 300n}
 .param t3 = {t2 + 300n}
 
-xfixture  vdd  en  out_p  div4  fixture
+xfixture  vdd  en  hold  out_p  div4  fixture
 
 * band word, 0, 15, 16 and 31 in turn, through 1 kohm
 vb0       b0_src    0         pwl(0 0 {t1} 0 {t1 + 100p} {vdd} {t2} {vdd} {t2 + 100p} 0
@@ -35,7 +35,7 @@ vtune     tune_src  0         {tune_level}
 rtune     tune_src  tune      500
 ctune     tune      0         10p
 
-xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * A 50 mV kick shortens the start-up, which the frequency does not depend on
 .ic v(xvco.tank_p)={1.0 + 25m} v(xvco.tank_n)={1.0 - 25m}

@@ -10,6 +10,7 @@ bank_cap: differential tank capacitance at 2.45 GHz over the 32 band codes
 vsupply   vdd     0       {vdd}
 vbias_p   bias_p  0       {vdd}
 vbp       vbp     0       0
+vcm_gate  cm_gate 0       0
 vtune     tune    0       {vtune}
 
 * band word, static logic levels through 1 kohm
@@ -36,7 +37,7 @@ rcm_n     cm_src  tank_n  10meg
 * differential probe, 1 V across the tank
 vprobe    tank_p  tank_n  dc 0 ac 1
 
-xcore     vdd  0  bias_p  vbp  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
+xcore     vdd  0  bias_p  vbp  cm_gate  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
 
 .control
 set num_threads=1
@@ -79,8 +80,8 @@ end
 setscale code
 wrdata bank_cap.dat c_ff
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

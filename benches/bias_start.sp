@@ -12,7 +12,7 @@ rsupply    supply  vdd     0.5
 xenable    vdd     en      0        sky130_fd_pr__res_high_po_0p35  l=11
 
 * ---------------------------------------------------------------- reference
-xbias      vdd  0  en  bias_p  vbp  clutank_bias
+xbias      vdd  0  en  bias_p  vbp  bias_n  clutank_bias
 cwire_bp   bias_p  0       20f
 
 * ---------------------------------------------------------------- core tail and its load
@@ -77,7 +77,9 @@ let tail_op_ma = $tail_op
 let settle_ns = $settle_fast
 let current_ratio = min(ref_fast_ua, ref_slow_ua) / ref_op_ua
 print current_ratio ref_op_ua ref_fast_ua ref_slow_ua tail_op_ma settle_ns
-rusage time
+
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

@@ -7,9 +7,9 @@ divider: band 31, tune 1.3 V, divide-by-4 edges
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-xfixture  vdd  en  out_p  div4  fixture
+xfixture  vdd  en  hold  out_p  div4  fixture
 xband     b0  b1  b2  b3  b4  band_word  band=31
-xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tune at the top of the window
 vtune     tune_src  0  1.3
@@ -30,8 +30,8 @@ let in = v(out_n)
 let div4 = v(div4)
 wrdata divider.dat in div4
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

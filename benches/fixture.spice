@@ -2,7 +2,7 @@
 * fixture.spice             supply, controls and loads around clutank_vco
 * ----------------------------------------------------------------------------
 
-.subckt fixture vdd en out_p div4 en_delay=-1
+.subckt fixture vdd en hold out_p div4 en_delay=-1 hold_level=0 hold_fall=-1
 
 * supply, 0.5 ohm of bond wire and board against 200 pF on chip
 vsupply   supply  0      {vdd}
@@ -18,6 +18,14 @@ vload     vdd_load  0    {vdd}
 .param en_edge = {max(en_delay, 0)}
 ven       en_src  0      pwl(0 {en_start} {en_edge + 1p} {en_start} {en_edge + 101p} {vdd})
 ren       en_src  en     1k
+
+* hold from the calibration logic, low as in lock unless asked. A positive
+* hold_fall holds it high from the start and drops it then, as done does.
+.param hold_start = {hold_fall > 0 ? vdd : hold_level * vdd}
+.param hold_end = {hold_fall > 0 ? 0 : hold_level * vdd}
+.param hold_edge = {max(hold_fall, 1n)}
+vhold     hold_src  0    pwl(0 {hold_start} {hold_edge} {hold_start} {hold_edge + 1n} {hold_end})
+rhold     hold_src  hold   1k
 
 * synthesizer prescaler on out_p, a copy of the IP's own divider
 xprescaler  vdd_load  0  out_p  prescaler_out  clutank_divider
@@ -52,10 +60,11 @@ rb4       b4_src  b4     1k
 * ----------------------------------------------------------------------------
 
 * Levels 0.5, 0.7, vdd/2, 0.9, 1.1 and 1.3 V in rising order. The first
-* level also covers start-up, so it is held three times as long.
-.subckt tune_steps tune hold=50n
+* level also covers start-up and the settling of the swing and of the
+* common-mode loop, so it is held for first.
+.subckt tune_steps tune hold=50n first=500n
 
-.param t1 = {3 * hold}
+.param t1 = {first}
 .param t2 = {t1 + hold}
 .param t3 = {t2 + hold}
 .param t4 = {t3 + hold}

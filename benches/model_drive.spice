@@ -2,7 +2,7 @@
 * model_drive.spice         core under a large differential drive
 * ----------------------------------------------------------------------------
 * A floating source forces the tank's differential voltage, while the core's
-* own bias sets the common mode. The fundamental of its current gives the
+* own bias and the common-mode loop set the common mode. The fundamental of its current gives the
 * core's conductance and capacitance at that swing. The drive is an ideal
 * source because it stands for the tank's own voltage, not for a driver.
 *
@@ -15,11 +15,12 @@
 * (model_varactor.spice).
 
 .param amplitude = 0.8  frequency = 2.45g  band = 0  middle_tune = 0.9
+.param step_at = 1  low_amplitude = 0.8  high_amplitude = 0.8  step_hold = 12n
 
 * supply, enable and bias
 vsupply   vdd       0         {vdd}
 ven       en        0         {vdd}
-xbias     vdd  0  en  bias_p  vbp  clutank_bias
+xbias     vdd  0  en  bias_p  vbp  bias_n  clutank_bias
 
 * band word through 1 kohm
 vb0       b0_src    0         {vdd * (band % 2)}
@@ -36,7 +37,18 @@ rb4       b4_src    b4        1k
 vtune     tune_src  0         {middle_tune}
 rtune     tune_src  tune      50
 
-xcore     vdd  0  bias_p  vbp  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
+xcore     vdd  0  bias_p  vbp  cm_gate  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
+
+* Common-mode loop. hold is high, so cm_ref follows the reference without
+* its filter. The copies of the tank nodes stand for the inductor's centre
+* tap, which the drive replaces, and load the tank with nothing.
+vhold     hold      0         {vdd}
+xreference vdd  0  en  hold  cm_ref  clutank_reference
+xcm_amp   vdd  0  en  bias_n  cm_ref  ct  cm_gate  clutank_cm_amp
+etap_p    tap_p     0         tank_p  0  1
+etap_n    tap_n     0         tank_n  0  1
+rtap_p    tap_p     ct        1.6
+rtap_n    tap_n     ct        1.6
 
 * Tank loads: the buffers as in clutank_vco, each loaded by its wire and by
 * 16 fF for a divider's clock input. A running divider doubles the run time
@@ -48,5 +60,11 @@ cwire_on    out_n  0  10f
 cinput_p    out_p  0  16f
 cinput_n    out_n  0  16f
 
-* tank voltage
-vdrive    tank_p    tank_n    sin(0 {amplitude} {frequency})
+* Tank voltage. The swing can step at step_at to low_amplitude and, a
+* step_hold later, to high_amplitude, so that one run settles the loop
+* once and then probes three swings. vdrive measures the drive current.
+venvelope envelope  0         pwl(0 {amplitude} {step_at} {amplitude} {step_at + 1p} {low_amplitude}
++                                 {step_at + step_hold} {low_amplitude}
++                                 {step_at + step_hold + 1p} {high_amplitude})
+vdrive    tank_p    drive_mid 0
+bdrive    drive_mid tank_n    v = v(envelope) * sin(2 * pi * {frequency} * time)

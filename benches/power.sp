@@ -7,9 +7,9 @@ power: band 31, tune 1.3 V, supply power with the divider running
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-xfixture  vdd  en  out_p  div4  fixture
+xfixture  vdd  en  hold  out_p  div4  fixture
 xband     b0  b1  b2  b3  b4  band_word  band=31
-xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tune at the top of the window
 vtune     tune_src  0  1.3
@@ -29,8 +29,8 @@ let supply_v = v(vdd)
 let supply_i = -i(v.xfixture.vsupply)
 wrdata power.dat supply_v supply_i
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

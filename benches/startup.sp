@@ -10,9 +10,9 @@ startup: bands 0 and 31 from the rising edge of en
 .param band = 0
 
 * en rises 2 ns in, so the operating point is the powered-down state
-xfixture   vdd  en  out_p  div4  fixture  en_delay=2n
+xfixture   vdd  en  hold  out_p  div4  fixture  en_delay=2n  hold_level=1
 xband      b0  b1  b2  b3  b4  band_word  band={band}
-xvco       vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xvco       vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tune clamped at mid-rail, as during the band search
 vtune      tune_src  0  {vdd / 2}
@@ -23,6 +23,15 @@ ctune      tune      0     10p
 * holds the tank near sqrt(kT/C), about 50 uV, while the core is off, so
 * growth starts from noise and never from a larger kick.
 inoise     xvco.tank_p  xvco.tank_n  dc 0 trrandom(2 50p 0 0.6u 0)
+
+* ---------------------------------------------------------------- common-mode sense
+* The centre tap carries the tank's ripple at twice its frequency. A copy
+* of it through two 2.5 ns poles leaves under 0.1 mV of it.
+ecopy      cm_copy    0  xvco.ct  0  1
+rlow_a     cm_copy    cm_low_a  2.5k
+clow_a     cm_low_a   0         1p
+rlow_b     cm_low_a   cm_low    2.5k
+clow_b     cm_low     0         1p
 
 * ---------------------------------------------------------------- sense devices
 * Copies of one third of the tail and of one pair device see the core's own
@@ -41,6 +50,7 @@ xpair_s    tank_copy  gate_copy  top_copy  vdd  sky130_fd_pr__pfet_01v8_lvt
 
 .save v(xvco.tank_p) v(xvco.tank_n) v(en) v(vdd) v(xvco.xcore.xgm_top)
 .save v(xvco.xcore.xgm_pgate_p) v(xvco.xcore.xgm_pgate_n) v(xvco.vbp)
+.save v(cm_low) v(xvco.cm_ref) v(xvco.cm_gate)
 .save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xtail_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .save @m.xpair_s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -63,12 +73,14 @@ foreach code 0 31
   let gate_n = v(xvco.xcore.xgm_pgate_n)
   let vbp = v(xvco.vbp)
   let en = v(en)
-  wrdata startup_band{$code}.dat diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p gate_n vbp en
-
-  * CPU seconds of this band, since reset clears the count
-  rusage time
+  let cm_low = v(cm_low)
+  let cm_ref = v(xvco.cm_ref)
+  let cm_gate = v(xvco.cm_gate)
+  wrdata startup_band{$code}.dat diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p gate_n vbp en cm_low cm_ref cm_gate
 end
 
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

@@ -8,8 +8,8 @@ system: band search for 2.45 GHz, then the tune window
 .include $ROOT/benches/system_logic.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-xfixture  vdd  en  out_p  div4  fixture
-xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xfixture  vdd  en  hold_fixture  out_p  div4  fixture
+xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 xlogic    vdd  0  clk_ref  start  div4  b0  b1  b2  b3  b4  hold  done  error  busy
 +         tune_low  tune_high  system_logic
 
@@ -57,8 +57,8 @@ let band3 = v(b3)
 let band4 = v(b4)
 wrdata system.dat diff tune done error band0 band1 band2 band3 band4
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

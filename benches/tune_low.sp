@@ -9,10 +9,10 @@ tune_low: band 0, tune stepped 0.5 to 1.3 V
 
 .param band = 0
 
-xfixture  vdd  en  out_p  div4  fixture
+xfixture  vdd  en  hold  out_p  div4  fixture
 xband     b0  b1  b2  b3  b4  band_word  band={band}
 xtune     tune  tune_steps
-xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
+xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 
 * tank noise, about sqrt(kT/C)
 .ic v(xvco.tank_p)={1.0 + 25u} v(xvco.tank_n)={1.0 - 25u}
@@ -23,13 +23,13 @@ xvco      vdd  0  en  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 set wr_singlescale
 set wr_vecnames
 * 5 ps holds the trapezoidal rule's frequency error near 0.05%
-tran 5p 400n 0 5p
+tran 5p 750n 0 5p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 wrdata tune_band0.dat diff tune
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

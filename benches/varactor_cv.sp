@@ -54,8 +54,8 @@ foreach amplitude 30 40 50
   end
 end
 
-* CPU seconds of every analysis above, for the run-time record
-rusage time
+* CPU time of the run, since ngspice's own timer reads wall-clock time
+shell tclsh $ROOT/tcl/cpu_seconds.tcl
 .endc
 
 .end

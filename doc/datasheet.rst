@@ -12,8 +12,9 @@ synthesizer of a short-range transceiver. It covers 2.30 to 2.60 GHz from
 a tank of a 2.5 nH differential inductor, a 5-bit binary bank of
 cap_mim_m3_1 units and a pair of pfet_01v8 varactors. The PMOS pair's gates
 are AC-coupled to the tank and biased from a replica leg, so the tank common
-mode is set by the NMOS pair and its source resistor near 1.0 V, where the
-varactors' gain is flattest.
+mode is set at the NMOS pair's joined sources. A common-mode loop holds it
+on cm_ref, which a PNP bandgap sets from 0.93 V at -40 C to 1.12 V at 85 C,
+where the varactors' gain is flattest at each temperature.
 
 At every power-up the calibration logic, clutank_cal, asks the synthesizer
 to hold the tune at vdd/2, counts divided oscillator edges against the
@@ -29,18 +30,23 @@ The IP contains the blocks below.
               |                                      |
         +-----------+  bias_p   +--------------------+------------+
         |  bias     |---------->| core: PMOS tail, PMOS pair with |
-        | (beta-mul,|  vbp      | AC-coupled gates, NMOS pair     |
-        |  replica, |---------->|   tank_p ===+=== tank_n         |
-        |  start-up)|           |   varactors | bank (band[4:0])  |
-        +-----------+           +-------------+-------------------+
-                                   |  inductor (lumped, Q 12)  |
+        | (beta-mul,|  vbp      | AC-coupled gates, NMOS pair,    |
+        |  replica, |---------->| common-mode device at sources   |
+        |  start-up)|           |   tank_p ===+=== tank_n         |
+        +-----------+           |   varactors | bank (band[4:0])  |
+        | reference | cm_ref    +-------------+-------------------+
+  hold->| (PNP,     |---+          |  inductor (lumped, Q 12)  |
+        |  filter)  |   |          +------------ ct -----------+
+        +-----------+   +-> cm amplifier <-------+
+                             cm_gate -> common-mode device
                        tank_p -> buffer -> out_p -> synthesizer prescaler
                        tank_n -> buffer -> out_n -> divider (TSPC /4) -> div4
    clk_ref 40 MHz, target --> clutank_cal <-- div4
                               band[4:0], hold, busy, done, error
 
-The core (clutank_core) is drawn and extracted. The bias, buffers, divider
-and inductor are SPICE subcircuits of the kit's devices, except the
+The core (clutank_core) is drawn and extracted. The bias, reference,
+common-mode amplifier, buffers, divider and inductor are SPICE subcircuits
+of the kit's devices with estimated wire loads, except the
 inductor, which is a lumped model of 2.5 nH with 3.2 ohm of series loss
 (Q = 12 at 2.45 GHz) and its winding and substrate capacitance.
 
@@ -53,7 +59,8 @@ The oscillator's top level, clutank_vco, has the ports below.
 Port          Direction  Function
 ============  =========  ==========================================================
 vdd, vss      supply     1.62 to 1.98 V
-en            input      enables the bias and the core, low turns the tail off
+en            input      enables the bias, the loop and the core, low turns the tail off
+hold          input      from clutank_cal, high shorts cm_ref's filter resistor
 tune          input      varactor control from the loop filter, 0.5 to 1.3 V in lock
 band0..band4  input      bank code from clutank_cal, band 0 the lowest frequency
 out_p, out_n  output     buffered tank, rail to rail, to the synthesizer's prescaler
@@ -71,7 +78,7 @@ start         input      a rising edge begins a search, and low aborts it
 target[16:0]  input      divide ratio N.F of the channel, 7 integer and 10 fraction bits
 div4          input      from clutank_vco
 band[4:0]     output     bank code
-hold          output     asks the synthesizer to clamp the tune at vdd/2
+hold          output     asks the synthesizer to clamp the tune at vdd/2, and goes to clutank_vco
 busy          output     a search is running
 done          output     the search has ended
 error         output     the search ended on a timeout, with band at 16

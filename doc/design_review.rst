@@ -6,7 +6,8 @@ Clutank design review
 
 The plan was reviewed by reading before any design work, and a second
 reading added R10 to R13. R14 to R16 come from a review of the AC-coupled
-PMOS pair before it was built. Each finding is listed once with its failing case,
+PMOS pair before it was built, and R17 to R22 from a review of the
+common-mode and amplitude loops before either was built. Each finding is listed once with its failing case,
 its severity, the fix or the reason for none, and the test or run that
 covers it. Status gives the state of this revision.
 
@@ -182,3 +183,65 @@ covers it. Status gives the state of this revision.
        gates' 2 ns mean above vbp after enable (0.036 V at slow_cold, run
        R1).
      - fixed
+   * - R17
+     - The amplitude trim after the search moves the band that it found,
+       by about three band steps at fast_cold near 2.60 GHz.
+     - high
+     - Trim in band 16 before any count, a fixed band map for the tail,
+       a second trim before bit 0, and the detector off for the last two
+       counts.
+     - Belongs to the amplitude loop, which is not built yet.
+     - open, amplitude loop
+   * - R18
+     - A device in parallel with the source resistor can only lower the
+       source voltage, so for its range the core wakes far above its
+       common mode and the loop cannot pull it in before the first count.
+     - high
+     - cm_gate parked at a preset while en is low. The loop settles the
+       common mode to within 10 mV of cm_ref 131 to 264 ns after enable
+       (run L4), but the preset lies 37 to 119 mV from the final gate
+       voltage, because that moves with the band (failure 23).
+     - startup bench (startup_cm_20mv, startup_cm_10mv, startup_preset),
+       reference_start.
+     - settling fixed, preset open
+   * - R19
+     - The reference's noise, near 58 nV/rtHz, reaches the oscillator at
+       any loop bandwidth that settles.
+     - high
+     - cm_ref filtered by 3.2 Mohm and 10.9 pF (4.6 kHz), shorted while
+       hold is high, so its noise at 1 MHz is 1.5 to 2.1 nV/rtHz (run R2).
+       The common mode is sensed at the inductor's centre tap. The
+       amplifier's own noise, 7.6 to 9.8 nV/rtHz, misses its 4 nV/rtHz
+       (failure 22).
+     - reference_line (noise, hold step), cm_amp_noise.
+     - reference fixed, amplifier open
+   * - R20
+     - The plant's gain spreads beyond the loop's bandwidth window, and
+       an .ac run at the operating point sees a core that is not
+       oscillating.
+     - medium
+     - Triode device of 60 um / 0.5 um beside 356 ohm of poly, a
+       single-stage amplifier with 30 pF at its output. Steps of cm_ref
+       and of the source current with the core oscillating settle within
+       124 ns with at most 6% overshoot in bands 0 and 31 at every corner
+       and at the fast-hot crossing (run L2). The .ac gain at the
+       operating point is printed beside it, and at the cold corners it
+       shows the amplifier near its rail, as expected of a core at rest.
+     - cm_loop bench (cm_loop_overshoot, cm_loop_error), cm_ac bench.
+     - fixed
+   * - R21
+     - The tune benches read their first levels before the swing has
+       settled.
+     - medium
+     - The first level is held 500 ns, and every level is read over the
+       last 20 ns of its hold (failure 21).
+     - tune benches at the corners and the fast-hot crossing (run L3).
+     - fixed
+   * - R22
+     - Swing and supply move the frequency, and nothing measures it.
+     - medium
+     - The noise bench takes its noise and loaded Q from the extracted
+       core. The sensitivities df/dA, df/dvdd and df/dCM are not printed
+       yet.
+     - noise bench.
+     - open

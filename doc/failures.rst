@@ -435,3 +435,105 @@ Fix
    fault runs four at a time, and runs the core's configuration beside
    the oscillator's at low priority. The whole of `.ci/run` then took
    55.3 minutes (run CI2).
+
+19 Reference too slow to charge its filter
+------------------------------------------
+
+Symptom
+   500 ns after enable the startup bench left the tank common mode 66 to
+   190 mV above cm_ref at every corner, and cm_ref itself was near 0.83 V
+   at typical against its 1.034 V operating point (startup bench at the
+   four corners, extracted, run L5).
+Cause
+   While hold is high the switch shorts the filter resistor, and the
+   reference's output resistor Rout (49 kohm) charges the 10.9 pF filter
+   capacitor and the amplifier's input pair with a time constant near
+   0.5 us. The loop followed cm_ref down to its own range and stopped
+   there.
+Fix
+   A five-transistor follower between the reference and the filter, at
+   about 200 uA, and a hold switch of twice the width. cm_ref then settles
+   to 1% in 110 to 320 ns after enable, and its step when hold falls stays
+   under 0.3 mV (reference benches at the four corners, run R2).
+
+20 Reference loop oscillating inside the oscillator
+---------------------------------------------------
+
+Symptom
+   With the first follower, cm_ref sat at 1.48 V at fast_cold, 0.55 V
+   above its line, and the reference's output node swung between 1.0 and
+   1.9 V every 24 ns (startup deck at fast_cold, band 31, with the
+   reference's inner nodes saved, run L5).
+Cause
+   The follower's tail mirrored nbias, the tail bias of the reference's
+   own amplifier, so fourteen tail gates loaded that node and slowed the
+   amplifier's bias inside its loop. Alone with a quiet supply the
+   reference only rang, and in the oscillator it kept oscillating.
+Fix
+   The follower takes its bias from a mirror leg of its own off the
+   PMOS mirror gate. The reference then settles at every corner inside
+   the oscillator (run L4).
+
+21 First tune level read as a mean over its settling
+----------------------------------------------------
+
+Symptom
+   With the first level held 500 ns, tune_low at fast_cold printed a gain
+   ratio of 4.91, where the frequencies over the last 25 ns of each hold
+   gave steps of 56.6, 60.7, 56.4 and 35.7 MHz/V, a ratio of 1.70 (tune
+   benches at the four corners, extracted, run L3).
+Cause
+   The frequency of a level was the mean from the point where the swing
+   reached 95% of its final value to the end of the hold. After enable
+   the swing settles with the PMOS gates' bias shift and the common-mode
+   loop, and the frequency at 0.5 V fell by 5 MHz from 300 to 490 ns, so
+   the mean read 2.2903 GHz against 2.2815 GHz at the end of the hold.
+Fix
+   Each level is read over the last 20 ns of its hold, and the first
+   level is held 500 ns. The same records then give ratios of 1.34 to
+   1.89 in band 0 at the four corners (run L3).
+
+22 Common-mode amplifier noise above 4 nV/rtHz
+----------------------------------------------
+
+Symptom
+   The amplifier's input noise at 1 MHz is 7.6 to 9.8 nV/rtHz over the
+   corners against 4 (cm_amp bench, schematic, run P1).
+Cause
+   At 77 uA a device of the kit's nfet_01v8 shows about 4.2 nV/rtHz of
+   thermal noise on its own, near 1.7 times 4kT/gm, so the pair alone is
+   near 6 nV/rtHz at 0.15 mA before its loads.
+Attempts
+   All three at typical on the cm_amp bench. (a) Pair W = 120 um,
+   L = 1 um, with a 1 : 0.5 output mirror: 14.7 nV/rtHz. (b) Pair
+   W = 240 um, L = 1 um, mirrors 1 : 1: 10.4 nV/rtHz. (c) Pair W = 480 um,
+   L = 1.5 um, with wider mirrors: 8.5 nV/rtHz.
+Fix
+   None in this revision. Reaching 4 nV/rtHz needs about three times the
+   pair current and a larger compensation capacitor. The row is listed in
+   signoff/pending with its figure.
+
+23 Preset of cm_gate off its final value
+----------------------------------------
+
+Symptom
+   At enable cm_gate sits 37 to 119 mV from the value that the loop
+   settles to, the worst at slow_hot (startup bench, run L4).
+Cause
+   The loop's final gate voltage moves with the band as well as the
+   corner, because the NMOS pair rectifies more of the larger swing: at
+   slow_hot it settles at 1.003 V in band 0 and 0.907 V in band 31, and
+   at fast_cold at 1.085 and 1.168 V. One preset cannot lie within 50 mV
+   of both bands at slow_hot, and the preset leg, a diode-connected
+   device fed through a poly resistor while en is low, does not follow
+   the corner's tail current.
+Attempts
+   (a) A scaled copy of the source resistor beside the device: 110 to
+   130 mV from the target of a 1/90 S total conductance (cm_amp bench).
+   (b) A long narrow diode fed through res_xhigh_po: -170 to +108 mV from
+   the same target (cm_amp bench, run P1). (c) The same diode fed through
+   res_high_po, 250 kohm: 37 to 119 mV from the loop's final value in the
+   oscillator (run L4).
+Fix
+   None. The startup and settling rows hold at both slow corners with the
+   preset as it is, and startup_preset is listed in signoff/pending.

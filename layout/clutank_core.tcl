@@ -17,7 +17,8 @@ array set device {
     nmos_pair   {sky130_fd_pr__nfet_01v8         w 5     l 0.3   nf 18}
     coupling    {sky130_fd_pr__cap_mim_m3_1      w 30    l 30}
     gate_bias   {sky130_fd_pr__res_high_po_0p35  w 0.35  l 6}
-    source_bias {sky130_fd_pr__res_high_po_5p73  w 5.73  l 5}
+    source_bias {sky130_fd_pr__res_high_po_2p85  w 2.85  l 5}
+    cm_device   {sky130_fd_pr__nfet_01v8         w 5     l 0.5   nf 12}
     varactor    {sky130_fd_pr__pfet_01v8         w 5     l 2     nf 4}
     fixed       {sky130_fd_pr__nfet_01v8         w 5     l 1     nf 32}
 }
@@ -659,6 +660,7 @@ proc pair_end {unit type what end} {
 # width of the fixed capacitors moves the varactors and the vdd strap.
 
 set block_half   [expr {1.5 * $source_pitch + [resistor_ring_x source_bias] + 0.135}]
+set device_half  [expr {[ring_x cm_device] + 0.9}]
 set fixed_offset [expr {$block_half + $row_gap + [ring_x fixed] + 0.085}]
 set var_offset   [expr {$fixed_offset + [ring_x fixed] + $row_gap + [ring_x varactor] + 0.17}]
 set band_reach   [expr {$fixed_offset + [ring_x fixed] + 0.5}]
@@ -717,14 +719,16 @@ rect metal3 [expr {$x_vdd - 0.5}] [expr {$trunk_top + 0.8}] $right_edge [expr {$
 rect metal3 [expr {$vdd_strap - 0.5}] [expr {$trunk_top + 0.8}] $right_edge $core_top
 rect metal3 [expr {$bias_strap_x + 1.5}] [expr {$top_rail_y - 1.0}] $right_edge [expr {$top_rail_y + 1.0}]
 
-# ---------------------------------------------------------------- source resistors
-# Four in a row under the NMOS pair. The vss block on met3 covers them from
-# the rail up and joins the two fixed capacitors' vss bands.
+# ---------------------------------------------------------------- source resistors and common-mode device
+# The two resistors sit at the ends of the row under the NMOS pair and the
+# common-mode device between them. The vss block on met3 covers them from
+# the rail up, joins the two fixed capacitors' vss bands, and leaves a slot
+# over the device's gate for the cm_gate stack.
 
 set source_heads [expr {$bottom_row_y + [head_y source_bias]}]
 set block_top    [expr {$bottom_row_y + $band_half}]
 
-foreach name {source_a source_b source_c source_d} offset {-1.5 -0.5 0.5 1.5} {
+foreach name {source_a source_b} offset {-1.5 1.5} {
     set x [expr {$axis + $offset * $source_pitch}]
     place $name source_bias $x $bottom_row_y
     set reach [expr {[size source_bias w] / 2.0 - 0.3}]
@@ -736,7 +740,43 @@ foreach name {source_a source_b source_c source_d} offset {-1.5 -0.5 0.5 1.5} {
 }
 rect metal2 [expr {$axis - $block_half}] [expr {$source_heads - 0.55}] \
     [expr {$axis + $block_half}] [expr {$source_heads + 0.55}]
-rect metal3 [expr {$axis - $block_half}] [expr {$core_vss_y - 1.0}] [expr {$axis + $block_half}] $block_top
+
+# Device strips: even ones to vss on a met2 bar below the centre, odd ones
+# to a met2 bar above it and up to the source bar. The gate leaves below.
+set cm_nf    [size cm_device nf]
+set cm_low   [expr {$bottom_row_y - 1.5}]
+set cm_high  [expr {$bottom_row_y + 1.5}]
+set cm_gate_y [expr {$bottom_row_y - [gate_row cm_device]}]
+place cm_device cm_device $axis $bottom_row_y
+for {set k 0} {$k <= $cm_nf} {incr k} {
+    if {$k % 2 == 0} {
+        strip_via cm_device $axis $k $cm_low
+    } else {
+        strip_via cm_device $axis $k $cm_high
+        set sx [strip_x cm_device $axis $k]
+        rect metal2 [expr {$sx - 0.15}] $cm_high [expr {$sx + 0.15}] [expr {$source_heads - 0.3}]
+    }
+}
+rect metal2 [expr {$axis - [ring_x cm_device] - 0.2}] [expr {$cm_low - 0.45}] \
+    [expr {$axis + [ring_x cm_device] + 0.2}] [expr {$cm_low + 0.45}]
+rect metal2 [expr {[strip_x cm_device $axis 1] - 0.16}] [expr {$cm_high - 0.45}] \
+    [expr {[strip_x cm_device $axis [expr {$cm_nf - 1}]] + 0.16}] [expr {$cm_high + 0.45}]
+foreach k {0 2 4 8 10 12} {
+    set sx [strip_x cm_device $axis $k]
+    stack metal2 metal3 [expr {$sx - 0.15}] [expr {$cm_low - 0.3}] [expr {$sx + 0.15}] [expr {$cm_low + 0.3}]
+}
+foreach side {-1 1} {
+    tie [expr {$axis + $side * [ring_x cm_device]}] $cm_low metal2
+}
+gate_bar cm_device $axis $bottom_row_y 0 [expr {$cm_nf - 1}] -1
+stack metal1 metal4 [expr {$axis - 0.4}] [expr {$cm_gate_y - 0.13}] [expr {$axis + 0.4}] [expr {$cm_gate_y + 0.13}]
+
+# vss block in three parts around the slot
+set slot_half  1.2
+set slot_low   [expr {$cm_gate_y - 1.2}]
+rect metal3 [expr {$axis - $block_half}] [expr {$core_vss_y - 1.0}] [expr {$axis - $slot_half}] $block_top
+rect metal3 [expr {$axis + $slot_half}] [expr {$core_vss_y - 1.0}] [expr {$axis + $block_half}] $block_top
+rect metal3 [expr {$axis - $slot_half}] [expr {$core_vss_y - 1.0}] [expr {$axis + $slot_half}] $slot_low
 rect metal3 $left_edge [expr {$core_vss_y - 1.0}] [expr {$axis + $bus_outer + 2.0}] [expr {$core_vss_y + 1.0}]
 
 # ---------------------------------------------------------------- fixed capacitors and varactors
@@ -794,12 +834,18 @@ foreach side {-1 1} net {p n} {
         tie $outer [expr {$bottom_row_y + $y}] metal2
     }
 }
-foreach metal {metal2 metal3} {
-    rect $metal [expr {$axis - $band_reach}] [expr {$bottom_row_y - $band_half}] \
-        [expr {$axis + $band_reach}] [expr {$bottom_row_y + $band_half}]
+foreach side {-1 1} {
+    set inner [expr {$axis + $side * $device_half}]
+    set outer [expr {$axis + $side * $band_reach}]
+    foreach metal {metal2 metal3} {
+        rect $metal [expr {min($inner, $outer)}] [expr {$bottom_row_y - $band_half}] \
+            [expr {max($inner, $outer)}] [expr {$bottom_row_y + $band_half}]
+    }
+    set inner [expr {$axis + $side * ($device_half + 0.3)}]
+    set outer [expr {$axis + $side * ($block_half - 0.3)}]
+    stack metal2 metal3 [expr {min($inner, $outer)}] [expr {$bottom_row_y - 1.9}] \
+        [expr {max($inner, $outer)}] [expr {$bottom_row_y + 1.9}]
 }
-stack metal2 metal3 [expr {$axis - $block_half + 0.3}] [expr {$bottom_row_y - 1.9}] \
-    [expr {$axis + $block_half - 0.3}] [expr {$bottom_row_y + 1.9}]
 
 # ---------------------------------------------------------------- NMOS pair
 # One generator row of 8 units of 2 fingers between end dummies. tank_p
@@ -1005,13 +1051,14 @@ pin metal3 vdd    1 [expr {$vdd_strap - 0.5}] [expr {$top_rail_y - 1.0}] $right_
 pin metal3 vss    2 $left_edge [expr {$core_vss_y - 1.0}] [expr {$left_edge + 1.0}] [expr {$core_vss_y + 1.0}]
 pin metal3 bias_p 3 [expr {$bias_strap_x - 0.5}] [expr {$core_top - 1.0}] [expr {$bias_strap_x + 0.5}] $core_top
 pin metal2 vbp    4 $left_edge [expr {$vbp_y - 0.3}] [expr {$left_edge + 1.0}] [expr {$vbp_y + 0.3}]
-pin metal2 tune   5 $left_edge [expr {$tune_rail_y - 0.5}] [expr {$left_edge + 1.0}] [expr {$tune_rail_y + 0.5}]
+pin metal4 cm_gate 5 [expr {$axis - 0.6}] [expr {$cm_gate_y - 0.6}] [expr {$axis + 0.6}] [expr {$cm_gate_y + 0.6}]
+pin metal2 tune   6 $left_edge [expr {$tune_rail_y - 0.5}] [expr {$left_edge + 1.0}] [expr {$tune_rail_y + 0.5}]
 for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {$first_x + 2 * $bit * $driver_pitch}]
-    pin metal2 band$bit [expr {6 + $bit}] [expr {$x - 0.73}] $pin_y [expr {$x - 0.47}] [expr {$pin_y + 0.5}]
+    pin metal2 band$bit [expr {7 + $bit}] [expr {$x - 0.73}] $pin_y [expr {$x - 0.47}] [expr {$pin_y + 0.5}]
 }
-pin metal5 tank_p 11 [expr {$axis - $bus_outer}] [expr {$core_top - 4.0}] [expr {$axis - $bus_inner}] $core_top
-pin metal5 tank_n 12 [expr {$axis + $bus_inner}] [expr {$core_top - 4.0}] [expr {$axis + $bus_outer}] $core_top
+pin metal5 tank_p 12 [expr {$axis - $bus_outer}] [expr {$core_top - 4.0}] [expr {$axis - $bus_inner}] $core_top
+pin metal5 tank_n 13 [expr {$axis + $bus_inner}] [expr {$core_top - 4.0}] [expr {$axis + $bus_outer}] $core_top
 
 # ---------------------------------------------------------------- output
 

@@ -2,10 +2,10 @@
 * clutank_core.spice        complementary cross-coupled LC core
 * ----------------------------------------------------------------------------
 
-.subckt clutank_core vdd vss bias_p vbp tune band0 band1 band2 band3 band4 tank_p tank_n
+.subckt clutank_core vdd vss bias_p vbp cm_gate tune band0 band1 band2 band3 band4 tank_p tank_n
 
 * pairs and tail, gates crossed
-xgm        vdd  vss  bias_p  vbp  tank_p  tank_n  tank_n  tank_p  clutank_gm
+xgm        vdd  vss  bias_p  vbp  cm_gate  tank_p  tank_n  tank_n  tank_p  clutank_gm
 
 * tank
 xfixed     tank_p  tank_n  vss  clutank_fixed_cap

@@ -5,7 +5,7 @@
 * the loop. clutank_core ties gate_p to tank_n and gate_n to tank_p. The
 * NMOS gates take them directly; the PMOS gates take them through MIMs.
 
-.subckt clutank_gm vdd vss bias_p vbp drain_p drain_n gate_p gate_n
+.subckt clutank_gm vdd vss bias_p vbp cm_gate drain_p drain_n gate_p gate_n
 
 * ---------------------------------------------------------------- tail
 * 1:21 to the reference diode; six times the first cut's width halves Vdsat
@@ -47,12 +47,13 @@ xpair_nn   drain_n  gate_n   source   vss   sky130_fd_pr__nfet_01v8
 +          w=40  l=0.3  nf=8
 +          ad=5.8  as=7.25  pd=42.32  ps=52.9
 
-* ---------------------------------------------------------------- common-mode resistor
-* 90 ohm under the joined sources lifts the tank common mode by the tail
-* current, which rises with temperature as the varactor wants
-xsource_a  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
-xsource_b  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
-xsource_c  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
-xsource_d  source   vss      vss   sky130_fd_pr__res_high_po_5p73  l=5
+* ---------------------------------------------------------------- common-mode device
+* Raising cm_gate lowers the source voltage and with it the tank's common
+* mode. The resistor alone keeps the core biased at any gate voltage.
+xsource_a  source   vss      vss   sky130_fd_pr__res_high_po_2p85  l=5
+xsource_b  source   vss      vss   sky130_fd_pr__res_high_po_2p85  l=5
+xcm        source   cm_gate  vss   vss   sky130_fd_pr__nfet_01v8
++          w=60  l=0.5  nf=12
++          ad=8.7  as=10.15  pd=63.48  ps=74.06
 
 .ends clutank_gm

@@ -25,7 +25,8 @@ proc agreement::transistor_deck {header netlist} {
     set lines [list "agreement: oscillator at $tune V in bands 0, 15, 16 and 31" \
         ".include $header" \
         ".include $netlist"]
-    foreach block {clutank_vco clutank_bias clutank_inductor clutank_buffer clutank_divider} {
+    foreach block {clutank_vco clutank_bias clutank_reference clutank_cm_amp clutank_inductor
+            clutank_buffer clutank_divider} {
         lappend lines ".include [file join $spice $block.spice]"
     }
     lappend lines \
@@ -117,8 +118,9 @@ proc agreement::main {} {
         set worst [expr {max($worst, abs($error_pct))}]
     }
     set figures [concat [list error_pct $worst] $figures \
-        [list tables_cpu_s [dict get $table_figures tables_cpu_s] transient_cpu_s $cpu \
-            bench_wall_s [expr {1e-3 * ([clock milliseconds] - $started)}]]]
+        [list tables_analysis_s [dict get $table_figures tables_analysis_s] transient_analysis_s $cpu \
+            bench_wall_s [expr {1e-3 * ([clock milliseconds] - $started)}] \
+            cpu_s [measure::cpu_seconds]]]
     return [list $figures {}]
 }
 

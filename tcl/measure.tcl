@@ -464,6 +464,57 @@ proc measure::settle_time {times values from {fraction 0.9} {final {}}} {
     return [expr {$settled - $from}]
 }
 
+# Step of a smooth record at step_at. The level before is the mean over
+# the lead window, the final level the mean over the last fifth of the
+# record. Overshoot is the largest excursion past the final level, in
+# percent of the step, and settling ends at the last sample outside the
+# band (a fraction of the step) about the final level.
+proc measure::step_response {times values step_at lead {band 0.1}} {
+    check_series step_response $times $values
+    foreach name {step_at lead band} {
+        check_number step_response $name [set $name]
+    }
+    if {$lead <= 0 || $band <= 0 || $band >= 1} {
+        fail step_response "lead is $lead s and band $band, need a positive\
+            lead and a band between 0 and 1"
+    }
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    if {$step_at - $lead < $start || $step_at >= $end} {
+        fail step_response "the step at $step_at s and its lead of $lead s\
+            do not lie inside the record, $start to $end s"
+    }
+
+    set before [average $times $values [expr {$step_at - $lead}] $step_at]
+    set tail_from [expr {$end - 0.2 * ($end - $step_at)}]
+    set final [average $times $values $tail_from $end]
+    set step [expr {$final - $before}]
+    if {$step == 0} {
+        fail step_response "the record does not move at the step"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+
+    set overshoot 0.0
+    set settled $step_at
+    foreach time $times value $values {
+        if {$time <= $step_at} {
+            continue
+        }
+        set past [expr {$sign * ($value - $final) / abs($step)}]
+        set overshoot [expr {max($overshoot, $past)}]
+        if {abs($value - $final) > $band * abs($step)} {
+            set settled $time
+        }
+    }
+    if {$settled >= $tail_from} {
+        fail step_response [format "the record leaves the %g band after %.3g\
+            ns, inside its final window, so it has not settled" $band \
+            [expr {1e9 * ($settled - $step_at)}]]
+    }
+    return [dict create step $step overshoot_pct [expr {100.0 * $overshoot}] \
+        settle [expr {$settled - $step_at}]]
+}
+
 # ----------------------------------------------------------------------------
 # Tuning gain and band overlap
 # ----------------------------------------------------------------------------
@@ -787,6 +838,22 @@ proc measure::environment_number {name} {
         fail environment "$name is '$value', not a number"
     }
     return $value
+}
+
+# CPU seconds of this process and of every child that it has waited for,
+# from /proc. ngspice's analysis time is wall-clock time and grows with the
+# machine's load, so it cannot stand for CPU time.
+proc measure::cpu_seconds {} {
+    set channel [open /proc/[pid]/stat]
+    set text [read $channel]
+    close $channel
+    set fields [split [string trim [string range $text [string last ) $text]+2 end]]]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {11 12 13 14} {
+        incr total [lindex $fields $index]
+    }
+    return [expr {$total / double($ticks)}]
 }
 
 proc measure::figure_line {name value} {

@@ -46,7 +46,8 @@ proc model_bench::main {} {
     lassign [model_figures::figures [file join $folder runner.txt] $tables] figures failures
 
     set figures [concat $figures $table_figures \
-        [list bench_wall_s [expr {1e-3 * ([clock milliseconds] - $started)}]]]
+        [list bench_wall_s [expr {1e-3 * ([clock milliseconds] - $started)}] \
+            cpu_s [measure::cpu_seconds]]]
     return [list $figures $failures]
 }
 

@@ -8,6 +8,22 @@ namespace eval post_startup {
     variable bands    {0 31}
     variable final    20e-9
     variable fraction 0.9
+    variable limits   {20e-3 10e-3}
+}
+
+# Time after enable from which a record stays within a limit of zero, or
+# -1 where its last sample is outside it.
+proc post_startup::within_time {times values enable limit} {
+    if {abs([lindex $values end]) > $limit} {
+        return -1
+    }
+    set last $enable
+    foreach time $times value $values {
+        if {$time > $enable && abs($value) > $limit} {
+            set last $time
+        }
+    }
+    return [expr {$last - $enable}]
 }
 
 # ----------------------------------------------------------------------------
@@ -28,7 +44,7 @@ proc post_startup::measure_band {folder band vdd} {
     set name startup_band$band.dat
     set table [measure::read_table [file join $folder $name]]
     foreach column {time diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat
-            gate_p gate_n vbp en} {
+            gate_p gate_n vbp en cm_low cm_ref cm_gate} {
         set $column [measure::column $table $column]
     }
 
@@ -84,7 +100,22 @@ proc post_startup::measure_band {folder band vdd} {
         }
     }
 
+    # Common-mode error, from a copy of the centre tap free of the ripple
+    variable limits
+    set error [lmap low $cm_low reference $cm_ref {expr {$low - $reference}}]
+    set within {}
+    foreach limit $limits {
+        lappend within [within_time $time $error $enable $limit]
+    }
+
+    # cm_gate's preset at enable against its final value
+    set preset [lindex $cm_gate [lsearch -sorted -real -bisect $time $enable]]
+    set gate_final [measure::average $time $cm_gate $from $end]
+
     return [dict create amplitude $amplitude settle $settle \
+        preset_error [expr {$preset - $gate_final}] \
+        cm_error [measure::average $time $error $from $end] \
+        within_20 [lindex $within 0] within_10 [lindex $within 1] \
         cm [measure::average $time $cm $from $end] current $current \
         tail [measure::average $time $tail_vsd $from $end] \
         margin [measure::average $time $tail_margin $from $end] \
@@ -107,11 +138,12 @@ proc post_startup::figures {folder vdd} {
     foreach band $bands {
         set result($band) [measure_band $folder $band $vdd]
         foreach key {amplitude settle cm current tail margin pair_margin
-                gate vbp coupling gate_step} {
+                gate vbp coupling gate_step cm_error within_20 within_10 preset_error} {
             lappend values($key) [dict get $result($band) $key]
         }
     }
 
+    set withheld {}
     set figures [list \
         amplitude_vpp [tcl::mathfunc::min {*}$values(amplitude)] \
         settle_ns     [expr {1e9 * [tcl::mathfunc::max {*}$values(settle)]}] \
@@ -125,6 +157,25 @@ proc post_startup::figures {folder vdd} {
         vbp_v         [tcl::mathfunc::min {*}$values(vbp)] \
         coupling      [tcl::mathfunc::min {*}$values(coupling)] \
         gate_step_v   [tcl::mathfunc::max {*}$values(gate_step)]]
+    # A record still outside a limit at its end gives no time, so that its
+    # row fails rather than reading a small number, while the other figures
+    # are still judged.
+    foreach key {within_20 within_10} name {cm_20mv_ns cm_10mv_ns} {
+        if {[tcl::mathfunc::min {*}$values($key)] < 0} {
+            lappend withheld "$name: the common mode ends outside\
+                [string range $name 3 4] mV of cm_ref"
+        } else {
+            lappend figures $name [expr {1e9 * [tcl::mathfunc::max {*}$values($key)]}]
+        }
+    }
+    lappend figures preset_error_mv [expr {1e3 * [tcl::mathfunc::max \
+        {*}[lmap value $values(preset_error) {expr {abs($value)}}]]}]
+    lappend figures cm_error_mv [expr {1e3 * [tcl::mathfunc::max \
+        {*}[lmap value $values(cm_error) {expr {abs($value)}}]]}]
+    foreach band $bands {
+        lappend figures cm_error_mv_band$band \
+            [expr {1e3 * [dict get $result($band) cm_error]}]
+    }
     foreach band $bands {
         lappend figures amplitude_vpp_band$band \
             [dict get $result($band) amplitude]
@@ -133,7 +184,7 @@ proc post_startup::figures {folder vdd} {
         lappend figures settle_ns_band$band \
             [expr {1e9 * [dict get $result($band) settle]}]
     }
-    return [list $figures {}]
+    return [list $figures {} $withheld]
 }
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,7 @@ namespace eval post_tune {
     variable shortest  10e-9
     variable smoothing 1e-9
     variable steady    0.95
+    variable final     20e-9
     variable bands
     array set bands {
         low  {0}
@@ -31,6 +32,7 @@ proc post_tune::measure_band {folder band vdd} {
     variable shortest
     variable smoothing
     variable steady
+    variable final
 
     set path [file join $folder tune_band$band.dat]
     set table [measure::read_table $path]
@@ -65,6 +67,13 @@ proc post_tune::measure_band {folder band vdd} {
         }
         set first [dict get $span first]
         set last [dict get $span last]
+
+        # The swing and with it the frequency settle slowly after start-up,
+        # so each level is read over the last part of its hold.
+        set end [dict get $span end]
+        while {$first < $last - 1 && [lindex $times $first] < $end - $final} {
+            incr first
+        }
         if {[catch {measure::hold_frequency [lrange $times $first $last] \
                 [lrange $diff $first $last] $steady $shortest} freq]} {
             return -code error "band $band ([file tail $path]) at $level V:\

@@ -774,5 +774,64 @@ test measure-figure_line-1 {integers as they are, others to six digits} -body {
         [measure::figure_line margin_mhz -3.25]
 } -result {{band = 21} {ratio = 4} {f_low_ghz = 2.43} {margin_mhz = -3.25}}
 
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+# A second-order step, 1 - exp(-a t) (cos(b t) + a/b sin(b t)) with
+# a = 1e7/s and b = 2e7/s, overshoots by exp(-pi a / b) = 20.79% and last
+# leaves a band of 10% about its final value 214.5 ns after the step,
+# sampled every nanosecond.
+proc second_order {level step} {
+    set times {}
+    set values {}
+    for {set k -100} {$k <= 1000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set response 0.0
+        if {$t > 0} {
+            set response [expr {1.0 - exp(-1e7 * $t) * (cos(2e7 * $t) + 0.5 * sin(2e7 * $t))}]
+        }
+        lappend times [expr {$t + 1e-7}]
+        lappend values [expr {$level + $step * $response}]
+    }
+    return [list $times $values]
+}
+
+test measure-step_response-1 {rising step, overshoot and settling} -body {
+    lassign [second_order 1.0 0.02] times values
+    set result [measure::step_response $times $values 1e-7 5e-8]
+    list [expr {1e3 * [dict get $result step]}] [dict get $result overshoot_pct] \
+        [expr {1e9 * [dict get $result settle]}]
+} -match near -result {{20.0 20.79 214.5} 1.0}
+
+test measure-step_response-2 {falling step gives the same overshoot} -body {
+    lassign [second_order 1.0 -0.02] times values
+    set result [measure::step_response $times $values 1e-7 5e-8]
+    list [expr {1e3 * [dict get $result step]}] [dict get $result overshoot_pct] \
+        [expr {1e9 * [dict get $result settle]}]
+} -match near -result {{-20.0 20.79 214.5} 1.0}
+
+test measure-step_response-3 {a wider band settles sooner} -body {
+    lassign [second_order 1.0 0.02] times values
+    set tight [dict get [measure::step_response $times $values 1e-7 5e-8 0.05] settle]
+    set loose [dict get [measure::step_response $times $values 1e-7 5e-8 0.25] settle]
+    expr {$tight > $loose}
+} -result 1
+
+test measure-step_response-4 {flat record} -body {
+    lassign [second_order 1.0 0.0] times values
+    measure::step_response $times $values 1e-7 5e-8
+} -returnCodes error -result {measure::step_response: the record does not move at the step}
+
+test measure-step_response-5 {record still ringing in its final window} -body {
+    lassign [second_order 1.0 0.02] times values
+    measure::step_response [lrange $times 0 160] [lrange $values 0 160] 1e-7 5e-8
+} -returnCodes error -match glob -result {measure::step_response: the record leaves the 0.1 band after *}
+
+test measure-step_response-6 {lead before the record} -body {
+    lassign [second_order 1.0 0.02] times values
+    measure::step_response $times $values 1e-7 2e-7
+} -returnCodes error -match glob -result {measure::step_response: the step at 1e-7 s*}
+
 cleanupTests
 file delete -force $scratch

@@ -9,7 +9,7 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-foreach script {tune startup divider power system} {
+foreach script {tune startup divider power system noise} {
     source [file join $root tcl post_$script.tcl]
 }
 
@@ -307,7 +307,13 @@ test post-tune-16 {script with a garbled supply} -body {
 # swing and the larger step, 0.3 V decaying with 5 ns. Its mean over the
 # final 20 ns window adds 0.3*5/20*exp(-12/5) = 6.7 mV to vbp's 0.86 V, and
 # a 2 ns mean of it peaks at 0.3*2.5*(1 - exp(-0.4)) = 0.247 V, a little
-# less where the samples straddle the enable edge.
+# less where the samples straddle the enable edge. The common mode leaves
+# cm_ref by 0.1 V decaying with 2 ns to 2 mV in band 0, and by -60 mV
+# decaying with 3 ns to -4 mV in band 31, so band 31 is last within 20 mV
+# (3 ln 3.75 = 3.965 ns) and within 10 mV (3 ln 10 = 6.908 ns), and its
+# final error, with 0.17 mV of the decay left in the window, is the worst.
+# cm_gate's preset lies 70 mV below its final value in band 0 and 40 mV
+# above it in band 31.
 set startup_figures {
     amplitude_vpp           0.90    1e-3
     settle_ns               9.43    0.05
@@ -321,6 +327,12 @@ set startup_figures {
     vbp_v                   0.86    1e-3
     coupling                0.88    2e-3
     gate_step_v             0.247   5e-3
+    cm_20mv_ns              3.965   0.1
+    cm_10mv_ns              6.908   0.1
+    preset_error_mv         70.0    0.5
+    cm_error_mv             4.17    0.05
+    cm_error_mv_band0       2.0     0.05
+    cm_error_mv_band31      -4.17   0.05
     amplitude_vpp_band0     1.10    1e-3
     amplitude_vpp_band31    0.90    1e-3
     settle_ns_band0         9.43    0.05
@@ -329,7 +341,7 @@ set startup_figures {
 
 test post-startup-1 {band 31 weaker, band 0 slower} -body {
     check_figures [post_startup::figures $cases/startup 1.62] $startup_figures
-} -result {{} {}}
+} -result {{} {} {}}
 
 test post-startup-2 {bands swapped} -setup {
     set folder [scratch_folder startup_swapped]
@@ -349,12 +361,18 @@ test post-startup-2 {bands swapped} -setup {
         vbp_v                   0.86    1e-3
         coupling                0.88    2e-3
         gate_step_v             0.247   5e-3
+        cm_20mv_ns              3.965   0.1
+        cm_10mv_ns              6.908   0.1
+        preset_error_mv         70.0    0.5
+        cm_error_mv             4.17    0.05
+        cm_error_mv_band0       -4.17   0.05
+        cm_error_mv_band31      2.0     0.05
         amplitude_vpp_band0     0.90    1e-3
         amplitude_vpp_band31    1.10    1e-3
         settle_ns_band0         6.97    0.05
         settle_ns_band31        9.43    0.05
     }
-} -result {{} {}}
+} -result {{} {} {}}
 
 test post-startup-3 {missing band 31} -setup {
     set folder [scratch_folder startup_one]
@@ -377,6 +395,18 @@ test post-startup-5 {core current of the wrong sign} -setup {
     post_startup::figures $folder 1.62
 } -returnCodes error -match glob -result {startup_band31.dat: mean core_i is\
     -0.002* A, but the current into the core must be positive}
+
+test post-startup-7 {common mode still 50 mV off at the end} -setup {
+    set folder [scratch_folder startup_off]
+    file copy $cases/startup/startup_band0.dat $folder
+    copy_case $cases/startup/startup_band31.dat $folder startup_band31.dat \
+        cm_low {{values} {lmap value $values {expr {$value + 0.05}}}}
+} -body {
+    lassign [post_startup::figures $folder 1.62] figures failures withheld
+    list [dict exists $figures cm_20mv_ns] [dict exists $figures cm_10mv_ns] \
+        [format %.1f [dict get $figures cm_error_mv]] \
+        [format %.3f [dict get $figures amplitude_vpp]] $failures $withheld
+} -result {0 0 45.8 0.900 {} {{cm_20mv_ns: the common mode ends outside 20 mV of cm_ref} {cm_10mv_ns: the common mode ends outside 10 mV of cm_ref}}}
 
 test post-startup-6 {script output} -body {
     lassign [run_script post_startup.tcl {} [list SIGNOFF_DIR $cases/startup \
@@ -564,6 +594,148 @@ test post-system-10 {script with error asserted} -setup {
         SIGNOFF_VDD 1.8]] status output errors
     list $status [lindex [split $output \n] end] $errors
 } -result {1 {error_flag = 1} {error: error is high at the end of the search}}
+
+# ----------------------------------------------------------------------------
+# post_noise
+# ----------------------------------------------------------------------------
+
+# Writes the three noise.sp tables for a tank at 2.5 GHz, 1.2 V peak. The
+# drive current is C dv/dt + G v of the core plus that of the inductor branch.
+# The 5 ps step puts a sample on every peak, so the swing reads exactly.
+proc noise_case {folder args} {
+    set case [dict merge {
+        f0              2.5e9
+        peak            1.2
+        si              1e-22
+        c_total         1.5e-12
+        g_core          -2e-3
+        g_inductor      2.1e-3
+        b_inductor      -26e-3
+        drive_scale     1.0
+    } $args]
+    dict with case {}
+    set omega [expr {2.0 * 3.14159265358979 * $f0}]
+    set step 5e-12
+
+    set tran [dict create time {} diff {}]
+    for {set k 0} {$k <= 12000} {incr k} {
+        set time [expr {$k * $step}]
+        dict lappend tran time [format %.12g $time]
+        dict lappend tran diff [format %.12g \
+            [expr {$peak * sin($omega * $time)}]]
+    }
+
+    set spectrum [dict create frequency {} si {}]
+    foreach frequency {2.2e9 2.3e9 2.4e9 2.5e9 2.6e9 2.7e9 2.8e9} {
+        dict lappend spectrum frequency $frequency
+        dict lappend spectrum si [format %.12g \
+            [expr {$si * (1.0 + 0.1 * ($frequency - 2.5e9) / 1e8)}]]
+    }
+
+    set drive [dict create time {} v_tank {} i_tank {} i_inductor {}]
+    set amplitude [expr {$drive_scale * $peak}]
+    for {set k 8000} {$k <= 14000} {incr k} {
+        set time [expr {$k * $step}]
+        set in_phase [expr {$amplitude * sin($omega * $time)}]
+        set quadrature [expr {$amplitude * cos($omega * $time)}]
+        set branch [expr {$g_inductor * $in_phase + $b_inductor * $quadrature}]
+        set core [expr {$g_core * $in_phase + $omega * $c_total * $quadrature}]
+        dict lappend drive time [format %.12g $time]
+        dict lappend drive v_tank [format %.12g $in_phase]
+        dict lappend drive i_tank [format %.12g [expr {$core + $branch}]]
+        dict lappend drive i_inductor [format %.12g $branch]
+    }
+
+    file mkdir $folder
+    write_table [file join $folder noise_tran.dat] $tran
+    write_table [file join $folder noise_spectrum.dat] $spectrum
+    write_table [file join $folder noise_drive.dat] $drive
+    return $folder
+}
+
+set noise_folder [noise_case [scratch_folder noise]]
+
+# Q = 2 pi 2.5G 1.5p / 2m = 11.781, F = 1e-22 / (4 k 300.15 K 2m) = 3.0164,
+# P = 1.2^2 2m / 2 = 1.44 mW, so L(1 MHz) = -127.089 dBc/Hz.
+test post-noise-1 {tank of known capacitance, loss and noise} -body {
+    check_figures [list [post_noise::estimate $noise_folder 27] {}] {
+        pn_1mhz_dbc             -127.0893   1e-3
+        q_loaded                11.7810     1e-3
+        noise_factor            3.01640     1e-4
+        c_total_pf              1.50000     1e-4
+        g_loss_ms               2.00000     1e-4
+        g_inductor_ms           2.10000     1e-4
+        noise_current_pa_rthz   10.0000     1e-4
+        f0_ghz                  2.50000     1e-6
+        amplitude_vpp           2.40000     1e-6
+        pn_closed_form_dbc      -127.0896   1e-3
+    }
+} -result {{} {}}
+
+test post-noise-2 {core conductance and capacitance of the wrong sign} -setup {
+    set folder [noise_case [scratch_folder noise_sign] g_core 2e-3 \
+        c_total -1.5e-12]
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -result {measure::estimate: core conductance under the drive\
+    is 2 mS, must be negative}
+
+test post-noise-3 {core and inductor a factor of 2 apart} -setup {
+    set folder [noise_case [scratch_folder noise_apart] g_inductor 4e-3]
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -result {measure::estimate: core gives 2 mS but the inductor loses\
+    4 mS, more than 10% apart}
+
+test post-noise-4 {drive at half the free run's swing} -setup {
+    set folder [noise_case [scratch_folder noise_half] drive_scale 0.5]
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -result {measure::estimate: drive amplitude 0.6 V but the free run swings\
+    1.2 V peak}
+
+test post-noise-5 {free run outside the noise points} -setup {
+    set folder [noise_case [scratch_folder noise_outside] f0 3e9]
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -result {measure::estimate: free run at 3.0000 GHz lies\
+    outside the noise points, 2.2000 to 2.8000 GHz}
+
+test post-noise-6 {missing drive record} -setup {
+    set folder [scratch_folder noise_missing]
+    foreach name {noise_tran.dat noise_spectrum.dat} {
+        file copy [file join $noise_folder $name] $folder
+    }
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -match glob \
+    -result {measure::read_table: */noise_missing/noise_drive.dat does not exist}
+
+test post-noise-7 {garbled spectrum} -setup {
+    set folder [scratch_folder noise_garbled]
+    foreach name {noise_tran.dat noise_drive.dat} {
+        file copy [file join $noise_folder $name] $folder
+    }
+    set channel [open [file join $folder noise_spectrum.dat] w]
+    puts $channel " frequency si\n 2.2e9 1e-22\n 2.5e9 nan\n 2.8e9 1e-22"
+    close $channel
+} -body {
+    post_noise::estimate $folder 27
+} -returnCodes error -match glob -result {measure::read_table:\
+    */noise_spectrum.dat line 3 column 'si' holds 'nan', not a number}
+
+test post-noise-8 {script output in order} -body {
+    lassign [run_script post_noise.tcl {} [list SIGNOFF_DIR $noise_folder \
+        SIGNOFF_TEMP 27]] status output errors
+    list $status [lmap line [split $output \n] {lindex $line 0}] \
+        [lindex [split $output \n] 0] $errors
+} -result {0 {pn_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc} {pn_1mhz_dbc = -127.089} {}}
+
+test post-noise-9 {script on a missing folder} -body {
+    run_script post_noise.tcl {} [list SIGNOFF_DIR $scratch/none \
+        SIGNOFF_TEMP 27]
+} -result "1 {} {error: measure::read_table: $scratch/none/noise_tran.dat\
+    does not exist}"
 
 # ----------------------------------------------------------------------------
 # Case data

@@ -209,8 +209,13 @@ close $channel
 # columns settle with a 2 ns time constant and alternate by a small ripple.
 # Each PMOS gate carries the share coupling of the opposite tank side's
 # swing, riding on vbp and on a step that decays with 5 ns from enable.
+# cm_ref rises with 1 ns to 1.03 V, and the filtered common mode differs
+# from it by error, which decays with cm_tau to a final final_error.
+# cm_gate sits at preset until enable and settles to gate_final with the
+# bias columns.
 proc startup_case {folder band vdd freq amplitude tau cm current tail vdsat
-        pair_vsd pair_vdsat vbp coupling step} {
+        pair_vsd pair_vdsat vbp coupling step error cm_tau final_error
+        preset gate_final} {
     set enable 1.05e-9
     set kick 50e-6
     set growth [expr {$amplitude / $kick - 1.0}]
@@ -223,7 +228,11 @@ proc startup_case {folder band vdd freq amplitude tau cm current tail vdsat
             set envelope $kick
             set bias 0.0
             set lift 0.0
+            set reference 0.0
+            set offset 0.0
         } else {
+            set reference [expr {1.03 * (1.0 - exp(-$after / 1e-9))}]
+            set offset [expr {$error * exp(-$after / $cm_tau) + $final_error}]
             set envelope [expr {$amplitude
                 / (1.0 + $growth * exp(-$after / $tau))}]
             set bias [expr {1.0 - exp(-$after / 2e-9)}]
@@ -242,19 +251,21 @@ proc startup_case {folder band vdd freq amplitude tau cm current tail vdsat
             [expr {$gate - 0.5 * $coupling * $diff}] \
             [expr {$gate + 0.5 * $coupling * $diff}] \
             [expr {$vbp * $bias}] \
-            [expr {$vdd * [clamp [expr {($time - 1e-9) / 0.1e-9}] 0.0 1.0]}]]
+            [expr {$vdd * [clamp [expr {($time - 1e-9) / 0.1e-9}] 0.0 1.0]}] \
+            [expr {$reference + $offset}] $reference \
+            [expr {$after < 0 ? $preset : $preset + ($gate_final - $preset) * $bias}]]
         incr count
     }
     write_table $folder startup_band$band.dat \
         {time diff cm core_i tail_vsd tail_vdsat pair_vsd pair_vdsat gate_p
-            gate_n vbp en} \
-        {%.7g %.5g %.5g %.5g %.5g %.5g %.5g %.5g %.6g %.6g %.5g %.4g} $rows
+            gate_n vbp en cm_low cm_ref cm_gate} \
+        {%.7g %.5g %.5g %.5g %.5g %.5g %.5g %.5g %.6g %.6g %.5g %.4g %.7g %.7g %.6g} $rows
 }
 
 startup_case $output/startup 0  1.62 2.2e9 0.55 0.8e-9 0.80 2.5e-3 0.25 0.18 \
-    0.40 0.30 0.90 0.92 0.20
+    0.40 0.30 0.90 0.92 0.20 0.1 2e-9 2e-3 0.95 1.02
 startup_case $output/startup 31 1.62 2.7e9 0.45 0.6e-9 0.83 2.3e-3 0.28 0.20 \
-    0.45 0.30 0.86 0.88 0.30
+    0.45 0.30 0.86 0.88 0.30 -0.06 3e-9 -4e-3 1.05 1.01
 
 # ----------------------------------------------------------------------------
 # Divider bench

@@ -10,9 +10,12 @@ edges over 48 cycles of the 40 MHz reference, and binary-searches the bank
 for the band that holds the synthesizer's target.
 
 The PMOS pair's gates are AC-coupled to the tank through MIM capacitors and
-biased from vbp, so the tank common mode is set by the NMOS pair and a
-90 ohm source resistor alone, near 1.0 V, where the varactors' tuning gain
-is flattest. The core is drawn in Magic, and every bench simulates its
+biased from vbp, so the tank common mode is set at the NMOS pair's joined
+sources. A common-mode loop holds it on a reference, cm_ref, that a PNP
+bandgap sets from 0.93 V at -40 C to 1.12 V at 85 C, where the varactors'
+tuning gain is flattest: an amplifier compares the inductor's centre tap
+with cm_ref and drives an NMOS device beside a poly resistor under the
+sources. The core is drawn in Magic, and every bench simulates its
 extracted netlist.
 
 ```
@@ -20,11 +23,15 @@ extracted netlist.
               |                                      |
         +-----------+  bias_p   +--------------------+------------+
         |  bias     |---------->| core: PMOS tail, PMOS pair with |
-        | (beta-mul,|  vbp      | AC-coupled gates, NMOS pair     |
-        |  replica, |---------->|   tank_p ===+=== tank_n         |
-        |  start-up)|           |   varactors | bank (band[4:0])  |
-        +-----------+           +-------------+-------------------+
-                                   |  inductor (lumped, Q 12)  |
+        | (beta-mul,|  vbp      | AC-coupled gates, NMOS pair,    |
+        |  replica, |---------->| common-mode device at sources   |
+        |  start-up)|           |   tank_p ===+=== tank_n         |
+        +-----------+           |   varactors | bank (band[4:0])  |
+        | reference | cm_ref    +-------------+-------------------+
+  hold->| (PNP,     |---+          |  inductor (lumped, Q 12)  |
+        |  filter)  |   |          +------------ ct -----------+
+        +-----------+   +-> cm amplifier <-------+
+                             cm_gate -> common-mode device
                        tank_p -> buffer -> out_p -> synthesizer prescaler
                        tank_n -> buffer -> out_n -> divider (TSPC /4) -> div4
    clk_ref 40 MHz, target --> clutank_cal <-- div4
@@ -212,7 +219,18 @@ with the core's sizes as parameters, on the schematic.
 | X13 | the committed tables at seed 0 at the four corners, and the model's frequencies against the core of run A2 |
 | X14 | the tables with windows at 30, 60 and 90 ns after a band switch inside one run |
 | CI1 | `.ci/run` on a clean clone with tables after 300 ns of drive, stopped in its fault phase after about 70 minutes, with every row passed |
-| CI2 | `.ci/run` on a clean clone, the committed revision |
+| CI2 | `.ci/run` on a clean clone, before the common-mode loop |
+| L1 | the tune decks with an ideal integrator and an ideal cm_ref in place of the amplifier and reference, outside the repository, schematic, for the device's size and the resistor's range |
+| L2 | `signoff sim signoff/clutank.toml cm_loop` at the four corners and at fast process, 85 C and 1.62 V, extracted core |
+| L3 | `signoff sim` of the three tune benches at the four corners and at the fast-hot crossing, extracted core, first level held 500 ns |
+| L4 | `signoff sim signoff/clutank.toml startup` at the four corners, extracted core, with the reference's follower |
+| L5 | the startup bench at the four corners before the follower, and the same deck at fast_cold with the reference's inner nodes saved |
+| R2 | `signoff sim` of reference_line and reference_start at the four corners, with the follower |
+| P1 | `signoff sim signoff/clutank.toml cm_amp` at the four corners and the fast-hot crossing, and the amplifier's development runs |
+| N1 | the noise bench at typical and fast_cold, extracted core, with the tank shorted differentially |
+| A3 | `signoff sim signoff/clutank.toml agreement` at the four corners, with the common-mode loop in the drive |
+| S4 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, with the common-mode loop |
+| CI3 | `.ci/run` on a clean clone, the committed revision |
 
 ## 2 Interface
 
@@ -221,7 +239,8 @@ The oscillator's top level, clutank_vco, has these ports.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | enables the reference and the core; low parks the tail off |
+| en | input | enables the references, the common-mode loop and the core; low parks the tail off and cm_gate at its preset |
+| hold | input | from clutank_cal; high shorts cm_ref's filter resistor, so cm_ref follows the reference during start-up and the search |
 | tune | input | varactor control from the loop filter, 0.5 to 1.3 V in lock |
 | band0 to band4 | input | bank code from clutank_cal; band 0 is the lowest frequency |
 | out_p, out_n | output | buffered tank, rail to rail, for the synthesizer's prescaler and the divider |
@@ -251,6 +270,10 @@ five bits the neighbour on the target's side is counted, and the nearer of
 the two codes is kept. done rises and hold falls 341 cycles (8.525 us) after
 start. The window is fixed at 48 cycles, because the tuning range of each
 band is budgeted for the count resolution of that window (3.3 MHz).
+
+hold also goes to clutank_vco, where it shorts the resistor of cm_ref's
+filter, so that the common mode follows the reference from enable to the
+end of the search and is filtered in lock.
 
 While hold is high the synthesizer must clamp the tune at vdd/2 through its
 loop filter. The tune must be within 20 mV of vdd/2 before the first count,
@@ -357,6 +380,7 @@ below.
 | vdd, vss | supply | core supply and the one substrate ground |
 | bias_p | input | gate of the PMOS tail, from clutank_bias |
 | vbp | input | bias of the PMOS pair's gates, held at vss while en is low |
+| cm_gate | input | gate of the common-mode device under the NMOS sources, from the common-mode amplifier |
 | tune | input | varactor source, drain and n-well |
 | band0 to band4 | input | bank code |
 | tank_p, tank_n | inout | tank nodes, on met5 for the inductor |
@@ -371,7 +395,8 @@ each device in spice/.
 | coupling capacitors | 2 x cap_mim_m3_1 30 x 30 um a side, 3.65 pF |
 | gate resistors | res_high_po_0p35, 6.5 kohm a side, 28 ns with the coupling capacitors |
 | NMOS pair | nfet_01v8, 40 um / 0.3 um each |
-| source resistor | 4 x res_high_po_5p73 in parallel, 90 ohm |
+| source resistor | 2 x res_high_po_2p85 in parallel, 356 ohm |
+| common-mode device | nfet_01v8, 60 um / 0.5 um, beside the source resistor |
 | varactors | pfet_01v8, 20 um / 2 um a side |
 | fixed capacitance | inverted nfet_01v8, 160 um / 1 um a side, the tank's trim |
 | bank unit | 2 x cap_mim_m3_1 5 x 5 um, nfet_01v8 switch 12 um / 0.15 um |
