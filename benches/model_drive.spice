@@ -15,7 +15,6 @@
 * (model_varactor.spice).
 
 .param amplitude = 0.8  frequency = 2.45g  band = 0  middle_tune = 0.9
-.param step_at = 1  low_amplitude = 0.8  high_amplitude = 0.8  step_hold = 12n
 
 * supply, enable and bias
 vsupply   vdd       0         {vdd}
@@ -60,11 +59,5 @@ cwire_on    out_n  0  10f
 cinput_p    out_p  0  16f
 cinput_n    out_n  0  16f
 
-* Tank voltage. The swing can step at step_at to low_amplitude and, a
-* step_hold later, to high_amplitude, so that one run settles the loop
-* once and then probes three swings. vdrive measures the drive current.
-venvelope envelope  0         pwl(0 {amplitude} {step_at} {amplitude} {step_at + 1p} {low_amplitude}
-+                                 {step_at + step_hold} {low_amplitude}
-+                                 {step_at + step_hold + 1p} {high_amplitude})
-vdrive    tank_p    drive_mid 0
-bdrive    drive_mid tank_n    v = v(envelope) * sin(2 * pi * {frequency} * time)
+* tank voltage
+vdrive    tank_p    tank_n    sin(0 {amplitude} {frequency})

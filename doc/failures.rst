@@ -537,3 +537,34 @@ Attempts
 Fix
    None. The startup and settling rows hold at both slow corners with the
    preset as it is, and startup_preset is listed in signoff/pending.
+
+24 Model agreement with the common-mode loop in the table drive
+---------------------------------------------------------------
+
+Symptom
+   With the loop in the core's drive, the model missed the core's
+   frequency at a tune of 0.9 V by up to 0.63% in band 31 at slow_cold and
+   0.57% at slow_hot, against 0.5%, and stayed within 0.29% at typical and
+   fast_cold (agreement bench at the four corners, run A3). Before the
+   loop the largest error was 0.18% (run CI2).
+Cause
+   Each drive starts from the core's resting point, where the amplifier
+   sits near its rail at the cold corners, and the loop settles the common
+   mode over about 150 ns. The amplitude probes, read 8 ns into their
+   drive, see the common mode before it has settled, and at slow_cold the
+   tables put band 0 at 1.87 Vpp where the startup bench finds 1.65 Vpp.
+   The larger swing gives the model too much capacitance.
+Attempts
+   All three were the agreement bench at the four corners on the
+   extracted core. (a) The capacitance windows at 30, 60 and 90 ns: the
+   loop's settling spoiled the single exponential of the bias shift, and
+   every corner stopped on that check (run A1). (b) Windows at 150, 250
+   and 350 ns: the figures above (run A3). (c) Windows at 100, 150 and
+   200 ns, and the probes stepped inside one drive after 150 ns at the
+   middle swing: the amplitudes then matched the startup bench within 4%
+   at typical and fast_cold, but at slow_hot band 0's conductance stayed
+   positive over all three probes and no amplitude was found (runs A4 and
+   A5).
+Fix
+   None in this revision. The tables keep attempt (b), and model_agreement
+   is listed in signoff/pending with its figures.

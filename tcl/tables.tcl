@@ -11,15 +11,12 @@ namespace eval tables {
     variable frequency   2.45e9
     variable hold        2.5e-9
 
-    # The probes need the conductance only, which settles within a few ns
-    # of a change of swing, once the common-mode loop has settled from the
-    # core's resting point. Each end band is driven at its middle probe for
-    # probe_settle, then at the other two for probe_hold each. The
-    # capacitance needs the slow bias shift settled (model_drive.spice),
-    # which is taken from three equally spaced windows at the middle tune,
-    # after the loop has settled.
-    variable probe_settle 150e-9
-    variable probe_hold   12e-9
+    # The probes need the conductance only, which settles within a few ns.
+    # The capacitance needs the slow bias shift settled (model_drive.spice),
+    # which is taken from three equally spaced windows at the middle tune.
+    # The common-mode loop starts the drive from the core's resting point and
+    # settles with it over about 150 ns, so the windows start after it.
+    variable probe_settle 8e-9
     variable settle       352.5e-9
     variable shift_times  {150e-9 250e-9 350e-9}
 
@@ -405,8 +402,7 @@ proc tables::deck_head {title header netlist} {
 # Core drives, one tran a setting {name amplitude band}, each written to its
 # own file at the tune nearest vdd/2 (middle). Each unit's
 # probes are summed into one column, unit_K, of its capacitance current.
-proc tables::core_deck {title header netlist settings start stop middle {units {}}
-        {step_at {}} {step_hold {}}} {
+proc tables::core_deck {title header netlist settings start stop middle {units {}}} {
     set saves {}
     set sums {}
     set columns {}
@@ -428,21 +424,10 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
     append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "alterparam middle_tune = $middle\n"
-    if {$step_at ne {}} {
-        append text "alterparam step_at = $step_at\n"
-        append text "alterparam step_hold = $step_hold\n"
-    }
     foreach setting $settings {
-        lassign $setting name amplitude band low high
+        lassign $setting name amplitude band
         append text "alterparam amplitude = $amplitude\n"
         append text "alterparam band = $band\n"
-        if {$low ne {}} {
-            append text "alterparam low_amplitude = $low\n"
-            append text "alterparam high_amplitude = $high\n"
-        } else {
-            append text "alterparam low_amplitude = $amplitude\n"
-            append text "alterparam high_amplitude = $amplitude\n"
-        }
         append text "reset\n"
         append text "tran 5p $stop $start 5p\n"
         append text "let drive = -i(vdrive)\n"
@@ -531,7 +516,6 @@ proc tables::make {header netlist folder vdd corner seed} {
     variable tunes
     variable frequency
     variable probe_settle
-    variable probe_hold
     variable settle
     variable shift_times
     variable hold
@@ -560,26 +544,24 @@ proc tables::make {header netlist folder vdd corner seed} {
     set middle_tune [lindex $tunes $middle]
 
     # amplitude of each end band, where the core's conductance cancels the
-    # tank's loss, from the last 4 periods of each probe at the middle tune
+    # tank's loss, from the last 4 periods at the middle tune
+    set to $probe_settle
+    set from [expr {$to - 4.0 / $frequency}]
     set settings {}
     foreach band $ends {
-        lassign [dict get $probes $band] probe_low probe_mid probe_high
-        lappend settings [list probe_$band $probe_mid $band $probe_low $probe_high]
+        foreach amplitude [dict get $probes $band] {
+            lappend settings [list probe_${band}_$amplitude $amplitude $band]
+        }
     }
-    set start [expr {$probe_settle - 4.0 / $frequency - 0.1e-9}]
-    set stop [expr {$probe_settle + 2 * $probe_hold + 0.1e-9}]
     write_file [file join $folder amplitude.sp] [core_deck "model tables: amplitude" \
-        $header $netlist $settings $start $stop $middle_tune {} $probe_settle $probe_hold]
+        $header $netlist $settings [expr {$from - 0.1e-9}] [expr {$to + 0.1e-9}] \
+        $middle_tune]
     set cpu [expr {$cpu + [run_ngspice $folder amplitude.sp]}]
     foreach band $ends {
         set totals {}
-        set table [measure::read_table [file join $folder probe_$band.dat]]
-        set times [measure::column $table time]
-        lassign [dict get $probes $band] probe_low probe_mid probe_high
-        foreach amplitude [list $probe_low $probe_mid $probe_high] \
-                to [list [expr {$probe_settle + $probe_hold}] $probe_settle \
-                    [expr {$probe_settle + 2 * $probe_hold}]] {
-            set from [expr {$to - 4.0 / $frequency}]
+        foreach amplitude [dict get $probes $band] {
+            set table [measure::read_table [file join $folder probe_${band}_$amplitude.dat]]
+            set times [measure::column $table time]
             lassign [admittance $times [measure::column $table drive] $amplitude \
                 $frequency $from $to] conductance capacitance
             set resonance [tank_frequency $inductor [expr {$capacitance + $wire_cap}]]

@@ -228,7 +228,9 @@ with the core's sizes as parameters, on the schematic.
 | R2 | `signoff sim` of reference_line and reference_start at the four corners, with the follower |
 | P1 | `signoff sim signoff/clutank.toml cm_amp` at the four corners and the fast-hot crossing, and the amplifier's development runs |
 | N1 | the noise bench at typical and fast_cold, extracted core, with the tank shorted differentially |
-| A3 | `signoff sim signoff/clutank.toml agreement` at the four corners, with the common-mode loop in the drive |
+| A1 | `signoff sim signoff/clutank.toml agreement` at the four corners, with the common-mode loop in the drive and windows at 30, 60 and 90 ns |
+| A3 | the same with windows at 150, 250 and 350 ns, the committed tables |
+| A4, A5 | the same with windows at 100, 150 and 200 ns, and then with the probes stepped inside one drive |
 | S4 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, with the common-mode loop |
 | CI3 | `.ci/run` on a clean clone, the committed revision |
 
