@@ -227,16 +227,24 @@ covers it. Status gives the state of this revision.
        and at the fast-hot crossing (run L2). The .ac gain at the
        operating point is printed beside it, and at the cold corners it
        shows the amplifier near its rail, as expected of a core at rest.
-     - cm_loop bench (cm_loop_overshoot, cm_loop_error), cm_ac bench.
+       Its gain at 1 MHz must stay above -30 dB, which a loop driven to a
+       rail by positive feedback misses by over 20 dB (fault
+       cm_amp_inputs_swapped).
+     - cm_loop bench (cm_loop_overshoot, cm_loop_error), cm_ac bench
+       (cm_loop_gain).
      - fixed
    * - R21
      - The tune benches read their first levels before the swing has
        settled.
      - medium
      - The first level is held 500 ns, and every level is read over the
-       last 20 ns of its hold (failure 21).
-     - tune benches at the corners and the fast-hot crossing (run L3).
-     - fixed
+       last 20 ns of its hold (failure 21). Doubled holds moved the gain
+       ratio by 1.3 to 1.9% in five runs of tune_low and tune_high, and by
+       2.7% in band 0 at slow_hot (1.98 to 1.93), always downward, so the
+       committed holds read the higher ratio (run D1).
+     - tune benches at the corners and the fast-hot crossing (run L3),
+       doubled holds (run D1).
+     - open at slow_hot band 0
    * - R22
      - Swing and supply move the frequency, and nothing measures it.
      - medium

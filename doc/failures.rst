@@ -568,3 +568,28 @@ Attempts
 Fix
    None in this revision. The tables keep attempt (b), and model_agreement
    is listed in signoff/pending with its figures.
+
+25 Model rows with the common-mode loop under mismatch
+-------------------------------------------------------
+
+Symptom
+   Two of the 32 model runs stopped on the tables' check that the bias
+   shift settles as one exponential, at sample 3 of slow_cold (8.7 and
+   then 9.1 fF between windows) and of fast_cold (2.5 and then 3.1 fF).
+   At slow_hot seven of the eight samples needed more than 1.3 V for
+   2.60 GHz, up to 1.70 V (model bench, run CI3).
+Cause
+   The mismatch samples move cm_ref by tens of millivolts, because the
+   reference's amplifier and mirror offsets appear about nine times at
+   its output: at slow_hot the drive's common mode was 1.066 V at sample 3
+   and 1.154 V at sample 8, against 1.11 V without mismatch. A higher
+   common mode adds varactor capacitance and lowers band 31, which reaches
+   only 2.608 GHz at slow_hot without mismatch (tune_high bench, run CI3),
+   and the model lies 0.57% below the core there (entry 24). Where the
+   loop has not settled by the first window, the capacitance still climbs
+   between the windows and the extrapolation is refused.
+Fix
+   None in this revision. The four model rows are listed in
+   signoff/pending with their figures. The reference's offset needs a
+   mismatch run of its own and a smaller gain on its amplifier's error,
+   and the tables a drive whose loop settles before its windows.

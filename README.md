@@ -43,143 +43,155 @@ with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run CI2
+The table gives each row of the specification with its figure from run CI3
 (section 1.2), with the core extracted from its layout and the bias,
-buffers, divider and inductor as schematic. Each figure is the worst of the
-corners that the row names, and the corner column says which. The model
-rows are the worst of 8 mismatch samples at each corner. Open items are in
-signoff/pending, and doc/datasheet.rst gives every corner.
+reference, common-mode amplifier, buffers, divider and inductor as
+schematic. Each figure is the worst of the corners that the row names, and
+the corner column says which. The model rows run 8 mismatch samples at each
+corner. Open items are in signoff/pending, and doc/datasheet.rst gives every
+corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.261 GHz | fast_cold | extracted core | CI2 | met |
-| high_band_reach | at least 2.60 GHz | 2.634 GHz | slow_hot | extracted core | CI2 | met |
-| mid_overlap | at least 30 % | 68.0 % | slow_hot | extracted core | CI2 | met |
-| kvco_ratio_band0 | at most 3.0 | 2.39 | slow_cold | extracted core | CI2 | met |
-| kvco_ratio_band16 | at most 3.0 | 2.15 | slow_hot | extracted core | CI2 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.56 | slow_hot | extracted core | CI2 | met |
-| amplitude | at least 0.8 Vpp | 1.25 Vpp | slow_hot | extracted core | CI2 | met |
-| settling | at most 300 ns | 133.8 ns | slow_cold | extracted core | CI2 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI2 | met |
-| model_overlap | at least 30 % | 68.5 % | slow_hot | model, extracted-core tables | CI2 | met |
-| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | CI2 | met |
-| model_tune_low | at least 0.5 V | 0.674 V | slow_cold | model, extracted-core tables | CI2 | met |
-| model_tune_high | at most 1.3 V | 1.094 V | fast_cold | model, extracted-core tables | CI2 | met |
-| model_agreement | at most 0.5 % | 0.18 % | slow_hot | model against extracted core | CI2 | met |
-| phase_noise | at most -100 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | extracted core, open loop from schematic | CI2 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.6 dBc/Hz (estimate) | typical | as above | CI2 | met |
-| power | at most 18 mW | 6.69 mW | typical | extracted core | CI2 | met |
-| system_typical | at least 0 MHz | 25.67 MHz, band 20, done at 8.525 us | typical | extracted core | CI2 | met |
-| system | at least 0 MHz | 11.30 MHz, band 13 | fast_cold | extracted core | CI2 | met |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI2 | met |
-| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI2 | met |
-| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI2 | met |
-| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI2 | met |
-| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI2 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI2 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | fast_cold | extracted core | CI2 | met |
+| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI3 | met |
+| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI3 | met |
+| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI3 | met |
+| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI3 | met |
+| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI3 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI3 | met |
+| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI3 | met |
+| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI3 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI3 | met |
+| model_overlap | at least 30 % | 69.5 % in 30 of 32 runs, 2 runs with no figure | slow_cold | model, extracted-core tables | CI3 | open, listed |
+| model_calibration_time | at most 10 us | 8.51 us in 30 of 32 runs, 2 with no figure | every corner | model, extracted-core tables | CI3 | open, listed |
+| model_tune_low | at least 0.5 V | 0.676 V in 30 of 32 runs, 2 with no figure | slow_cold | model, extracted-core tables | CI3 | open, listed |
+| model_tune_high | at most 1.3 V | 1.70 V | slow_hot | model, extracted-core tables | CI3 | missed, listed |
+| model_agreement | at most 0.5 % | 0.63 % | slow_cold | model against extracted core | CI3 | missed, listed |
+| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
+| power | at most 18 mW | 7.04 mW | typical | extracted core | CI3 | met |
+| system_typical | at least 0 MHz | 21.18 MHz, band 20, done at 8.525 us | typical | extracted core | CI3 | met |
+| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI3 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI3 | met |
+| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI3 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI3 | met |
+| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI3 | met |
+| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI3 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI3 | met |
 
-The limit of bank_step_error is the project's own, in
-signoff/clutank_core.toml. At half an LSB every code step still lowers the
-capacitance, so the bank stays monotonic. The drawn core also has zero DRC
-errors in Magic's and the kit's KLayout rules and matches its schematic in
-LVS (run CI2).
+The project's own rows are given in the table below. Their limits are in
+signoff/clutank.toml and signoff/clutank_core.toml.
+
+| row | limit | figure | corner | source | run | status |
+|---|---|---|---|---|---|---|
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI3 | met |
+| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI3 | met |
+| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI3 | met |
+| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI3 | missed, listed |
+| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | run L6 | met |
+| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI3 | met |
+| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI3 | met |
+| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI3 | met |
+| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI3 | met |
+| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI3 | missed, listed |
+| model_tune_low_typical | at least 0.5 V | 0.796 V | typical | model, extracted-core tables | CI3 | met |
+| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
+| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
+| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
+| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
+| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI3 | met |
+
+At half an LSB every code step still lowers the capacitance, so the bank
+stays monotonic. The drawn core has zero DRC errors in Magic's and the
+kit's KLayout rules and matches its schematic in LVS (run CI3).
+cm_loop_gain was added after run CI3, and its figure comes from the cm_ac
+bench at the four corners (run L6). The crossing of slow transistors with
+low resistors and capacitors cannot be a row at an existing corner, and
+make crossings gives band 0 a gain ratio of 1.62 there (run C2).
 
 The table below gives the figures that the benches print beside the rows,
-at each corner (run CI2, extracted core). The ranges below and above
+at each corner (run CI3, extracted core). The ranges below and above
 mid-rail are the frequency that a band tunes from its mid-rail frequency
 down to a tune of 0.5 V and up to 1.3 V.
 
 | figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| band 0 at mid-rail (GHz) | 2.183 | 2.092 | 2.118 | 2.291 |
-| band 31 at mid-rail (GHz) | 2.649 | 2.598 | 2.665 | 2.720 |
-| band 0 below / above mid-rail (MHz) | 21.4 / 20.7 | 12.9 / 24.6 | 13.5 / 34.8 | 29.8 / 15.4 |
-| band 31 below / above mid-rail (MHz) | 34.2 / 27.9 | 30.9 / 36.0 | 40.8 / 53.1 | 39.5 / 18.9 |
-| tank common mode, band 31 / band 0 (V) | | 0.99 / 1.08 | 0.92 / 0.99 | |
-| tail saturation margin (V) | | -0.088 | +0.010 | |
-| PMOS pair saturation margin (V) | | +0.168 | +0.360 | |
-| swing reaching the PMOS gates | | 0.90 | 0.91 | |
-| PMOS gates above vbp after enable (V) | | 0.019 | 0.034 | |
-| bank LSB, mean of 8 samples, and unit sigma, largest of 8 (fF) | 21.90, 0.102 | 25.55, 0.106 | 25.62, 0.107 | 18.58, 0.097 |
+| band 0 at mid-rail (GHz) | 2.182 | 2.083 | 2.143 | 2.310 |
+| band 31 at mid-rail (GHz) | 2.636 | 2.560 | 2.681 | 2.757 |
+| band 0 below / above mid-rail (MHz) | 23.2 / 21.4 | 16.7 / 29.3 | 19.0 / 30.6 | 28.8 / 13.1 |
+| band 31 below / above mid-rail (MHz) | 35.1 / 30.4 | 29.4 / 48.3 | 29.9 / 45.5 | 37.2 / 14.0 |
+| tank common mode (V) | 1.032 | 1.112 | 0.927 | 0.931 |
+| tail saturation margin (V) | -0.040 | -0.103 | +0.012 | +0.085 |
+| band found for 2.45 GHz | 20 | 25 | 20 | 12 |
+| df/dCM, band 0 / 31 (MHz/V) | -140 / -271 | -74 / -183 | -260 / -558 | -316 / -517 |
 
 The tail sits below its saturation voltage at the tank's peak at slow_hot,
 because the amplitude is limited by the supply rather than by the current.
 Every row holds there, and the plan's 50 mV margin is listed
-(doc/failures.rst, entry 10). The unit's sigma is estimated from the five
-bit weights of each mismatch sample.
-
-The crossings of the ranges were run once outside CI (run C1). Reach,
-start-up, the divider and the bias hold at all four of them, and the gain
-ratio holds at three. At fast transistors, 85 C and 1.62 V the last tune
-step collapses and the gain ratio reaches 4.91 in band 0 and 9.28 in band
-31, because the tank common mode follows the NMOS threshold
-(doc/failures.rst, entry 11). This is listed in signoff/pending.
+(doc/failures.rst, entry 10). The common mode moves the frequency more
+than the tune does, so the common-mode loop's noise matters
+(doc/datasheet.rst, section 4.1, and signoff/pending).
 
 The frequency benches use a maximum step of 5 ps, where the trapezoidal
-rule reads an LC oscillator about 0.05 % low. The system bench uses 7 ps.
-At 10 ps its margin at typical was 23.46 MHz in band 20, and at 5 ps
-26.77 MHz in the same band (runs W3 and H1), so the step moved the margin
-by 3.3 MHz, more than the 2 MHz allowed. At 7 ps the margin at
-typical is 25.70 MHz and at 3.5 ps 27.52 MHz, both in band 20 (runs S3 and
-H2), which is within 2 MHz. In run CI2 the search ends in band 20 at
-typical, 24 at slow_hot, 21 at slow_cold and 13 at fast_cold, with done
-8.525 us after start at every corner. Run S3, made before the change of
-doc/failures.rst, entry 15, with done at 8.50 us, ended in band 14 at
-fast_cold with a margin of 24.48 MHz. Band 13 lies 5.1 MHz below the
-target at vdd/2 there, and its window leaves 11.30 MHz, so both bands
-hold the target within the search's error.
+rule reads an LC oscillator about 0.05 % low. The system bench uses 7 ps,
+within 2 MHz of its margin at 3.5 ps (runs S3 and H2). Each tune level is
+read over the last 20 ns of its hold, and the first is held 500 ns, so the
+swing and the common-mode loop have settled (doc/failures.rst, entry 21).
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so
-the figure is Leeson's formula with the loaded Q from the tank's impedance
-with every load attached, the noise factor from .noise device noise at the
-tank, and the amplitude and frequency from a transient of the oscillator
-with the extracted core. The loaded Q (8.19) and the noise factor (4.20)
-come from an open-loop copy of the core built from its schematic blocks,
-because the drawn core ties each pair's gates to the tank and cannot be
-opened.
+the figure is Leeson's formula. The noise current is the .noise current
+through a 0 V source that shorts the tank differentially in the whole
+oscillator with the extracted core, which also stops the regeneration. The
+tank's capacitance and loss come from a large-signal drive at the
+oscillation's own frequency and amplitude, where the core's net negative
+conductance equals the tank's loss: the loaded Q is 11.8 and the noise
+factor 5.87 at typical (run CI3). The common-mode loop's own noise is not
+in the estimate.
 
 ### 1.1 Run times
 
-Each ngspice run is one thread. The table gives the CPU seconds that each
-deck prints (ngspice's total analysis time) for its slowest corner in run
-W3, and for the system bench in run S3, unless the row names another run.
-Under the load of CI, with more runs than cores, the same deck takes about
-twice the CPU seconds. The startup and tune_mid benches
-run two bands, and their CPU time is given per band.
+Each ngspice run is one thread. The total analysis time that ngspice
+prints is wall-clock time, not CPU time: a deck run alone and then on a
+core that a busy loop shared printed 5.2 and 10.3 s for 3.9 and 3.3 s of
+CPU (run K1). The figures of earlier runs therefore grew with the load,
+and the 800 s that bank_cap printed inside run CI2 was a 13 s deck
+waiting behind 16 jobs at the lowest priority. Every deck now prints
+cpu_s, its own CPU time from /proc, and the model and agreement commands
+print that of their ngspice runs. The table gives the largest cpu_s of
+each bench over the corners in run CI3. The tune_mid, startup and cm_loop
+benches run two bands.
 
-| bench | CPU s | corner |
-|---|---|---|
-| system, 7 ps | 2030 | fast_cold |
-| system, 10 ps | 1570 | fast_cold |
-| tune_high | 151 | fast_cold |
-| tune_low | 147 | fast_cold |
-| noise | 121 | typical |
-| tune_mid | 113 a band | fast_cold |
-| startup | 110 a band | slow_cold |
-| divider | 89 | slow_hot |
-| power | 38 | typical |
-| bias_start | under 1 | every corner |
-| agreement, transient | 607 | fast_cold, run CI2 |
-| agreement, tables | 74 | fast_cold, run CI2 |
-| model, tables | 34 alone, 80 in CI | every corner, runs M3 and CI2 |
+| bench | CPU s | corner | runs in CI |
+|---|---|---|---|
+| system, 7 ps | 2657 | fast_cold | 4 |
+| agreement, tables and transient | 1062 | fast_cold | 4 |
+| tune_mid | 732 | fast_cold | 5 |
+| cm_loop | 588 | fast_cold | 4 |
+| tune_high | 500 | fast_cold | 5 |
+| tune_low | 481 | fast_cold | 5 |
+| startup | 383 | fast_cold | 4 |
+| noise | 206 | typical | 1 |
+| model, tables and search | 206 | typical | 33 |
+| divider | 153 | slow_hot | 1 |
+| power | 55 | typical | 1 |
+| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 10 | every corner | 4 each |
 
-Run CI2, the whole of `.ci/run` on a clean clone, took 55.3 minutes of
-wall time on 8 cores. In the oscillator's configuration the rows took
-47.7 minutes, most of it the system bench at fast_cold, which starts
-after the tune, startup, divider and 32 model runs, and the four faults
-took 7.2 minutes more. The model bench runs 32 times for its rows and 32
-times for the fault that it catches. signoff gives each fault an equal
-share of its jobs, so `make test` runs the oscillator's configuration with
-16 jobs, and the model fault's runs go four at a time. The core's
-configuration ran beside it at low priority and ended first. Run W3 took
-35.5 minutes of wall time on 8 cores, 32 minutes of it for the
-oscillator's configuration and under 2 minutes for the drawn core's. The
-system bench is above its ceiling of 20 minutes of one core (listed). Magic
-writes every finger of the extracted core as a transistor, and
-tcl/merge_fingers.tcl joins parallel fingers before simulation: tune_low at
-typical then took 123 CPU seconds instead of 974, and its lowest frequency
-moved by 0.02 %.
+Run CI3, the whole of `.ci/run` on a clean clone, took about 100 minutes
+of wall time on 8 cores, against 55 minutes for run CI2. The rows of the
+oscillator's configuration took 87 minutes, because the work has grown to
+about 34,000 CPU seconds and signoff starts the benches in the order of
+the locked rows, so the four system runs start only after the tune,
+startup, divider and 33 model runs, about 35 minutes in. `make test` gives
+signoff 12 jobs on 8 cores, which lets the system runs share the cores
+with the shorter runs after them and end about when they do. The growth
+comes from the common-mode loop: the tune benches hold their first level
+500 ns (entry 21), the model's table drive runs 350 ns for the loop to
+settle (entry 24), the cm_loop bench and the fast-hot crossing add 22 runs,
+and the reference and amplifier add to every run of the oscillator. The
+45 minutes aimed at are listed in signoff/pending. Magic writes every
+finger of the extracted core as a transistor, and tcl/merge_fingers.tcl
+joins parallel fingers before simulation.
 
 `make flow` took 211 seconds of wall time on 2 cores (run F1), of which
 pin access and detailed routing took about two thirds.
@@ -196,7 +208,8 @@ with the core's sizes as parameters, on the schematic.
 | W3 | `signoff run` on signoff/clutank.toml and signoff/clutank_core.toml, whole, extracted core, system bench at 10 ps |
 | S3 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, 7 ps |
 | H1, H2 | the system deck at typical with a maximum step of 5 ps and 3.5 ps, extracted core |
-| C1 | `make crossings`, extracted core |
+| C1 | `make crossings`, extracted core, before the common-mode loop |
+| C2 | `signoff sim crossings/clutank_crossings.toml tune_low --corner slow_low_rc`, extracted core, with the loop |
 | V1 | `make varactor`, the varactor C-V sweep over common mode and swing |
 | T1 | the three tune benches at the four corners, schematic before the core was drawn |
 | R1 | startup, power, divider, noise and bias_start at the four corners, schematic |
@@ -228,11 +241,14 @@ with the core's sizes as parameters, on the schematic.
 | R2 | `signoff sim` of reference_line and reference_start at the four corners, with the follower |
 | P1 | `signoff sim signoff/clutank.toml cm_amp` at the four corners and the fast-hot crossing, and the amplifier's development runs |
 | N1 | the noise bench at typical and fast_cold, extracted core, with the tank shorted differentially |
+| L6 | `signoff sim signoff/clutank.toml cm_ac` at the four corners, with the loop opened at the amplifier's input |
 | A1 | `signoff sim signoff/clutank.toml agreement` at the four corners, with the common-mode loop in the drive and windows at 30, 60 and 90 ns |
 | A3 | the same with windows at 150, 250 and 350 ns, the committed tables |
 | A4, A5 | the same with windows at 100, 150 and 200 ns, and then with the probes stepped inside one drive |
 | S4 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, with the common-mode loop |
-| CI3 | `.ci/run` on a clean clone, the committed revision |
+| CI3 | `.ci/run` on a clean clone of the loop's revision, before cm_loop_gain and the listing of the model rows |
+| D1 | tune_low at the four corners and tune_high at typical and slow_hot with every hold doubled (1000 ns first, 100 ns after), by decks outside the repository, extracted core |
+| K1 | a deck of 2 million time points run by ngspice alone and beside a busy loop on the same core, for the meaning of its printed time |
 
 ## 2 Interface
 
@@ -323,7 +339,8 @@ keeps its work in build/flow/, or in $SIGNOFF_DIR/flow under signoff. div4
 and the gated div4 get no clock tree (doc/failures.rst, entry 13).
 
 The routed logic of run CI2 holds 1216 cells, taps included, in 8941 um2
-on a die of 141.6 x 141.6 um. Its slack is given in the table below.
+on a die of 141.6 x 141.6 um. Its slack, the same in run CI3, is given in
+the table below.
 
 | slack (ns) | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
@@ -403,10 +420,23 @@ each device in spice/.
 | fixed capacitance | inverted nfet_01v8, 160 um / 1 um a side, the tank's trim |
 | bank unit | 2 x cap_mim_m3_1 5 x 5 um, nfet_01v8 switch 12 um / 0.15 um |
 
+The common-mode loop senses the tank at the inductor's centre tap (ct),
+which loads the tank with nothing. clutank_cm_amp, a single-stage
+amplifier with a 480 um / 1.5 um NMOS input pair and 30 pF at its output,
+compares ct with cm_ref and drives cm_gate. clutank_reference makes cm_ref
+from a current-mode bandgap of 1 : 24 vertical PNPs with the weights
+0.43 Vbe and 9 dVbe, set by ratios of one res_high_po unit, and a follower
+drives its filter of 3.2 Mohm and 10.9 pF. While en is low the amplifier
+is off and a diode leg parks cm_gate at a preset. The reference and the
+amplifier are schematic blocks with estimated wire loads. doc/datasheet.rst
+gives the loop's figures.
+
 layout/clutank_core.tcl draws the core from the kit's device generators in
 one Magic script, and `make layout` writes build/layout/clutank_core.gds.
 Both pairs are one row each in the order ABBABAAB with a dummy finger at
-each end, and the tail's three rows carry end dummies. The coupling
+each end, and the tail's three rows carry end dummies. The common-mode
+device sits on the tank's axis under the NMOS pair, between the two source
+resistors, and its gate is labelled cm_gate on met4. The coupling
 capacitors, gate resistors and varactors are mirrored about the axis
 between tank_p and tank_n. The bank is a 4 x 8 array of 31 units and one
 dummy in which each bit's units are point-symmetric about the array's
@@ -437,7 +467,7 @@ Two commands do all the set-up and checking.
 | command | what it does |
 |---|---|
 | `make` | builds the logic and runs the whole oscillator with the band search for 2.45 GHz at typical, printing the band found and its frequency |
-| `make test` | draws and extracts the core, runs the tcltest cases and the logic testbench, then `signoff run` on the oscillator's configuration with 16 jobs and, beside it at low priority, on the core's |
+| `make test` | draws and extracts the core, runs the tcltest cases and the logic testbench, then `signoff run` on the oscillator's configuration with 12 jobs and, beside it at low priority, on the core's |
 
 CI runs `.ci/run`, which installs its Debian packages, builds from source,
 calls `make test` and prints signoff/pending. Two targets run outside CI:
