@@ -429,7 +429,7 @@ inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
 corner with fixed seeds. CI runs all of it on a clean clone (run CI3,
-about 100 minutes of wall time on 8 cores). The runs named in this datasheet are
+98 minutes of wall time on 8 cores). The runs named in this datasheet are
 listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the

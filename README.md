@@ -177,9 +177,10 @@ benches run two bands.
 | power | 55 | typical | 1 |
 | reference_start, reference_line, cm_amp, cm_ac, bias_start | under 10 | every corner | 4 each |
 
-Run CI3, the whole of `.ci/run` on a clean clone, took about 100 minutes
-of wall time on 8 cores, against 55 minutes for run CI2. The rows of the
-oscillator's configuration took 87 minutes, because the work has grown to
+Run CI3, the whole of `.ci/run` on a clean clone, took 98 minutes of wall
+time on 8 cores, against 55 minutes for run CI2. The rows of the
+oscillator's configuration took 87 minutes and its five faults 9 minutes
+more, because the work has grown to
 about 34,000 CPU seconds and signoff starts the benches in the order of
 the locked rows, so the four system runs start only after the tune,
 startup, divider and 33 model runs, about 35 minutes in. `make test` gives
@@ -246,7 +247,7 @@ with the core's sizes as parameters, on the schematic.
 | A3 | the same with windows at 150, 250 and 350 ns, the committed tables |
 | A4, A5 | the same with windows at 100, 150 and 200 ns, and then with the probes stepped inside one drive |
 | S4 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, with the common-mode loop |
-| CI3 | `.ci/run` on a clean clone of the loop's revision, before cm_loop_gain and the listing of the model rows |
+| CI3 | `.ci/run` on a clean clone of the loop's revision, before cm_loop_gain and the listing of the model rows; it ended in SIGNOFF FAIL on the four model rows of entry 25, which were not yet listed |
 | D1 | tune_low at the four corners and tune_high at typical and slow_hot with every hold doubled (1000 ns first, 100 ns after), by decks outside the repository, extracted core |
 | K1 | a deck of 2 million time points run by ngspice alone and beside a busy loop on the same core, for the meaning of its printed time |
 
