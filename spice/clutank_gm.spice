@@ -50,8 +50,10 @@ xpair_nn   drain_n  gate_n   source   vss   sky130_fd_pr__nfet_01v8
 * ---------------------------------------------------------------- common-mode device
 * Raising cm_gate lowers the source voltage and with it the tank's common
 * mode. The resistor alone keeps the core biased at any gate voltage.
+* 356 ohm, so the device off leaves room for the fast-hot crossing's +150 mV
 xsource_a  source   vss      vss   sky130_fd_pr__res_high_po_2p85  l=5
 xsource_b  source   vss      vss   sky130_fd_pr__res_high_po_2p85  l=5
+* 60 um in triode carries the tail at about 0.1 V with the gate near 1.4 V
 xcm        source   cm_gate  vss   vss   sky130_fd_pr__nfet_01v8
 +          w=60  l=0.5  nf=12
 +          ad=8.7  as=10.15  pd=63.48  ps=74.06

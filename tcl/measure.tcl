@@ -840,20 +840,30 @@ proc measure::environment_number {name} {
     return $value
 }
 
-# CPU seconds of this process and of every child that it has waited for,
-# from /proc. ngspice's analysis time is wall-clock time and grows with the
-# machine's load, so it cannot stand for CPU time.
-proc measure::cpu_seconds {} {
-    set channel [open /proc/[pid]/stat]
+# Fields of /proc/PID/stat after the command name, which may hold spaces:
+# index 1 is the parent, 11 and 12 the user and system ticks, 13 and 14
+# those of the children waited for.
+proc measure::stat_fields {pid} {
+    set channel [open /proc/$pid/stat]
     set text [read $channel]
     close $channel
-    set fields [split [string trim [string range $text [string last ) $text]+2 end]]]
-    set ticks [exec getconf CLK_TCK]
+    return [split [string trim [string range $text [string last ) $text]+2 end]]]
+}
+
+# CPU seconds of a process, and with children of the children that it has
+# waited for. ngspice's analysis time is wall-clock time and grows with the
+# machine's load, so it cannot stand for CPU time.
+proc measure::cpu_seconds {{pid {}} {children 1}} {
+    if {$pid eq {}} {
+        set pid [pid]
+    }
+    set fields [stat_fields $pid]
+    set indices [expr {$children ? {11 12 13 14} : {11 12}}]
     set total 0
-    foreach index {11 12 13 14} {
+    foreach index $indices {
         incr total [lindex $fields $index]
     }
-    return [expr {$total / double($ticks)}]
+    return [expr {$total / double([exec getconf CLK_TCK])}]
 }
 
 proc measure::figure_line {name value} {

@@ -73,8 +73,8 @@ proc post_cm_loop::measure_band {folder band} {
 
     # error before the first step, both records free of the tank's ripple
     set from [expr {$settle - $lead}]
-    set error [expr {[measure::average $time $cm $from $settle]
-        - [measure::average $time $cm_ref $from $settle]}]
+    set cm_before [measure::average $time $cm $from $settle]
+    set error [expr {$cm_before - [measure::average $time $cm_ref $from $settle]}]
     set gate [measure::average $time $cm_gate $from $settle]
 
     variable fraction
@@ -88,12 +88,11 @@ proc post_cm_loop::measure_band {folder band} {
 
     # The reference step moves the common mode alone, so the frequency's
     # change over it gives the oscillator's sensitivity to the common mode.
-    set before [measure::frequency $time $diff [expr {$settle - $lead}] $settle]
+    set before [measure::frequency $time $diff $from $settle]
     set after_from [expr {$settle + $window - $lead}]
     set after_to [expr {$settle + $window}]
     set after [measure::frequency $time $diff $after_from $after_to]
-    set moved [expr {[measure::average $time $cm $after_from $after_to]
-        - [measure::average $time $cm $from $settle]}]
+    set moved [expr {[measure::average $time $cm $after_from $after_to] - $cm_before}]
     set sensitivity [expr {($after - $before) / $moved}]
 
     return [list \
