@@ -82,21 +82,23 @@ plots:
 	    cold0='$(PLOT_DATA)/startup_slow_cold_0.dat'; cold31='$(PLOT_DATA)/startup_slow_cold_31.dat'; \
 	    out='doc/startup.png'; run='$(PLOT_RUN)'" doc/plots/startup.gp
 
-# The core's configuration runs beside the oscillator's at the lowest
-# priority, so it takes the cores that the other runs leave idle. Every
-# run is one ngspice thread and the work is bound by CPU time, so more jobs
-# than cores only slow each run. 12 jobs on 8 cores give the four system
-# runs, the longest, two thirds of a core each from the start, so they end
-# about when the shorter runs beside them do.
-SIGNOFF_JOBS     = 12
+# The core's configuration runs beside the oscillator's with two jobs of
+# its own. Every run is one ngspice thread and the work is bound by CPU
+# time, so more jobs than cores only slow each run. At the lowest priority
+# the core's runs got almost no CPU beside 12 jobs and one ran past its
+# time-out (run CI4). Replayed with run CI3's CPU times on 8 cores, the
+# oscillator's runs end at 76 minutes with 8 jobs and at 81 with 12, because
+# the four system runs, which start last, then have a core each.
+SIGNOFF_JOBS     = 8
+SIGNOFF_CORE_JOBS = 2
 
 signoff: build
 	@mkdir -p build/logs
-	@nice -n 19 signoff run $(SIGNOFF_CORE) > build/logs/clutank_core.log 2>&1 & core=$$!; \
+	@signoff run -j $(SIGNOFF_CORE_JOBS) $(SIGNOFF_CORE) > build/logs/clutank_core.log 2>&1 & core=$$!; \
 	echo "signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN)"; \
 	signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN); main=$$?; \
 	wait $$core; core_status=$$?; \
-	echo "signoff run $(SIGNOFF_CORE)"; \
+	echo "signoff run -j $(SIGNOFF_CORE_JOBS) $(SIGNOFF_CORE)"; \
 	cat build/logs/clutank_core.log; \
 	test $$main -eq 0 && test $$core_status -eq 0
 

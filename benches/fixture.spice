@@ -2,6 +2,10 @@
 * fixture.spice             supply, controls and loads around clutank_vco
 * ----------------------------------------------------------------------------
 
+* KLU gives the same figures as the default sparse solver for 2 to 23%
+* less CPU time (tune_low at typical, run K2)
+.option klu
+
 .subckt fixture vdd en hold out_p div4 en_delay=-1 hold_level=0 hold_fall=-1
 
 * supply, 0.5 ohm of bond wire and board against 200 pF on chip

@@ -2,9 +2,10 @@
 * model_drive.spice         core under a large differential drive
 * ----------------------------------------------------------------------------
 * A floating source forces the tank's differential voltage, while the core's
-* own bias and the common-mode loop set the common mode. The fundamental of its current gives the
-* core's conductance and capacitance at that swing. The drive is an ideal
-* source because it stands for the tank's own voltage, not for a driver.
+* own bias and a common-mode servo set the common mode. The fundamental of
+* its current gives the core's conductance and capacitance at that swing.
+* The drive is an ideal source because it stands for the tank's own
+* voltage, not for a driver.
 *
 * The swing shifts vbp and the PMOS gates through the gate resistors with a
 * time constant of 100 to 190 ns, which moves the tank's capacitance by
@@ -41,13 +42,30 @@ xcore     vdd  0  bias_p  vbp  cm_gate  tune  b0  b1  b2  b3  b4  tank_p  tank_n
 * Common-mode loop. hold is high, so cm_ref follows the reference without
 * its filter. The copies of the tank nodes stand for the inductor's centre
 * tap, which the drive replaces, and load the tank with nothing.
+*
+* An ideal transconductor into 1 pF stands in for clutank_cm_amp and holds
+* ct on cm_ref, the loop's settled state less the amplifier's offset. The
+* amplifier starts at its rail and settles over about 150 ns, longer than
+* the bias shift's windows allow. 3 mS into 1 pF settles the common mode
+* within 15 ns from the resting point, where cm_gate can sit at its upper
+* clamp, and the 4.9 GHz ripple on ct reaches cm_gate 10 times smaller.
+* With 1 mS one mismatch sample was still settling at the first window
+* (run M6). 330 kohm gives a DC gain of 1000, as the amplifier has a finite
+* one, so the operating point has a solution: with none, cm_gate had no DC
+* path, and at one sample the failed operating point left it at 3 kV
+* (run M5). The diodes hold cm_gate within about half a volt of the rails.
 vhold     hold      0         {vdd}
 xreference vdd  0  en  hold  cm_ref  clutank_reference
-xcm_amp   vdd  0  en  bias_n  cm_ref  ct  cm_gate  clutank_cm_amp
 etap_p    tap_p     0         tank_p  0  1
 etap_n    tap_n     0         tank_n  0  1
 rtap_p    tap_p     ct        1.6
 rtap_n    tap_n     ct        1.6
+gservo    0         cm_gate   ct  cm_ref  3m
+cservo    cm_gate   0         1p
+rservo    cm_gate   0         330k
+dservo_hi cm_gate   vdd       servo_clamp
+dservo_lo 0         cm_gate   servo_clamp
+.model servo_clamp d
 
 * Tank loads: the buffers as in clutank_vco, each loaded by its wire and by
 * 16 fF for a divider's clock input. A running divider doubles the run time

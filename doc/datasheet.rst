@@ -288,7 +288,7 @@ Start to done, six trials                  340     8.5 us
 done follows start by 340 to 341 reference cycles, as start falls
 anywhere in a reference cycle. It rose 8.525 us after start at every
 corner in the system bench, and at most 8.509 us after it on the model
-(run CI2). The search ends at once with done and error, and band returns
+(run M7). The search ends at once with done and error, and band returns
 to 16, if no div4 edge arrives within 8 cycles of a window's start, or if the
 count's acknowledge does not return within 8 cycles of the window's end. A
 falling start aborts the search and clears both clock domains, and every
@@ -311,10 +311,11 @@ ends by the band code.
 At every corner and each of 8 mismatch seeds, clutank_cal searched for
 every target from 2.30 to 2.60 GHz in 5 MHz steps on the model. The table
 below gives the worst seed at each corner (model with tables from the
-extracted core, run CI2, before the common-mode loop). With the loop in
-the tables' drive, two of the 32 runs gave no tables and band 31 at
-slow_hot needs up to 1.70 V for 2.60 GHz on some seeds (run CI3,
-section 7.2). The half windows are the smallest range of any
+extracted core and the common-mode loop held by an ideal servo in the
+drive, run M7), and the range over the seeds where a figure has no limit.
+At slow_hot one seed of eight needs 1.348 V for 2.60 GHz, because its
+mismatch puts the common mode 41 mV above its value without mismatch
+(section 7.2). The half windows are the smallest range of any
 band below and above vdd/2, in steps between adjacent bands at vdd/2. The
 margin is the least, over every band and both sides, of that range less
 half a step and one count.
@@ -322,16 +323,18 @@ half a step and one count.
 ======================================  ======  =======  ========  =========  =========
 Figure                                  Limit   typical  slow_hot  slow_cold  fast_cold
 ======================================  ======  =======  ========  =========  =========
-Smallest overlap of adjacent bands (%)  >= 30   71.1     68.5      70.7       74.0
+Smallest overlap of adjacent bands (%)  >= 30   71.6     72.8      70.0       70.7
 Longest start to done (us)              <= 10   8.51     8.51      8.51       8.51
-Lowest tune needed (V)                  >= 0.5  0.778    0.691     0.674      0.826
-Highest tune needed (V)                 <= 1.3  1.008    0.944     0.919      1.094
+Lowest tune needed (V)                  >= 0.5  0.788    0.699     0.686      0.545
+Highest tune needed (V)                 <= 1.3  0.994    1.348     0.906      1.091
 Tune off vdd/2 at first count (mV)      <= 20   0.30     0.27      0.27       0.33
-Half window below vdd/2 (steps)                 1.82     1.20      0.94       2.39
-Half window above vdd/2 (steps)                 1.49     1.65      2.02       1.26
-Margin of the half windows (MHz)                12.8     5.0       2.3        8.1
-Amplitude, band 0 / band 31 (Vpp)               1.97 /   1.05 /    1.31 /     2.51 /
-                                                2.59     1.85      2.13       3.02
+Half window below vdd/2 (steps)                 1.88     1.17      1.19       2.35
+Half window above vdd/2 (steps)                 1.51     2.08      1.92       0.92
+Margin of the half windows (MHz)                11.9     4.4       5.4        5.0
+Amplitude, band 0 (Vpp)                         1.88 to  0.99 to   1.42 to    2.58 to
+                                                2.00     1.15      1.54       2.70
+Amplitude, band 31 (Vpp)                        2.39 to  1.48 to   2.08 to    3.12 to
+                                                2.59     1.74      2.26       3.20
 Unit on / off capacitance (fF)                  28.0 /   32.1 /    32.2 /     24.3 /
                                                 6.11     6.55      6.53       5.67
 ======================================  ======  =======  ========  =========  =========
@@ -346,17 +349,18 @@ below it.
 
 The agreement bench runs the oscillator with the extracted core at a tune
 of 0.9 V in bands 0, 15, 16 and 31, and the model from tables that it
-makes in the same run without mismatch. The table below gives the largest
-difference of the four bands (run CI2).
+makes in the same run without mismatch. The table below gives the
+difference in each band (run A8). The row's 0.5% is missed by 0.013% in
+band 0 at slow_hot (section 7.2).
 
 =========================  =======  ========  =========  =========
 Model less core (%)        typical  slow_hot  slow_cold  fast_cold
 =========================  =======  ========  =========  =========
-Band 0                     +0.03    -0.18     -0.06      +0.11
-Band 15                    +0.09    +0.05     -0.02      +0.08
-Band 16                    +0.08    -0.00     -0.08      +0.09
-Band 31                    +0.14    -0.02     -0.01      +0.12
-Largest, limit 0.5         0.14     0.18      0.08       0.12
+Band 0                     +0.31    +0.51     -0.22      -0.21
+Band 15                    +0.14    +0.16     -0.26      -0.07
+Band 16                    +0.14    +0.16     -0.24      -0.07
+Band 31                    +0.17    +0.19     -0.09      -0.02
+Largest, limit 0.5         0.31     0.51      0.26       0.21
 =========================  =======  ========  =========  =========
 
 5.3 Logic
@@ -451,14 +455,14 @@ bank_dummy_switched_on      the bank's dummy unit switched on                  L
 
 The items below are open, and each is listed in signoff/pending.
 
-- With the common-mode loop in the table drive, the model lies 0.57% below
-  the core in band 31 at slow_hot and 0.63% at slow_cold, against 0.5%
-  (run A3, doc/failures.rst, entry 24).
-- Two of the 32 model runs gave no tables, because the drive had not
-  settled as one exponential, and at slow_hot the mismatch samples move
-  cm_ref up to 40 mV, so band 31 needs up to 1.70 V for 2.60 GHz on the
-  model. The four model rows of the search are open (run CI3,
-  doc/failures.rst, entry 25).
+- With the common-mode loop held by a servo in the table drive, the model
+  lies 0.513% above the core in band 0 at slow_hot, against 0.5%, and
+  within 0.31% everywhere else (run A8, doc/failures.rst, entry 24).
+- At slow_hot one mismatch seed of eight puts the common mode 41 mV
+  above its value without mismatch, and band 31 then needs 1.348 V for
+  2.60 GHz on the model, against 1.3 V. The reference's offset under
+  mismatch, about 30 mV sigma at slow_hot, comes from its mirror, input
+  pair and load (runs M7 and R3, doc/failures.rst, entry 25).
 - Doubled tune holds move band 0's gain ratio at slow_hot by 2.7%, down
   to 1.93, against the 2% that shows a settled reading (run D1).
 - The common-mode amplifier's input noise at 1 MHz is 7.6 to 9.8 nV/rtHz

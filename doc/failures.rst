@@ -565,9 +565,25 @@ Attempts
    at typical and fast_cold, but at slow_hot band 0's conductance stayed
    positive over all three probes and no amplitude was found (runs A4 and
    A5).
+   (d) An ideal integrator in place of the amplifier in the drive, which
+   holds the centre tap on cm_ref within 10 ns, and windows at 30, 60 and
+   90 ns: 0.77% in band 31 at slow_cold (run A7). (e) The same, with the
+   balance moved to the settled conductance, so that the tables' swing
+   matches that of run CI3's startup bench within 7% at the four corners
+   (1.54 and 2.25 Vpp at slow_cold in bands 0 and 31, against 1.65 and
+   2.20 Vpp):
+   0.87% at slow_cold, 0.53% at slow_hot, 0.31% at typical and 0.26% at
+   fast_cold, with the model below the core in every band at slow_cold
+   (run A6). (f) The servo of entry 25, attempt (c), 3 mS into 1 pF with
+   a DC gain of 1000 and clamped near the rails, with probes from 0.8 Vpp
+   and read at 20 ns: 0.26% at slow_cold, 0.31% at typical, 0.21% at
+   fast_cold, and 0.513% at slow_hot, where the model lies above the core
+   in band 0 and within 0.20% in the other three bands (run A8).
 Fix
-   None in this revision. The tables keep attempt (b), and model_agreement
-   is listed in signoff/pending with its figures.
+   None that meets the row. The tables keep attempt (f): its swings are
+   the oscillator's and its drive has an operating point at every
+   mismatch sample. model_agreement is listed in signoff/pending with
+   its figures.
 
 25 Model rows with the common-mode loop under mismatch
 -------------------------------------------------------
@@ -588,8 +604,53 @@ Cause
    and the model lies 0.57% below the core there (entry 24). Where the
    loop has not settled by the first window, the capacitance still climbs
    between the windows and the extrapolation is refused.
+Attempts
+   (a) The table drive with an ideal integrator in place of the amplifier
+   (entry 24, attempt (e)): at slow_hot every sample balanced below the
+   lowest probe, 1.0 Vpp in band 0, and at slow_cold sample 3 the drive's
+   operating point failed with cm_gate, which had no DC path, at 3 kV
+   (runs M4 and M5). (b) Probes from 0.8 Vpp in band 0 and 1.2 Vpp in
+   band 31, 1 Mohm across the integrator and diodes that clamp cm_gate
+   near the rails: slow_cold sample 3 then started with cm_gate at its
+   upper clamp and was still settling at the first window, and slow_hot
+   sample 8 needed 1.349 V (run M6). (c) 3 mS in place of 1 mS, and the
+   probes read at 20 ns in place of 12: all 32 runs give tables, and
+   model_overlap, model_calibration_time and model_tune_low hold at every
+   corner and sample, the least tune being 0.545 V at fast_cold sample 3,
+   where the common mode sits 46 mV below its 0.931 V without mismatch
+   (run M7, against run CI3).
+   On the reference itself, a run over 32 mismatch seeds at slow_hot put
+   cm_ref's sigma at 30 mV, from the PMOS mirror (18 mV), the input pair
+   (19 mV), its load (13 mV), the resistors (2.3 mV), the follower
+   (1.3 mV) and the PNPs (0.7 mV) (run R3). (d) The mirror in low-threshold
+   devices with 32 and 20 units and the pair at 384 um by 6 um cut the
+   sigma to 3 to 3.9 mV, but the reference's start-up ratio fell to 0.806
+   at slow_cold against 0.99, it settled in 5 to 10 us, and the
+   oscillator's startup bench ended at 0.53 Vpp (run R4). (e) Source
+   degeneration on the mirror and a MIM capacitor from its gate to the
+   start-up node reached 6.5 mV, with the start-up kick's coupling
+   slowing the start-up (run R4). The reference file stays as it was.
 Fix
-   None in this revision. The four model rows are listed in
-   signoff/pending with their figures. The reference's offset needs a
-   mismatch run of its own and a smaller gain on its amplifier's error,
-   and the tables a drive whose loop settles before its windows.
+   Attempt (c) for the tables. model_tune_high stays listed in
+   signoff/pending: at slow_hot sample 8 the common mode sits 41 mV above
+   its 1.112 V without mismatch and band 31 needs 1.348 V for 2.60 GHz. The reference's
+   offset needs a topology whose start-up holds with larger devices, such
+   as a start-up leg that turns off once the core runs.
+
+26 Core's configuration past its time-out beside the oscillator's
+------------------------------------------------------------------
+
+Symptom
+   The clean-clone run of the loop's revision ended in SIGNOFF FAIL after
+   88 minutes. In the core's configuration, the bank_cap run at typical,
+   sample 2, had not finished after 30 minutes, while every other row of
+   both configurations passed or was listed (run CI4).
+Cause
+   `make test` ran the core's configuration at the lowest priority beside
+   12 jobs of the oscillator's on 8 cores. A niced process then gets about
+   1% of a core, so a deck of 21 CPU seconds needs over half an hour of
+   wall time.
+Fix
+   The core's configuration runs at normal priority with two jobs of its
+   own, and the oscillator's with eight. A replay of run CI3's CPU times
+   ends the oscillator's rows sooner with 8 jobs than with 12.

@@ -11,21 +11,23 @@ namespace eval tables {
     variable frequency   2.45e9
     variable hold        2.5e-9
 
-    # The probes need the conductance only, which settles within a few ns.
-    # The capacitance needs the slow bias shift settled (model_drive.spice),
-    # which is taken from three equally spaced windows at the middle tune.
-    # The common-mode loop starts the drive from the core's resting point and
-    # settles with it over about 150 ns, so the windows start after it.
-    variable probe_settle 8e-9
-    variable settle       352.5e-9
-    variable shift_times  {150e-9 250e-9 350e-9}
+    # The probes need the conductance at the held common mode, which
+    # settles within 15 ns. The capacitance needs the slow bias shift
+    # settled (model_drive.spice), which is taken from three equally spaced
+    # windows at the middle tune.
+    variable probe_settle 20e-9
+    variable settle       92.5e-9
+    variable shift_times  {30e-9 60e-9 90e-9}
 
     # The swing grows from band 0 to band 31, and the fixed and varactor
     # capacitance move with it, so both are taken at each end band's own
     # amplitude. Each end's probes span the swing that band reaches over
-    # the corners, 1.4 to 2.7 Vpp in band 0 and 2.0 to 3.1 Vpp in band 31.
+    # the corners and mismatch samples, 1.1 to 2.8 Vpp in band 0 and 1.6
+    # to 3.3 Vpp in band 31, with room below: at slow_hot some samples
+    # balance under the lowest probe of a grid that starts at 1.0 and
+    # 1.6 Vpp (run M4).
     variable ends      {0 31}
-    variable probes    {0 {0.5 1.0 1.5} 31 {0.8 1.3 1.8}}
+    variable probes    {0 {0.4 0.8 1.2 1.6} 31 {0.6 1.0 1.4 1.8}}
 
     # The settling row's limit, which the startup bench holds on transistors
     variable startup_ns 300
@@ -394,7 +396,6 @@ proc tables::deck_head {title header netlist} {
         ".include [file join $root spice clutank_bias.spice]" \
         ".include [file join $root spice clutank_buffer.spice]" \
         ".include [file join $root spice clutank_reference.spice]" \
-        ".include [file join $root spice clutank_cm_amp.spice]" \
         ".include [file join $root benches model_drive.spice]" \
         ""] \n]
 }
@@ -421,7 +422,7 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
 
     set text [deck_head $title $header $netlist]
     append text ".option klu\n"
-    append text ".save i(vdrive) v(tank_p) v(tank_n) [join $saves]\n"
+    append text ".save i(vdrive) v(tank_p) v(tank_n) v(cm_gate) [join $saves]\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "alterparam middle_tune = $middle\n"
     foreach setting $settings {
@@ -435,7 +436,8 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
         foreach line $sums {
             append text "$line\n"
         }
-        append text "wrdata $name.dat drive tank_cm [join $columns]\n"
+        append text "let servo_gate = v(cm_gate)\n"
+        append text "wrdata $name.dat drive tank_cm servo_gate [join $columns]\n"
         append text "rusage time\n"
     }
     append text ".endc\n.end\n"
@@ -473,6 +475,20 @@ proc tables::varactor_deck {title header devices settings stop} {
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
+
+# Straight-line value of ys at x, from the neighbouring pair of xs, or from
+# the end pair outside them
+proc tables::interpolate {xs ys x} {
+    set last [expr {[llength $xs] - 2}]
+    for {set index 0} {$index < $last} {incr index} {
+        if {$x <= [lindex $xs $index+1]} {
+            break
+        }
+    }
+    lassign [lrange $xs $index $index+1] x0 x1
+    lassign [lrange $ys $index $index+1] y0 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
 
 # Root of the total conductance over the probe amplitudes, by straight lines
 # between neighbouring probes
@@ -559,6 +575,8 @@ proc tables::make {header netlist folder vdd corner seed} {
     set cpu [expr {$cpu + [run_ngspice $folder amplitude.sp]}]
     foreach band $ends {
         set totals {}
+        set core_g {}
+        set core_c {}
         foreach amplitude [dict get $probes $band] {
             set table [measure::read_table [file join $folder probe_${band}_$amplitude.dat]]
             set times [measure::column $table time]
@@ -566,7 +584,12 @@ proc tables::make {header netlist folder vdd corner seed} {
                 $frequency $from $to] conductance capacitance
             set resonance [tank_frequency $inductor [expr {$capacitance + $wire_cap}]]
             lappend totals [expr {$conductance + [inductor_conductance $inductor $resonance]}]
+            lappend core_g $conductance
+            lappend core_c $capacitance
         }
+        dict set probe_totals $band $totals
+        dict set probe_g $band $core_g
+        dict set probe_c $band $core_c
         dict set swing $band [balance_amplitude [dict get $probes $band] $totals]
     }
 
@@ -589,25 +612,51 @@ proc tables::make {header netlist folder vdd corner seed} {
         set times [measure::column $table time]
         set drive [measure::column $table drive]
         set common [measure::column $table tank_cm]
+        set gate [measure::column $table servo_gate]
         set amplitude [dict get $swing $band]
         set shift_values {}
+        set shift_conductances {}
         set commons {}
+        set gates {}
         foreach time $shift_times {
             set from [expr {$time - 3.0 / $frequency}]
             set to [expr {$time + 3.0 / $frequency}]
             set weights [weights $times $frequency $from $to]
-            lappend shift_values [lindex [capacitance $weights $drive $amplitude \
-                $frequency] 1]
+            lassign [capacitance $weights $drive $amplitude $frequency] conductance capacitance
+            lappend shift_conductances $conductance
+            lappend shift_values $capacitance
             lappend commons [measure::average $times $common $from $to]
+            lappend gates [measure::average $times $gate $from $to]
             for {set index 0} {$index < [llength $units]} {incr index} {
                 lappend unit_cap($state,$index) [lindex [capacitance $weights \
                     [measure::column $table unit_$index] $amplitude $frequency] 1]
             }
         }
         lassign [settled_capacitance $shift_values] final ratio
-        set total($state) $final
         dict set shift $band $ratio
         dict set centre $band [lindex $commons end]
+        dict set servo $band [lindex $gates end]
+
+        # The probes see the core before the bias shift, which lowers its
+        # gain, so the settled swing is smaller. The shift's conductance
+        # settles with the same exponential as its capacitance, and moves
+        # the probes' balance by its settled change. The capacitance then
+        # follows the probes' slope to the settled swing.
+        set amplitudes [dict get $probes $band]
+        set conductance [lindex $shift_conductances end]
+        if {$ratio > 0} {
+            set conductance [expr {$conductance + ($conductance
+                - [lindex $shift_conductances end-1]) * $ratio / (1.0 - $ratio)}]
+        }
+        set change [expr {$conductance
+            - [interpolate $amplitudes [dict get $probe_g $band] $amplitude]}]
+        set settled [balance_amplitude $amplitudes \
+            [lmap value [dict get $probe_totals $band] {expr {$value + $change}}]]
+        set total($state) [expr {$final
+            + [interpolate $amplitudes [dict get $probe_c $band] $settled]
+            - [interpolate $amplitudes [dict get $probe_c $band] $amplitude]}]
+        dict set drive_swing $band $amplitude
+        dict set swing $band $settled
     }
 
     # varactor pair alone, at each end band's swing and common mode
@@ -679,7 +728,9 @@ proc tables::make {header netlist folder vdd corner seed} {
     set figures [dict create]
     foreach band $ends {
         dict set figures amplitude_band${band}_vpp [expr {2 * [dict get $swing $band]}]
+        dict set figures probe_amplitude_band${band}_vpp [expr {2 * [dict get $drive_swing $band]}]
         dict set figures tank_cm_band${band}_v [dict get $centre $band]
+        dict set figures servo_gate_band${band}_v [dict get $servo $band]
         dict set figures fixed_band${band}_ff [expr {1e15 * $fixed($band)}]
         dict set figures varactor_band${band}_low_ff [expr {1e15 * [lindex $varactor($band) end]}]
         dict set figures varactor_band${band}_high_ff [expr {1e15 * [lindex $varactor($band) 0]}]

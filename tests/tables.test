@@ -173,6 +173,18 @@ test balance-3 {no crossing fails} -body {
     tables::balance_amplitude {0.5 1.0 1.5} {-3e-3 -2e-3 -1e-3}
 } -returnCodes error -match glob -result {*does not cross zero*}
 
+test interpolate-1 {between the second and third point} -body {
+    near [tables::interpolate {0.5 1.0 1.5} {10.0 20.0 40.0} 1.25] 30.0 1e-12
+} -result 1
+
+test interpolate-2 {below the first point, from the first pair} -body {
+    near [tables::interpolate {0.5 1.0 1.5} {10.0 20.0 40.0} 0.25] 5.0 1e-12
+} -result 1
+
+test interpolate-3 {above the last point, from the last pair} -body {
+    near [tables::interpolate {0.5 1.0 1.5} {10.0 20.0 40.0} 2.0] 60.0 1e-12
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Settled capacitance under the bias shift
 # ----------------------------------------------------------------------------

@@ -62,11 +62,11 @@ corner.
 | amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI3 | met |
 | settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI3 | met |
 | divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI3 | met |
-| model_overlap | at least 30 % | 69.5 % in 30 of 32 runs, 2 runs with no figure | slow_cold | model, extracted-core tables | CI3 | open, listed |
-| model_calibration_time | at most 10 us | 8.51 us in 30 of 32 runs, 2 with no figure | every corner | model, extracted-core tables | CI3 | open, listed |
-| model_tune_low | at least 0.5 V | 0.676 V in 30 of 32 runs, 2 with no figure | slow_cold | model, extracted-core tables | CI3 | open, listed |
-| model_tune_high | at most 1.3 V | 1.70 V | slow_hot | model, extracted-core tables | CI3 | missed, listed |
-| model_agreement | at most 0.5 % | 0.63 % | slow_cold | model against extracted core | CI3 | missed, listed |
+| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | M7 | met |
+| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | M7 | met |
+| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | M7 | met |
+| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | M7 | missed, listed |
+| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | A8 | missed, listed |
 | phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
 | power | at most 18 mW | 7.04 mW | typical | extracted core | CI3 | met |
@@ -94,7 +94,7 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI3 | met |
 | startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI3 | met |
 | startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI3 | missed, listed |
-| model_tune_low_typical | at least 0.5 V | 0.796 V | typical | model, extracted-core tables | CI3 | met |
+| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | M7 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
 | kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
@@ -183,9 +183,16 @@ oscillator's configuration took 87 minutes and its five faults 9 minutes
 more, because the work has grown to
 about 34,000 CPU seconds and signoff starts the benches in the order of
 the locked rows, so the four system runs start only after the tune,
-startup, divider and 33 model runs, about 35 minutes in. `make test` gives
-signoff 12 jobs on 8 cores, which lets the system runs share the cores
-with the shorter runs after them and end about when they do. The growth
+startup, divider and 33 model runs, about 35 minutes in. Run CI4 gave
+the oscillator's configuration 12 jobs and ran the core's beside it at the
+lowest priority, and a bank_cap run of 21 CPU seconds then passed its
+30-minute time-out (doc/failures.rst, entry 26). `make test` now gives the
+oscillator's configuration 8 jobs and the core's 2 of its own at normal
+priority: a replay of run CI3's CPU times ends the oscillator's rows
+sooner with 8 jobs than with 12, because the system runs, which start
+last, then have a core each (run Q1). The model's table drive now holds
+the common mode with an ideal servo that settles within 15 ns, in place
+of the amplifier's 150 ns, and KLU solves every oscillator deck. The growth
 comes from the common-mode loop: the tune benches hold their first level
 500 ns (entry 21), the model's table drive runs 350 ns for the loop to
 settle (entry 24), the cm_loop bench and the fast-hot crossing add 22 runs,
@@ -244,12 +251,24 @@ with the core's sizes as parameters, on the schematic.
 | N1 | the noise bench at typical and fast_cold, extracted core, with the tank shorted differentially |
 | L6 | `signoff sim signoff/clutank.toml cm_ac` at the four corners, with the loop opened at the amplifier's input |
 | A1 | `signoff sim signoff/clutank.toml agreement` at the four corners, with the common-mode loop in the drive and windows at 30, 60 and 90 ns |
-| A3 | the same with windows at 150, 250 and 350 ns, the committed tables |
+| A3 | the same with windows at 150, 250 and 350 ns |
 | A4, A5 | the same with windows at 100, 150 and 200 ns, and then with the probes stepped inside one drive |
 | S4 | `signoff sim signoff/clutank.toml system` at the four corners, extracted core, with the common-mode loop |
 | CI3 | `.ci/run` on a clean clone of the loop's revision, before cm_loop_gain and the listing of the model rows; it ended in SIGNOFF FAIL on the four model rows of entry 25, which were not yet listed |
 | D1 | tune_low at the four corners and tune_high at typical and slow_hot with every hold doubled (1000 ns first, 100 ns after), by decks outside the repository, extracted core |
 | K1 | a deck of 2 million time points run by ngspice alone and beside a busy loop on the same core, for the meaning of its printed time |
+| K2 | `signoff sim signoff/clutank.toml tune_low --corner typical` with and without `.option klu` in benches/fixture.spice |
+| CI4 | `.ci/run` on a clean clone of the loop's revision with cm_loop_gain and the model rows listed; it ended in SIGNOFF FAIL when a bank_cap run of the core's configuration, run at the lowest priority, passed its 30-minute time-out |
+| Q1 | a replay of run CI3's CPU time per run on 8 cores for 8 and 12 jobs, by a script outside the repository |
+| A6 | `signoff sim signoff/clutank.toml agreement` at the four corners, an ideal integrator of 1 mS into 1 pF in the table drive, windows at 30, 60 and 90 ns, the balance moved to the settled conductance |
+| A7 | the same at slow_cold without moving the balance |
+| M4 | `signoff sim signoff/clutank.toml model --samples 8` at the four corners with the drive of run A6 and probes from 1.0 and 1.6 Vpp |
+| M5 | the same at slow_hot and slow_cold with probes from 0.8 and 1.2 Vpp |
+| M6 | the same with 1 Mohm and clamp diodes at the integrator |
+| M7 | `signoff sim signoff/clutank.toml model --samples 8` at the four corners with the committed drive: 3 mS into 1 pF and 330 kohm, probes read at 20 ns |
+| A8 | `signoff sim signoff/clutank.toml agreement` at the four corners with the committed drive |
+| R3 | the reference_line deck at slow_hot over 32 mismatch seeds, and with the mismatch of one device pair at a time, outside the repository, schematic |
+| R4 | the reference with larger and degenerated devices, reference_line, reference_start and startup at the four corners, outside the repository |
 
 ## 2 Interface
 
@@ -373,12 +392,18 @@ The model reads a table file that the model bench writes at each corner
 and mismatch seed from the extracted core (tcl/tables.tcl). The core,
 with its bias and buffers, is driven by an ideal sine source across the
 tank at 2.45 GHz, and the fundamental of the drive current gives its
-conductance and capacitance. The amplitude of band 0 and of band 31 is
-where the core's conductance cancels the inductor's loss. Each end band
-is then driven at its own amplitude, and each unit's capacitor currents
-give its on and off capacitance. The swing shifts the PMOS gates' bias
-with a time constant of 100 to 190 ns, so the settled capacitance is
-extrapolated from three windows at 30, 60 and 90 ns. The varactor pair
+conductance and capacitance. An ideal transconductor into 1 pF, with a
+DC gain of 1000 and its output clamped near the rails, stands in for the
+common-mode amplifier and holds the centre tap on cm_ref within 15 ns,
+where the amplifier itself settles over about 150 ns from its rail. The
+amplitude of band 0 and of band 31 is where the core's conductance
+cancels the inductor's loss. Each end band is then driven at that
+amplitude, and each unit's capacitor currents give its on and off
+capacitance. The swing shifts the PMOS gates' bias with a time constant
+of 100 to 190 ns, so the settled conductance and capacitance are
+extrapolated from three windows at 30, 60 and 90 ns. The settled
+conductance moves the balance to the swing that the oscillator settles
+to, and the capacitance follows the probes' slope to it. The varactor pair
 is driven alone at each end's swing and common mode for its capacitance
 against tune. The model takes the fixed part and the varactor between
 their two ends by the band code, because the swing grows from band 0 to
