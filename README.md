@@ -43,7 +43,7 @@ with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run CI3
+The table gives each row of the specification with its figure from run CI5
 (section 1.2), with the core extracted from its layout and the bias,
 reference, common-mode amplifier, buffers, divider and inductor as
 schematic. Each figure is the worst of the corners that the row names, and
@@ -53,60 +53,59 @@ corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI3 | met |
-| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI3 | met |
-| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI3 | met |
-| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI3 | met |
-| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI3 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI3 | met |
-| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI3 | met |
-| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI3 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI3 | met |
-| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | M7 | met |
-| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | M7 | met |
-| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | M7 | met |
-| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | M7 | missed, listed |
-| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | A8 | missed, listed |
-| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI3 | met |
-| power | at most 18 mW | 7.04 mW | typical | extracted core | CI3 | met |
-| system_typical | at least 0 MHz | 21.18 MHz, band 20, done at 8.525 us | typical | extracted core | CI3 | met |
-| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI3 | met |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI3 | met |
-| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI3 | met |
-| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI3 | met |
-| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI3 | met |
-| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI3 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI3 | met |
+| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI5 | met |
+| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI5 | met |
+| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI5 | met |
+| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI5 | met |
+| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI5 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI5 | met |
+| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI5 | met |
+| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI5 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI5 | met |
+| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | CI5 | met |
+| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | CI5 | met |
+| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI5 | met |
+| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI5 | missed, listed |
+| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI5 | missed, listed |
+| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI5 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI5 | met |
+| power | at most 18 mW | 7.04 mW | typical | extracted core | CI5 | met |
+| system_typical | at least 0 MHz | 21.18 MHz, band 20, done at 8.525 us | typical | extracted core | CI5 | met |
+| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI5 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI5 | met |
+| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI5 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI5 | met |
+| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI5 | met |
+| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI5 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI5 | met |
 
 The project's own rows are given in the table below. Their limits are in
 signoff/clutank.toml and signoff/clutank_core.toml.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI3 | met |
-| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI3 | met |
-| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI3 | met |
-| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI3 | missed, listed |
-| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | run L6 | met |
-| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI3 | met |
-| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI3 | met |
-| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI3 | met |
-| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI3 | met |
-| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI3 | missed, listed |
-| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | M7 | met |
-| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
-| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI3 | met |
-| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
-| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
-| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI3 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI3 | met |
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI5 | met |
+| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI5 | met |
+| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI5 | met |
+| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI5 | missed, listed |
+| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI5 | met |
+| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI5 | met |
+| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI5 | met |
+| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI5 | met |
+| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI5 | met |
+| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI5 | missed, listed |
+| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI5 | met |
+| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI5 | met |
+| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI5 | met |
+| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI5 | met |
+| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI5 | met |
+| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI5 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI5 | met |
 
 At half an LSB every code step still lowers the capacitance, so the bank
 stays monotonic. The drawn core has zero DRC errors in Magic's and the
-kit's KLayout rules and matches its schematic in LVS (run CI3).
-cm_loop_gain was added after run CI3, and its figure comes from the cm_ac
-bench at the four corners (run L6). The crossing of slow transistors with
+kit's KLayout rules and matches its schematic in LVS (run CI5). Every
+row that run CI3 also ran gives the same figure in run CI5. The crossing of slow transistors with
 low resistors and capacitors cannot be a row at an existing corner, and
 make crossings gives band 0 a gain ratio of 1.62 there (run C2).
 
@@ -159,44 +158,53 @@ and the 800 s that bank_cap printed inside run CI2 was a 13 s deck
 waiting behind 16 jobs at the lowest priority. Every deck now prints
 cpu_s, its own CPU time from /proc, and the model and agreement commands
 print that of their ngspice runs. The table gives the largest cpu_s of
-each bench over the corners in run CI3. The tune_mid, startup and cm_loop
-benches run two bands.
+each bench over the corners in run CI5, and in run CI3 before it. The
+tune_mid, startup and cm_loop benches run two bands.
 
-| bench | CPU s | corner | runs in CI |
-|---|---|---|---|
-| system, 7 ps | 2657 | fast_cold | 4 |
-| agreement, tables and transient | 1062 | fast_cold | 4 |
-| tune_mid | 732 | fast_cold | 5 |
-| cm_loop | 588 | fast_cold | 4 |
-| tune_high | 500 | fast_cold | 5 |
-| tune_low | 481 | fast_cold | 5 |
-| startup | 383 | fast_cold | 4 |
-| noise | 206 | typical | 1 |
-| model, tables and search | 206 | typical | 33 |
-| divider | 153 | slow_hot | 1 |
-| power | 55 | typical | 1 |
-| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 10 | every corner | 4 each |
+| bench | CPU s, CI5 | corner | CPU s, CI3 | runs in CI |
+|---|---|---|---|---|
+| system, 7 ps | 5754 | typical | 2657 | 4 |
+| agreement, tables and transient | 1554 | fast_cold | 1062 | 4 |
+| tune_mid | 1076 | fast_cold | 732 | 5 |
+| cm_loop | 906 | fast_cold | 588 | 4 |
+| tune_high | 744 | fast_cold | 500 | 5 |
+| tune_low | 713 | fast_cold | 481 | 5 |
+| startup | 618 | fast_cold | 383 | 4 |
+| noise | 449 | typical | 206 | 1 |
+| divider | 253 | slow_hot | 153 | 1 |
+| model, tables and search | 149 | fast_cold | 206 | 33 |
+| power | 103 | typical | 55 | 1 |
+| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 12 | every corner | under 10 | 4 each |
 
-Run CI3, the whole of `.ci/run` on a clean clone, took 98 minutes of wall
-time on 8 cores, against 55 minutes for run CI2. The rows of the
-oscillator's configuration took 87 minutes and its five faults 9 minutes
-more, because the work has grown to
-about 34,000 CPU seconds and signoff starts the benches in the order of
-the locked rows, so the four system runs start only after the tune,
-startup, divider and 33 model runs, about 35 minutes in. Run CI4 gave
-the oscillator's configuration 12 jobs and ran the core's beside it at the
-lowest priority, and a bank_cap run of 21 CPU seconds then passed its
-30-minute time-out (doc/failures.rst, entry 26). `make test` now gives the
-oscillator's configuration 8 jobs and the core's 2 of its own at normal
-priority: a replay of run CI3's CPU times ends the oscillator's rows
-sooner with 8 jobs than with 12, because the system runs, which start
-last, then have a core each (run Q1). The model's table drive now holds
+Run CI5, the whole of `.ci/run` on a clean clone, took 144 minutes of
+wall time on 8 cores, against 98 for run CI3 and 55 for run CI2, and its
+runs took 50,700 CPU seconds in all. The decks of the system, tune,
+startup, divider, power and noise benches are those of run CI3 but for
+`.option klu`, which the system deck already had, and their figures are
+the same, yet each took 1.5 to 2.2 times its CPU time of run CI3, so
+this run's machine ran the same work more slowly. The system deck alone, cut to
+0.4 us, took 267 CPU seconds with the fixture's `.option klu` and 266
+without it (run K3). Only the model bench, whose drive changed, took less.
+signoff starts the benches in the order of the locked rows, so the four
+system runs started 35 to 43 minutes in, after the tune, startup,
+divider, model and agreement runs, and took 97 to 98 minutes of wall time
+each; the five faults took 5 minutes more. The system bench alone thus
+sets the wall time, and shorter early windows in the band search
+(architecture, section 5) are the way to shorten it.
+
+Run CI4 gave the oscillator's configuration 12 jobs and ran the core's
+beside it at the lowest priority, and a bank_cap run of 21 CPU seconds
+then passed its 30-minute time-out (doc/failures.rst, entry 26). `make
+test` now gives the oscillator's configuration 8 jobs and the core's 2 of
+its own at normal priority, and the core's configuration ended in 14
+minutes in run CI5. A replay of run CI3's CPU times ends the oscillator's
+rows sooner with 8 jobs than with 12, because the system runs, which
+start last, then have a core each (run Q1). The model's table drive holds
 the common mode with an ideal servo that settles within 15 ns, in place
-of the amplifier's 150 ns, and KLU solves every oscillator deck. The growth
-comes from the common-mode loop: the tune benches hold their first level
-500 ns (entry 21), the model's table drive runs 350 ns for the loop to
-settle (entry 24), the cm_loop bench and the fast-hot crossing add 22 runs,
-and the reference and amplifier add to every run of the oscillator. The
+of the amplifier's 150 ns. The growth since run CI2 comes from the
+common-mode loop: the tune benches hold their first level 500 ns
+(entry 21), the cm_loop bench and the fast-hot crossing add 22 runs, and
+the reference and amplifier add to every run of the oscillator. The
 45 minutes aimed at are listed in signoff/pending. Magic writes every
 finger of the extracted core as a transistor, and tcl/merge_fingers.tcl
 joins parallel fingers before simulation.
@@ -258,6 +266,7 @@ with the core's sizes as parameters, on the schematic.
 | D1 | tune_low at the four corners and tune_high at typical and slow_hot with every hold doubled (1000 ns first, 100 ns after), by decks outside the repository, extracted core |
 | K1 | a deck of 2 million time points run by ngspice alone and beside a busy loop on the same core, for the meaning of its printed time |
 | K2 | `signoff sim signoff/clutank.toml tune_low --corner typical` with and without `.option klu` in benches/fixture.spice |
+| K3 | the system deck of run CI5 at typical, cut to 0.4 us, with and without the fixture's `.option klu`, run alone |
 | CI4 | `.ci/run` on a clean clone of the loop's revision with cm_loop_gain and the model rows listed; it ended in SIGNOFF FAIL when a bank_cap run of the core's configuration, run at the lowest priority, passed its 30-minute time-out |
 | Q1 | a replay of run CI3's CPU time per run on 8 cores for 8 and 12 jobs, by a script outside the repository |
 | A6 | `signoff sim signoff/clutank.toml agreement` at the four corners, an ideal integrator of 1 mS into 1 pF in the table drive, windows at 30, 60 and 90 ns, the balance moved to the settled conductance |
@@ -267,6 +276,7 @@ with the core's sizes as parameters, on the schematic.
 | M6 | the same with 1 Mohm and clamp diodes at the integrator |
 | M7 | `signoff sim signoff/clutank.toml model --samples 8` at the four corners with the committed drive: 3 mS into 1 pF and 330 kohm, probes read at 20 ns |
 | A8 | `signoff sim signoff/clutank.toml agreement` at the four corners with the committed drive |
+| CI5 | `.ci/run` on a clean clone of the revision with the servo in the table drive; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
 | R3 | the reference_line deck at slow_hot over 32 mismatch seeds, and with the mismatch of one device pair at a time, outside the repository, schematic |
 | R4 | the reference with larger and degenerated devices, reference_line, reference_start and startup at the four corners, outside the repository |
 
