@@ -37,8 +37,9 @@ ctune     tune      0     10p
 
 * ngspice cuts the truncation tolerance to 1 wherever a code model is
 * present, which costs half again as many time points. The logic only
-* samples edges, so the tolerance of the other benches is restored.
-.option xtrtol=7 klu
+* samples edges, so the tolerance of the other benches is restored. The
+* fixture selects KLU.
+.option xtrtol=7
 
 .control
 set wr_singlescale

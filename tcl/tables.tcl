@@ -518,7 +518,14 @@ proc tables::settled_capacitance {values} {
             [format %.3g [expr {1e15 * ($second - $first)}]] and then\
             [format %.3g [expr {1e15 * ($third - $second)}]] fF, not as one settling exponential"
     }
-    return [list [expr {$third + ($third - $second) * $ratio / (1.0 - $ratio)}] $ratio]
+    return [list [settled_value $values $ratio] $ratio]
+}
+
+# End value of three samples equally spaced in time that settle as one
+# exponential whose steps shrink by ratio
+proc tables::settled_value {values ratio} {
+    lassign $values first second third
+    return [expr {$third + ($third - $second) * $ratio / (1.0 - $ratio)}]
 }
 
 proc tables::mean {values} {
@@ -643,11 +650,7 @@ proc tables::make {header netlist folder vdd corner seed} {
         # the probes' balance by its settled change. The capacitance then
         # follows the probes' slope to the settled swing.
         set amplitudes [dict get $probes $band]
-        set conductance [lindex $shift_conductances end]
-        if {$ratio > 0} {
-            set conductance [expr {$conductance + ($conductance
-                - [lindex $shift_conductances end-1]) * $ratio / (1.0 - $ratio)}]
-        }
+        set conductance [settled_value $shift_conductances $ratio]
         set change [expr {$conductance
             - [interpolate $amplitudes [dict get $probe_g $band] $amplitude]}]
         set settled [balance_amplitude $amplitudes \
