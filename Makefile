@@ -17,11 +17,29 @@ FAST_TABLES      = tests/cases/model/fast_cold.tables
 all: build
 	signoff sim signoff/clutank.toml system --corner typical
 
-build: build/system_logic.vvp build/clutank_model_tb.vvp build/netlist/clutank_core.spice
+build: build/cosim/system_logic.so build/clutank_model_tb.vvp build/netlist/clutank_core.spice
 
-build/system_logic.vvp: benches/system_logic.sv $(RTL)
-	mkdir -p build
-	iverilog -g2012 -o $@ -s system_logic $^
+# Calibration logic of the system bench: Verilator's C++ of the RTL and the
+# shim that comes with ngspice, linked into the shared library that d_cosim
+# loads. Icarus's shim for d_cosim hands each step between two threads and
+# deadlocked at the first step in 10 of 31 runs started together
+# (doc/failures.rst, entry 27). Verilator's runs in ngspice's own thread.
+NGSPICE_SHIM = $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+COSIM        = build/cosim
+
+build/cosim/system_logic.so: benches/system_logic.sv $(RTL)
+	test -f $(NGSPICE_SHIM)/verilator_shim.cpp
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	verilator --cc --Mdir $(COSIM) --prefix Vlng --top-module system_logic $^
+	sed -n 's/.*VL_IN\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM)/Vlng.h > $(COSIM)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM)/Vlng.h > $(COSIM)/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM)/Vlng.h > $(COSIM)/inouts.h
+	test -s $(COSIM)/inputs.h && test -s $(COSIM)/outputs.h
+	verilator --cc --build --exe --Mdir $(COSIM) --prefix Vlng --top-module system_logic \
+	    --CFLAGS -fpic --CFLAGS -I$(NGSPICE_SHIM) \
+	    $(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp $^
+	g++ --shared $(COSIM)/verilator_shim.o $(COSIM)/verilated.o $(COSIM)/verilated_threads.o \
+	    $(COSIM)/Vlng__ALL.a -pthread -o $@
 
 build/clutank_model_tb.vvp: model/clutank_model_tb.sv model/clutank_vco_model.sv $(RTL)
 	mkdir -p build

@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 * 7 ps keeps the margin within 2 MHz of a run at half the step. Only the
 * last 0.7 us is kept, from before done to the end.
-tran 7p 9u 8.3u 7p
+tran 7p 7.2u 6.5u 7p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 let done = v(done)

@@ -38,8 +38,7 @@ acalibration [d_clk_ref d_start d_div4]
 + [d_band0 d_band1 d_band2 d_band3 d_band4 d_hold d_done d_error d_busy
 + d_tune_low d_tune_high] logic_cosim
 .model logic_cosim d_cosim
-+ simulation = "ivlng"
-+ sim_args   = ["$ROOT/build/system_logic.vvp"]
++ simulation = "$ROOT/build/cosim/system_logic.so"
 + delay      = 10p
 
 * ----------------------------------------------------------------------------

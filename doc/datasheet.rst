@@ -267,10 +267,15 @@ settles to, which moves with the band (section 7.2).
 The synthesizer raises en and start together. clutank_cal asserts hold at
 once and waits for the amplitude, which also gives the clamp 400 ns to
 bring the tune within 20 mV of vdd/2. It then decides the five bank bits
-from the MSB down, one trial each. A count above N.F x 12 clears the bit.
-A sixth trial counts the neighbour on the target's side, and the nearer of
-the two codes is kept. done then rises and hold falls. One count is
-4 x 40 MHz / 48 = 3.33 MHz of oscillator frequency.
+from the MSB down, one trial each. Bits 4, 3 and 2 count over 24 cycles,
+and a count above N.F x 6 clears the bit; bits 1 and 0 count over 48, and a
+count above N.F x 12 clears it. A sixth trial counts the neighbour on the
+target's side over 48 cycles, and the nearer of the two codes is kept. done
+then rises and hold falls. One count is 4 x 40 MHz / 48 = 3.33 MHz of
+oscillator frequency in the full window and 6.67 MHz in the short one. A
+wrong decision at a short window leaves the search on that trial code or
+its neighbour, which the full windows then resolve, so the nearest-band
+error stays at half a step plus 3.33 MHz.
 
 The schedule in reference cycles is given in the table below.
 
@@ -279,16 +284,18 @@ Step                                       Cycles  Time
 =========================================  ======  ========
 Amplitude wait, from start to first trial  16      400 ns
 Settling after a band change               2       50 ns
-Count window                               48      1.2 us
+Count window, bits 4, 3 and 2               24      600 ns
+Count window, bits 1 and 0 and neighbour   48      1.2 us
 Count crossing into the reference domain   4       100 ns
-One trial                                  54      1.35 us
-Start to done, six trials                  340     8.5 us
+One trial, bits 4, 3 and 2                 30      750 ns
+One trial, bits 1 and 0 and neighbour      54      1.35 us
+Start to done, six trials                  268     6.7 us
 =========================================  ======  ========
 
-done follows start by 340 to 341 reference cycles, as start falls
-anywhere in a reference cycle. It rose 8.525 us after start at every
-corner in the system bench, and at most 8.509 us after it on the model
-(run M7). The search ends at once with done and error, and band returns
+done follows start by 268 to 269 reference cycles, as start falls
+anywhere in a reference cycle. It rose 6.725 us after start in the system
+bench at typical and fast_cold (runs S6 and S7), and 6.709 us after it on
+the model at typical (run M8). The search ends at once with done and error, and band returns
 to 16, if no div4 edge arrives within 8 cycles of a window's start, or if the
 count's acknowledge does not return within 8 cycles of the window's end. A
 falling start aborts the search and clears both clock domains, and every
@@ -312,7 +319,10 @@ At every corner and each of 8 mismatch seeds, clutank_cal searched for
 every target from 2.30 to 2.60 GHz in 5 MHz steps on the model. The table
 below gives the worst seed at each corner (model with tables from the
 extracted core and the common-mode loop held by an ideal servo in the
-drive, run M7), and the range over the seeds where a figure has no limit.
+drive), and the range over the seeds where a figure has no limit. The
+search's figures, from start to done and the tune needed, come from runs
+M9 and M10 with 24-cycle windows for bits 4, 3 and 2, and the others from
+run M7, whose overlaps and half windows M9 and M10 repeat.
 At slow_hot one seed of eight needs 1.348 V for 2.60 GHz, because its
 mismatch puts the common mode 41 mV above its value without mismatch
 (section 7.2). The half windows are the smallest range of any
@@ -324,9 +334,9 @@ half a step and one count.
 Figure                                  Limit   typical  slow_hot  slow_cold  fast_cold
 ======================================  ======  =======  ========  =========  =========
 Smallest overlap of adjacent bands (%)  >= 30   71.6     72.8      70.0       70.7
-Longest start to done (us)              <= 10   8.51     8.51      8.51       8.51
-Lowest tune needed (V)                  >= 0.5  0.788    0.699     0.686      0.545
-Highest tune needed (V)                 <= 1.3  0.994    1.348     0.906      1.091
+Longest start to done (us)              <= 10   6.71     6.71      6.71       6.71
+Lowest tune needed (V)                  >= 0.5  0.785    0.702     0.690      0.545
+Highest tune needed (V)                 <= 1.3  1.000    1.348     0.913      1.098
 Tune off vdd/2 at first count (mV)      <= 20   0.30     0.27      0.27       0.33
 Half window below vdd/2 (steps)                 1.88     1.17      1.19       2.35
 Half window above vdd/2 (steps)                 1.51     2.08      1.92       0.92

@@ -74,7 +74,8 @@ covers it. Status gives the state of this revision.
      - The acknowledge was left out of the schedule, and a search with no
        div4 or a dropped enable can hang with hold high.
      - medium
-     - 54 cycles per trial, done 341 cycles (8.525 us) after start.
+     - 54 cycles per trial at the full window and 30 at the short one,
+       done 269 cycles (6.725 us) after start.
        Timeouts on the first edge and on the acknowledge end with done
        and error.
      - logic_bench cases with div4 held low and an interrupted search,

@@ -654,3 +654,30 @@ Fix
    The core's configuration runs at normal priority with two jobs of its
    own, and the oscillator's with eight. A replay of run CI3's CPU times
    ends the oscillator's rows sooner with 8 jobs than with 12.
+
+27 System bench hung at its first step inside Icarus's d_cosim shim
+--------------------------------------------------------------------
+
+Symptom
+   A clean-clone run of the revision of run CI5 was stopped by CI's
+   2-hour limit. Eight copies of the system deck at typical, cut to 1 ns
+   and started together, left two or three of the eight asleep with no
+   CPU time until a 60-second time-out, in each of three tries; seven
+   copies of it cut to 30 ns and started 2 s apart left two so (run K4).
+   The system runs of a CI start beside other runs, and each then has
+   this chance of sleeping until its 100-minute time-out.
+Cause
+   Icarus runs inside d_cosim (ivlng.so) in a thread of its own, and
+   ngspice's shim hands each step from one thread to the other with a
+   condition variable and no flag. A debugger on a hung copy showed
+   ngspice in step() waiting for the Icarus thread, and that thread in
+   run_vvp() waiting for ngspice, so a wake-up was lost between them.
+   ngspice is a tool of the machine and is not edited here.
+Fix
+   The system bench loads the calibration logic as a shared library that
+   `make build` makes with Verilator and the shim sources that come with
+   ngspice. Verilator's shim calls the logic in ngspice's own thread.
+   Sixteen copies started together, in two rounds of eight, all ended
+   (run K4). The search at typical gave the same band, done time and
+   margin as with Icarus (run S5). Icarus still runs the testbenches and
+   the model, which are not inside ngspice.

@@ -25,6 +25,8 @@ module clutank_cal (
   localparam logic [5:0] AMPLITUDE_CYCLES = 6'd14;
   localparam logic [5:0] SETTLE_CYCLES    = 6'd2;
   localparam logic [5:0] WINDOW_CYCLES    = 6'd48;
+  localparam logic [5:0] SHORT_CYCLES     = 6'd24;
+  localparam logic [2:0] SHORT_TRIALS     = 3'd3;
   localparam logic [5:0] CROSS_CYCLES     = 6'd4;
   localparam logic [5:0] EDGE_TIMEOUT     = 6'd8;
   localparam logic [5:0] ACK_TIMEOUT      = 6'd8;
@@ -94,7 +96,13 @@ module clutank_cal (
   // --------------------------------------------------------------------------
 
   // Counts are scaled by 1024 and the target by W/4 = 12 so that every
-  // fraction bit of the 7.10 target is kept.
+  // fraction bit of the 7.10 target is kept. Bits 4, 3 and 2 count over
+  // half the window, and their count is scaled by 2048 instead. A wrong
+  // decision there leaves the search on that trial code or its neighbour,
+  // which the full windows of bits 1 and 0 and the neighbour step resolve.
+  // Half a window holds at most 400 counts below 2.7 GHz, so eleven bits
+  // of it suffice.
+  logic        short_window;
   logic [11:0] count_ref;
   logic [21:0] scaled_count;
   logic [21:0] scaled_target;
@@ -105,7 +113,7 @@ module clutank_cal (
   logic [21:0] this_distance;
   logic [4:0]  nearest_code;
 
-  assign scaled_count  = {count_ref, 10'd0};
+  assign scaled_count  = short_window ? {count_ref[10:0], 11'd0} : {count_ref, 10'd0};
   assign scaled_target = 22'(target) * 22'd12;
   assign above         = scaled_count > scaled_target;
 
@@ -137,6 +145,8 @@ module clutank_cal (
   logic       captured;
   logic [4:0] next_code;
   logic [4:0] next_bit;
+
+  assign short_window = trial < SHORT_TRIALS;
 
   always_comb begin
     next_code = above ? code : band;
@@ -203,7 +213,7 @@ module clutank_cal (
             busy  <= 1'b0;
             done  <= 1'b1;
             error <= 1'b1;
-          end else if (cycle == WINDOW_CYCLES - 1'b1) begin
+          end else if (cycle == (short_window ? SHORT_CYCLES : WINDOW_CYCLES) - 1'b1) begin
             state    <= CROSS;
             cycle    <= '0;
             run      <= 1'b0;

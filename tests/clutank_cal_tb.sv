@@ -12,7 +12,8 @@ module clutank_cal_tb;
   localparam real REF_HALF_NS     = 12.5;
   localparam real REF_HZ          = 40.0e6;
   localparam int  WINDOW_CYCLES   = 48;
-  localparam int  SEARCH_CYCLES   = 341;
+  localparam int  SHORT_CYCLES    = 24;     // bits 4, 3 and 2
+  localparam int  SEARCH_CYCLES   = 269;
   localparam int  LIMIT_CYCLES    = 400;    // 10 us
   localparam int  TIMEOUT_CYCLES  = 30;
   localparam int  DISCHARGE_LIMIT = 400;
@@ -22,6 +23,11 @@ module clutank_cal_tb;
 
   // One count of div4 over the window, in oscillator hertz
   localparam real COUNT_HZ        = 4.0 * REF_HZ / WINDOW_CYCLES;
+
+  // Trial codes of the short-window bits, and a target offset inside one
+  // short-window count (6.7 MHz) of them
+  int             short_codes[7]  = '{16, 8, 24, 4, 12, 20, 28};
+  localparam real SHORT_OFFSET_HZ = 0.75 * 4.0 * REF_HZ / SHORT_CYCLES;
 
   // Start lands this far after a falling reference edge, away from any edge
   localparam real START_OFFSET_NS = 3.1;
@@ -451,6 +457,13 @@ module clutank_cal_tb;
     search_case("above_band31", (band_hz(31) + BEYOND_HZ) / REF_HZ);
     for (int step = 0; step <= 30; step++)
       search_case($sformatf("sweep_%0dmhz", 2300 + 10 * step), (2300.0 + 10.0 * step) / 40.0);
+    // Targets within one short-window count of each code that bits 4, 3
+    // and 2 count, on either side, where that bit's decision may go
+    // either way
+    foreach (short_codes[i])
+      for (int side = -1; side <= 1; side += 2)
+        search_case($sformatf("short_%0d_%s", short_codes[i], side < 0 ? "below" : "above"),
+                    (band_hz(short_codes[i]) + side * SHORT_OFFSET_HZ) / REF_HZ);
     stuck_case();
     restart_case();
     fast_case();

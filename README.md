@@ -6,8 +6,8 @@ from 1.62 to 1.98 V over -40 to 85 C. A complementary cross-coupled core
 drives a tank made of a lumped 2.5 nH differential inductor, a 5-bit binary
 MIM bank and a pair of pfet_01v8 varactors. At every power-up a calibration
 state machine holds the tune line at mid-rail, counts divided oscillator
-edges over 48 cycles of the 40 MHz reference, and binary-searches the bank
-for the band that holds the synthesizer's target.
+edges over 24 or 48 cycles of the 40 MHz reference, and binary-searches the
+bank for the band that holds the synthesizer's target.
 
 The PMOS pair's gates are AC-coupled to the tank through MIM capacitors and
 biased from vbp, so the tank common mode is set at the NMOS pair's joined
@@ -48,8 +48,11 @@ The table gives each row of the specification with its figure from run CI5
 reference, common-mode amplifier, buffers, divider and inductor as
 schematic. Each figure is the worst of the corners that the row names, and
 the corner column says which. The model rows run 8 mismatch samples at each
-corner. Open items are in signoff/pending, and doc/datasheet.rst gives every
-corner.
+corner. The rows that the search's 24-cycle windows for bits 4, 3 and 2
+change give the runs made with them (S6, S7, M9, M10, F3 and G1); the
+system row's figures at slow_hot and slow_cold, 30.6 and 31.2 MHz, come
+from run CI5, with 48-cycle windows throughout. Open items are in
+signoff/pending, and doc/datasheet.rst gives every corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
@@ -63,21 +66,21 @@ corner.
 | settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI5 | met |
 | divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI5 | met |
 | model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | CI5 | met |
-| model_calibration_time | at most 10 us | 8.51 us | every corner | model, extracted-core tables | CI5 | met |
+| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | M9, M10 | met |
 | model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI5 | met |
 | model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI5 | missed, listed |
 | model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI5 | missed, listed |
 | phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI5 | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI5 | met |
 | power | at most 18 mW | 7.04 mW | typical | extracted core | CI5 | met |
-| system_typical | at least 0 MHz | 21.18 MHz, band 20, done at 8.525 us | typical | extracted core | CI5 | met |
-| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI5 | met |
+| system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | S6 | met |
+| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | S7 | met |
 | bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI5 | met |
-| logic_bench | at most 0 | 0 failed of 45 cases | | RTL on the model | CI5 | met |
+| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | G1 | met |
 | logic_reset | at most 0 | 0 unknown outputs | | RTL | CI5 | met |
-| flow_slack_slow | at least 0 ns | 0.135 ns | ss_n40C_1v60 library | routed logic | CI5 | met |
-| flow_slack_fast | at least 0 ns | 0.093 ns | ff_n40C_1v95 library | routed logic | CI5 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI5 | met |
+| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | F3 | met |
+| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | F3 | met |
+| flow_violations | at most 0 | 0 | | routed logic | F3 | met |
 
 The project's own rows are given in the table below. Their limits are in
 signoff/clutank.toml and signoff/clutank_core.toml.
@@ -192,6 +195,20 @@ each; the five faults took 5 minutes more. The system bench alone thus
 sets the wall time, and shorter early windows in the band search
 (architecture, section 5) are the way to shorten it.
 
+Since run CI5 the system deck runs to 7.2 us in place of 9 us, because
+bits 4, 3 and 2 of the search count over 24 cycles (section 3). It took
+2072 CPU seconds at typical and 2135 at fast_cold (runs S6 and S7), and the
+same deck to 9 us with 48-cycle windows took 2586 (run S5), on a machine
+that ran the system deck cut to 0.3 us in 85.5 CPU seconds (run K4), 2.2
+times faster than run CI5's. A replay of run CI5's CPU times scaled to that
+speed, with the shorter system runs, ends the oscillator's rows at 56
+minutes with 8 jobs and at 56 to 60 with 10 to 16 jobs, because the system
+runs start after about 22 minutes, when the runs of the rows before them
+have ended, and then need a core each for 35 minutes (run Q2). The logic
+in the system bench now runs in a library that Verilator builds, because
+Icarus's d_cosim shim left some runs asleep at their first step when
+several started together (doc/failures.rst, entry 27).
+
 Run CI4 gave the oscillator's configuration 12 jobs and ran the core's
 beside it at the lowest priority, and a bank_cap run of 21 CPU seconds
 then passed its 30-minute time-out (doc/failures.rst, entry 26). `make
@@ -279,6 +296,14 @@ with the core's sizes as parameters, on the schematic.
 | CI5 | `.ci/run` on a clean clone of the revision with the servo in the table drive; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
 | R3 | the reference_line deck at slow_hot over 32 mismatch seeds, and with the mismatch of one device pair at a time, outside the repository, schematic |
 | R4 | the reference with larger and degenerated devices, reference_line, reference_start and startup at the four corners, outside the repository |
+| K4 | copies of the system deck at typical run by ngspice side by side, cut to 1 ns and 30 ns, with the logic in Icarus's d_cosim shim and then in a Verilator library, outside the repository |
+| S5 | `signoff sim signoff/clutank.toml system --corner typical` with the logic in a Verilator library and 48-cycle windows for every bit, extracted core |
+| S6, S7 | the same with 24-cycle windows for bits 4, 3 and 2, at typical and at fast_cold |
+| M8 | `make model` with the committed typical tables and 24-cycle windows for bits 4, 3 and 2 |
+| M9, M10 | `signoff sim signoff/clutank.toml model` at slow_hot, and at typical, slow_cold and fast_cold, with the same windows |
+| F3 | `signoff sim signoff/clutank.toml flow` with the same windows |
+| G1 | `tclsh tests/logic.tcl` with the same windows |
+| Q2 | a replay of run CI5's CPU time per run, scaled to this machine's speed in runs S6 and S7, for 8 to 16 jobs, by a script outside the repository |
 
 ## 2 Interface
 
@@ -312,12 +337,21 @@ The calibration logic, clutank_cal, has these ports.
 The synthesizer raises en and start together. clutank_cal asserts hold and
 waits 16 reference cycles (400 ns) for the amplitude. It then decides the
 bank bits from the MSB down. Each trial waits 2 cycles, counts div4 edges
-over 48 cycles and waits 4 cycles for the count to cross into the reference
-domain, 54 cycles in all. A count above N.F x 12 clears the bit. After the
-five bits the neighbour on the target's side is counted, and the nearer of
-the two codes is kept. done rises and hold falls 341 cycles (8.525 us) after
-start. The window is fixed at 48 cycles, because the tuning range of each
-band is budgeted for the count resolution of that window (3.3 MHz).
+over its window and waits 4 cycles for the count to cross into the
+reference domain. Bits 4, 3 and 2 count over 24 cycles (30 cycles a trial),
+and a count above N.F x 6 clears the bit. Bits 1 and 0 count over 48 cycles
+(54 a trial), and a count above N.F x 12 clears the bit. After the five bits
+the neighbour on the target's side is counted over 48 cycles, and the
+nearer of the two codes is kept. done rises and hold falls 269 cycles
+(6.725 us) after start.
+
+The tuning range of each band is budgeted for the count resolution of the
+48-cycle window (3.3 MHz), which decides bits 1 and 0 and the neighbour.
+A short window resolves 6.7 MHz. A wrong decision there can only leave the
+search on that trial code or its neighbour, because the later trial codes
+lie at least two steps from it, and the full windows then resolve it
+(architecture, section 5). The logic bench counts a target 5 MHz on each
+side of every code that bits 4, 3 and 2 count.
 
 hold also goes to clutank_vco, where it shorts the resistor of cm_ref's
 filter, so that the common mode follows the reference from enable to the
@@ -489,8 +523,9 @@ The flow needs these tools on the path.
 | tool | use |
 |---|---|
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
-| ngspice 45 with the d_cosim code model and Icarus's ivlng.so | every bench |
-| Icarus Verilog 13 | the calibration logic, alone and inside ngspice |
+| ngspice 45 with the d_cosim code model and the Verilator shim's sources that come with it | every bench |
+| Icarus Verilog 13 | the calibration logic's testbenches and the model |
+| Verilator 5 and g++ | the calibration logic inside ngspice, for the system bench (`make build`) |
 | tclsh 8.6 with tcllib | measurement scripts and their tests |
 | SKY130 PDK (sky130A) in $PDK_ROOT | device models, the kit's flip-flop netlist and Magic's device generators |
 | Magic 8.3 and Netgen | the core's layout, its extraction and LVS, run by `make layout` and signoff |
