@@ -442,8 +442,8 @@ core simulates its extracted netlist, with the bias, buffers, divider and
 inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
-corner with fixed seeds. CI runs all of it on a clean clone (run CI5,
-144 minutes of wall time on 8 cores). The runs named in this datasheet are
+corner with fixed seeds. CI runs all of it on a clean clone (run CI6,
+63 minutes of wall time on 8 cores). The runs named in this datasheet are
 listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the

@@ -678,6 +678,7 @@ Fix
    `make build` makes with Verilator and the shim sources that come with
    ngspice. Verilator's shim calls the logic in ngspice's own thread.
    Sixteen copies started together, in two rounds of eight, all ended
-   (run K4). The search at typical gave the same band, done time and
-   margin as with Icarus (run S5). Icarus still runs the testbenches and
-   the model, which are not inside ngspice.
+   (run K4). The search at typical gave band 20 at 8.525 us, as with
+   Icarus in run CI5, and a margin of 21.17 MHz against 21.18 (run S5).
+   Icarus still runs the testbenches and the model, which are not inside
+   ngspice.
