@@ -7,9 +7,12 @@
 .option klu
 
 .subckt fixture vdd en hold out_p div4 en_delay=-1 hold_level=0 hold_fall=-1
++ supply_step=0 supply_step_at=1
 
-* supply, 0.5 ohm of bond wire and board against 200 pF on chip
-vsupply   supply  0      {vdd}
+* supply, 0.5 ohm of bond wire and board against 200 pF on chip. A bench
+* may step it by supply_step at supply_step_at, 1 s unless asked.
+vsupply   supply  0      pwl(0 {vdd} {supply_step_at} {vdd}
++                            {supply_step_at + 100p} {vdd + supply_step})
 rsupply   supply  vdd    0.5
 cdecap    vdd     0      200p
 

@@ -11,7 +11,9 @@ noise: Leeson estimate at 1 MHz from 2.45 GHz
 .param band = 18
 
 * ---------------------------------------------------------------- oscillator
-xfixture   vdd  en  hold  out_p  div4  fixture
+* The supply steps by 30 mV at 750 ns, in the sensitivity run only, since
+* the free run and the drive end at 200 ns.
+xfixture   vdd  en  hold  out_p  div4  fixture  supply_step=30m  supply_step_at=750n
 xband      b0  b1  b2  b3  b4  band_word  band={band}
 xvco       vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 vtune      tune_src  0  {vdd / 2}
@@ -20,6 +22,15 @@ ctune      tune      0     10p
 
 * start-up kick, about 0.5 mV across the tank
 ikick      xvco.tank_n  xvco.tank_p  pulse(0 10u 10p 10p 10p 80p)
+
+* ---------------------------------------------------------------- sensitivity steps
+* A logic step through 0.5 pF lifts the filtered cm_ref by charge sharing,
+* 36 to 44 mV, at 500 ns, as in the cm_loop bench. 200 uA into the tail's
+* drain, about a tenth of the tail, at 1000 ns moves the swing.
+vref_step  ref_src     0  dc 0 ac 1 pwl(0 0 500n 0 501n 1.0)
+rref_step  ref_src     ref_inject  1k
+cref_step  ref_inject  xvco.cm_ref  0.5p
+itail_step 0  xvco.xcore.xgm_top  pwl(0 0 1000n 0 1001n 200u)
 
 * ---------------------------------------------------------------- tank link
 * Short and drive in series across the tank, with the common mode free.
@@ -80,6 +91,37 @@ let i_half_p = i(l.xvco.xinductor.l_half_p)
 let i_half_n = i(l.xvco.xinductor.l_half_n)
 let i_inductor = (i_half_p + i_half_n) / 2
 wrdata noise_drive.dat v_tank i_tank i_inductor
+
+* ---------------------------------------------------------------- sensitivities
+* Band 16 at mid-rail. reset brings back the fixture's KLU, which .noise
+* does not take.
+alterparam band = 16
+reset
+option sparse
+
+* The centre tap's noise at 1 MHz at the operating point, with hold low
+* as in lock and the tank still, and its gain from cm_ref. At rest the loop
+* is slower than in lock, where it settles a cm_ref step in about 100 ns,
+* so it suppresses the common-mode noise of the core and its bias less, and
+* the figure errs high.
+noise v(xvco.ct) vref_step lin 1 1meg 1meg
+let cm_noise_ct = onoise_spectrum
+set cm_noise_ct = "$&cm_noise_ct"
+alter @vshort[acmag] = 0
+ac lin 1 1meg 1meg
+let cm_gain = mag(v(xvco.ct) / v(xvco.cm_ref))
+let cm_noise = cm_gain * 0 + $cm_noise_ct
+wrdata noise_cm.dat cm_noise cm_gain
+
+* Free run: 500 ns to settle, then cm_ref, the supply and the tail current
+* each stepped and held 250 ns. 10 ps suffices, since only the frequency's
+* changes are read.
+delete all
+save v(xvco.tank_p) v(xvco.tank_n) v(xvco.ct)
+tran 10p 1250n 300n 10p
+let diff = v(xvco.tank_p) - v(xvco.tank_n)
+let cm = v(xvco.ct)
+wrdata noise_sense.dat diff cm
 
 * CPU time of the run, since ngspice's own timer reads wall-clock time
 shell tclsh $ROOT/tcl/cpu_seconds.tcl

@@ -250,13 +250,50 @@ The line is 1.03 V at 27 C rising 1.6 mV/K. The steps are a 35 to 46 mV
 step of the filtered cm_ref and a 100 uA step of the current drawn from
 the joined sources, in bands 0 and 31 with the core oscillating, and the
 settling time is the longer of the two. At fast process, 85 C and 1.62 V
-the overshoot is 5.8% and the settling 72 ns (run L2). The common mode
-moves the frequency by more than the tune does, so the amplifier's noise,
-which misses its 4 nV/rtHz, adds about -115 to -121 dBc/Hz at 1 MHz in
-bands 31 and 0 at typical, by (df/dCM x noise)^2 / (2 x (1 MHz)^2), a
-hand estimate from these figures that the Leeson figure leaves out.
-cm_gate's preset lies 37 to 119 mV from the gate voltage that the loop
-settles to, which moves with the band (section 7.2).
+the overshoot is 5.8% and the settling 72 ns (run L2). cm_gate's preset
+lies 37 to 119 mV from the gate voltage that the loop settles to, which
+moves with the band (section 7.2).
+
+4.2 Sensitivities
+~~~~~~~~~~~~~~~~~
+
+The noise bench runs band 16 at mid-rail on from its phase-noise runs. At
+the operating point, with hold low and the tank still, it takes the
+centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core
+then runs 500 ns, and cm_ref, the supply and the tail current are stepped
+in turn and held 250 ns each: about 40 mV on the filtered cm_ref, 30 mV on
+the supply and 200 uA into the tail's drain. df/dCM is the frequency's
+change over the common mode's; df/dvdd is the whole frequency change over
+the supply step; df/dA is the tail step's frequency change, less what its
+common-mode change explains, over the change of the differential
+peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
+frequency modulation by df/dCM times the tap's noise,
+(df/dCM x noise)^2 / (2 x (1 MHz)^2). The table gives the figures
+(extracted core, run N2).
+
+======================================  ========  ========  =========  =========
+Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
+======================================  ========  ========  =========  =========
+Centre tap noise at 1 MHz (nV/rtHz)     79.6      74.6      77.1       88.5
+Gain from cm_ref to the tap at rest     0.98      1.02      0.12       0.37
+df/dCM (MHz/V)                          -223      -190      -385       -394
+Phase noise from the common mode        -98.0     -100.0    -93.6      -92.2
+at 1 MHz (dBc/Hz), limit -130
+df/dvdd (MHz/V)                         0.7       3.3       63.5       63.4
+df/dA (MHz per V of swing, p-p)         -41.4     -24.5     -31.6      -36.9
+Swing moved by the tail step (mV)       62        39        89         95
+======================================  ========  ========  =========  =========
+
+The common mode moves the frequency by more than the tune does, and the
+tap's noise, most of it the bias block's flicker noise, which reaches the
+common mode past the loop, gives a phase noise 20 to 35 dB above the
+Leeson estimate and 30 to 38 dB above its limit (doc/failures.rst, entry
+28). At typical it is -98.0 dBc/Hz, above the phase-noise row's
+-100 dBc/Hz, which the Leeson estimate meets because it leaves this path
+out. The figure is taken with the tank still, where the loop is slower
+than in lock, so it may err high, most at the cold corners, whose gain
+from cm_ref to the tap at rest is low. The row is listed in
+signoff/pending.
 
 5 Calibration
 -------------
@@ -487,9 +524,8 @@ The items below are open, and each is listed in signoff/pending.
   cannot be a row at an existing corner, because a row's `at` sets only
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
-- The noise bench does not yet print the common-mode noise, the swing
-  sensitivity df/dA or the supply pushing df/dvdd. df/dCM comes from the
-  cm_loop bench in bands 0 and 31.
+- The phase noise that df/dCM makes of the common mode's noise at 1 MHz is
+  -92.2 to -100.0 dBc/Hz against -130 (section 4.2, run N2).
 - The system bench takes more than 20 minutes of one core, and a whole CI
   run takes more than 45 minutes on 8 cores.
 - The phase noise is an estimate by Leeson's formula, because ngspice has

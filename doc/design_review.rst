@@ -250,7 +250,9 @@ covers it. Status gives the state of this revision.
      - Swing and supply move the frequency, and nothing measures it.
      - medium
      - The noise bench takes its noise and loaded Q from the extracted
-       core. The sensitivities df/dA, df/dvdd and df/dCM are not printed
-       yet.
-     - noise bench.
+       core, and prints df/dCM, df/dvdd and df/dA in band 16 at mid-rail
+       at every corner, with the centre tap's noise at 1 MHz and the
+       phase noise that df/dCM makes of it. That phase noise misses its
+       -130 dBc/Hz (failure 28).
+     - noise bench, cm_noise_phase_noise (listed).
      - open

@@ -682,3 +682,28 @@ Fix
    Icarus in run CI5, and a margin of 21.17 MHz against 21.18 (run S5).
    Icarus still runs the testbenches and the model, which are not inside
    ngspice.
+
+28 Common-mode noise turned into phase noise above its limit
+-------------------------------------------------------------
+
+Symptom
+   The noise bench puts the phase noise at 1 MHz that df/dCM makes of the
+   centre tap's noise at -98.0 dBc/Hz at typical and -92.2 at fast_cold,
+   against -130, in band 16 at mid-rail. The tap carries 75 to 89 nV/rtHz
+   at 1 MHz and df/dCM is -190 to -394 MHz/V (noise bench at the four
+   corners, extracted core, run N2). The Leeson estimate of -124.5 dBc/Hz
+   at typical leaves this path out.
+Cause
+   A noise summary of the centre tap at typical gave the bias block's
+   devices as its largest sources: the beta-multiplier's nfet xn1 alone
+   64 nV/rtHz, most of it flicker noise, then xn2, the PMOS mirror xp3 and
+   xp4 and the resistor xr1, each about 20 nV/rtHz, against 5 nV/rtHz from
+   the amplifier's input device (run N3). The bias sets both the tail and
+   the amplifier's current, so its noise reaches the common mode past the
+   loop. The figure comes from the operating point with the tank still,
+   where the loop is slower than in lock, so it may err high, most at the
+   cold corners, whose gain from cm_ref to the tap is 0.12 and 0.37 at
+   rest against 0.98 and 1.02 at the hot and typical ones.
+Fix
+   None yet; the row is listed. A filter on the bias lines to the tail
+   and the amplifier, or a quieter reference leg, is the next attempt.

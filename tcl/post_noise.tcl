@@ -193,6 +193,87 @@ proc post_noise::estimate {folder temp_c {offset 1e6}} {
 }
 
 # ----------------------------------------------------------------------------
+# Sensitivities in band 16
+# ----------------------------------------------------------------------------
+
+# The free run of noise_sense.dat settles until settle, then cm_ref, the
+# supply and the tail current are stepped in turn, one window apart. Each
+# level is read over the last lead of its window and compared with the
+# level before. The centre tap's noise at 1 MHz and its gain from cm_ref,
+# in noise_cm.dat, come from the operating point with hold low. The phase
+# noise at the offset is that of a frequency modulation by df/dCM times
+# that noise.
+proc post_noise::sensitivities {folder supply_step {offset 1e6}
+        {settle 500e-9} {window 250e-9} {lead 100e-9}} {
+    measure::check_number sensitivities supply_step $supply_step
+    set table [measure::read_table [file join $folder noise_sense.dat]]
+    set time [measure::column $table time]
+    set diff [measure::column $table diff]
+    set cm [measure::column $table cm]
+    set needed [expr {$settle + 3 * $window}]
+    if {[lindex $time end] < $needed - 1e-12} {
+        measure::fail sensitivities [format "noise_sense.dat ends at %.4g ns,\
+            before the last window closes at %.4g ns" \
+            [expr {1e9 * [lindex $time end]}] [expr {1e9 * $needed}]]
+    }
+    foreach level {0 1 2 3} {
+        set to [expr {$settle + $level * $window}]
+        set from [expr {$to - $lead}]
+        lappend f [measure::frequency $time $diff $from $to]
+        lappend level_cm [measure::average $time $cm $from $to]
+        lappend swing [measure::amplitude_pp $time $diff $from $to]
+    }
+    lassign $f f_start f_reference f_supply f_tail
+    lassign $level_cm cm_start cm_reference cm_supply cm_tail
+    lassign $swing swing_start swing_reference swing_supply swing_tail
+
+    set cm_moved [expr {$cm_reference - $cm_start}]
+    if {abs($cm_moved) < 1e-3} {
+        measure::fail sensitivities [format "the cm_ref step moved the common\
+            mode by %.3g mV, under 1 mV" [expr {1e3 * $cm_moved}]]
+    }
+    set df_dcm [expr {($f_reference - $f_start) / $cm_moved}]
+    set df_dvdd [expr {($f_supply - $f_reference) / $supply_step}]
+
+    # The tail step's frequency change less what its common-mode change
+    # explains, over the change of the peak-to-peak swing
+    set swing_moved [expr {$swing_tail - $swing_supply}]
+    if {abs($swing_moved) < 1e-3} {
+        measure::fail sensitivities [format "the tail step moved the swing\
+            by %.3g mV, under 1 mV" [expr {1e3 * $swing_moved}]]
+    }
+    set df_swing [expr {$f_tail - $f_supply - $df_dcm * ($cm_tail - $cm_supply)}]
+    set df_da [expr {$df_swing / $swing_moved}]
+
+    set noise [measure::read_table [file join $folder noise_cm.dat]]
+    set frequencies [measure::column $noise frequency]
+    set densities [measure::column $noise cm_noise]
+    set gains [measure::column $noise cm_gain]
+    if {[llength $frequencies] != 1 || abs([lindex $frequencies 0] / $offset - 1.0) > 1e-6} {
+        measure::fail sensitivities "noise_cm.dat must hold one point at $offset Hz"
+    }
+    set density [lindex $densities 0]
+    set gain [lindex $gains 0]
+    if {$density <= 0} {
+        measure::fail sensitivities [format "common-mode noise %.4g V/rtHz\
+            must be positive" $density]
+    }
+    set pn_cm [expr {20.0 * log10(abs($df_dcm) * $density / (sqrt(2.0) * $offset))}]
+
+    return [dict create \
+        cm_noise_nv_rthz        [expr {1e9 * $density}] \
+        cm_gain_rest            $gain \
+        df_dcm_mhz_v            [expr {1e-6 * $df_dcm}] \
+        pn_cm_1mhz_dbc          $pn_cm \
+        df_dvdd_mhz_v           [expr {1e-6 * $df_dvdd}] \
+        df_da_mhz_v             [expr {1e-6 * $df_da}] \
+        sense_cm_step_mv        [expr {1e3 * $cm_moved}] \
+        sense_swing_step_mv     [expr {1e3 * $swing_moved}] \
+        sense_f_ghz             [expr {$f_start / 1e9}] \
+        sense_swing_vpp         $swing_start]
+}
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -204,6 +285,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
         }
         set figures [post_noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_TEMP)]
+        # the supply step of benches/noise.sp
+        set figures [dict merge $figures \
+            [post_noise::sensitivities $env(SIGNOFF_DIR) 0.03]]
     } message]} {
         puts stderr "error: $message"
         exit 1

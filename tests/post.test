@@ -650,6 +650,38 @@ proc noise_case {folder args} {
     write_table [file join $folder noise_tran.dat] $tran
     write_table [file join $folder noise_spectrum.dat] $spectrum
     write_table [file join $folder noise_drive.dat] $drive
+    sense_case $folder
+    return $folder
+}
+
+# Writes noise_sense.dat and noise_cm.dat of the band-16 run: four levels,
+# before and after the cm_ref, supply and tail steps, each a sine of its
+# own frequency and swing with a flat common mode, sampled every 10 ps over
+# the 100 ns that each level is read and 5 ns before it.
+proc sense_case {folder args} {
+    set case [dict merge {
+        frequencies     {2.45e9 2.446e9 2.449e9 2.4466e9}
+        swings          {2.0 2.0 2.02 2.10}
+        levels          {1.030 1.050 1.052 1.054}
+        cm_noise        10e-9
+        noise_at        1e6
+    } $args]
+    dict with case {}
+    set sense [dict create time {} diff {} cm {}]
+    foreach frequency $frequencies swing $swings level $levels \
+            end {500e-9 750e-9 1000e-9 1250e-9} {
+        set omega [expr {2.0 * 3.14159265358979 * $frequency}]
+        for {set k -10500} {$k <= 0} {incr k} {
+            set time [expr {$end + $k * 10e-12}]
+            dict lappend sense time [format %.12g $time]
+            dict lappend sense diff [format %.12g \
+                [expr {$swing / 2.0 * sin($omega * $time + 0.3)}]]
+            dict lappend sense cm [format %.12g $level]
+        }
+    }
+    write_table [file join $folder noise_sense.dat] $sense
+    write_table [file join $folder noise_cm.dat] \
+        [dict create frequency $noise_at cm_noise $cm_noise cm_gain 0.3]
     return $folder
 }
 
@@ -729,13 +761,56 @@ test post-noise-8 {script output in order} -body {
         SIGNOFF_TEMP 27]] status output errors
     list $status [lmap line [split $output \n] {lindex $line 0}] \
         [lindex [split $output \n] 0] $errors
-} -result {0 {pn_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc} {pn_1mhz_dbc = -127.089} {}}
+} -result {0 {pn_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc cm_noise_nv_rthz cm_gain_rest df_dcm_mhz_v pn_cm_1mhz_dbc df_dvdd_mhz_v df_da_mhz_v sense_cm_step_mv sense_swing_step_mv sense_f_ghz sense_swing_vpp} {pn_1mhz_dbc = -127.089} {}}
 
 test post-noise-9 {script on a missing folder} -body {
     run_script post_noise.tcl {} [list SIGNOFF_DIR $scratch/none \
         SIGNOFF_TEMP 27]
 } -result "1 {} {error: measure::read_table: $scratch/none/noise_tran.dat\
     does not exist}"
+
+# The cm_ref step moves the common mode 20 mV and the frequency -4 MHz, so
+# df/dCM = -200 MHz/V; the 30 mV supply step moves it +3 MHz, 100 MHz/V; the
+# tail step moves the swing +80 mV and the common mode +2 mV, and the
+# frequency -2.4 MHz, of which -0.4 MHz is the common mode's, so
+# df/dA = -25 MHz/V. 200 MHz/V of 10 nV/rtHz at 1 MHz gives
+# 20 log10(2 / (sqrt(2) 1e6)) = -116.990 dBc/Hz.
+test post-noise-10 {sensitivities of a record with known steps} -body {
+    check_figures [list [post_noise::sensitivities $noise_folder 0.03] {}] {
+        cm_noise_nv_rthz        10.0000     1e-6
+        cm_gain_rest            0.3         1e-9
+        df_dcm_mhz_v            -200.000    0.5
+        pn_cm_1mhz_dbc          -116.990    0.03
+        df_dvdd_mhz_v           100.000     0.5
+        df_da_mhz_v             -25.000     0.5
+        sense_cm_step_mv        20.0000     1e-6
+        sense_swing_step_mv     80.000      1.0
+        sense_f_ghz             2.45000     1e-5
+        sense_swing_vpp         2.0000      0.01
+    }
+} -result {{} {}}
+
+test post-noise-11 {a cm_ref step that does not move the common mode} -setup {
+    set folder [sense_case [scratch_folder noise_still] \
+        levels {1.030 1.0302 1.0304 1.0306}]
+} -body {
+    post_noise::sensitivities $folder 0.03
+} -returnCodes error -result {measure::sensitivities: the cm_ref step moved the common\
+    mode by 0.2 mV, under 1 mV}
+
+test post-noise-12 {a record that ends before the tail's window} -setup {
+    set folder [scratch_folder noise_short]
+    set channel [open [file join $noise_folder noise_sense.dat] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open [file join $folder noise_sense.dat] w]
+    puts $channel [join [lrange $lines 0 end-12000] \n]
+    close $channel
+    file copy [file join $noise_folder noise_cm.dat] $folder
+} -body {
+    post_noise::sensitivities $folder 0.03
+} -returnCodes error -match glob -result {measure::sensitivities: noise_sense.dat ends at\
+    *ns, before the last window closes at 1250 ns}
 
 # ----------------------------------------------------------------------------
 # Case data

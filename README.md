@@ -94,6 +94,7 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI6 | met |
 | startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI6 | met |
 | startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI6 | missed, listed |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | N2 | missed, listed |
 | model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI6 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI6 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI6 | met |
@@ -102,8 +103,12 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI6 | met |
 | bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI6 | met |
 
-At half an LSB every code step still lowers the capacitance, so the bank
-stays monotonic. The drawn core has zero DRC errors in Magic's and the
+The phase_noise row's figure is Leeson's estimate from the tank's noise
+and loaded Q. It leaves out the common mode's noise, which df/dCM turns
+into -98.0 dBc/Hz at 1 MHz at typical, above that row's -100 dBc/Hz, by
+the noise bench's figure with the tank still (run N2, doc/datasheet.rst,
+section 4.2, and doc/failures.rst, entry 28). At half an LSB every code
+step still lowers the capacitance, so the bank stays monotonic. The drawn core has zero DRC errors in Magic's and the
 kit's KLayout rules and matches its schematic in LVS (run CI6). Every
 row that run CI5 also ran gives the same figure in run CI6, except those
 that the search's shorter windows change: the calibration time, the
@@ -302,6 +307,8 @@ with the core's sizes as parameters, on the schematic.
 | F3 | `signoff sim signoff/clutank.toml flow` with the same windows |
 | G1 | `tclsh tests/logic.tcl` with the same windows |
 | Q2 | a replay of run CI5's CPU time per run, scaled to this machine's speed in runs S6 and S7, for 8 to 16 jobs, by a script outside the repository |
+| N2 | `signoff sim signoff/clutank.toml noise` at the four corners with the band-16 sensitivity run, extracted core |
+| N3 | the noise deck at typical with a noise summary of the centre tap at 1 MHz by device, outside the repository |
 | CI6 | `.ci/run` on a clean clone of the revision with the logic in a Verilator library and 24-cycle windows for bits 4, 3 and 2; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
 
 ## 2 Interface
