@@ -257,9 +257,9 @@ moves with the band (section 7.2).
 4.2 Sensitivities
 ~~~~~~~~~~~~~~~~~
 
-The noise bench runs band 16 at mid-rail on from its phase-noise runs. At
-the operating point, with hold low and the tank still, it takes the
-centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core
+After its phase-noise runs, the noise bench switches to band 16 at
+mid-rail. At the operating point, with hold low and the tank still, it
+takes the centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core
 then runs 500 ns, and cm_ref, the supply and the tail current are stepped
 in turn and held 250 ns each: about 40 mV on the filtered cm_ref, 30 mV on
 the supply and 200 uA into the tail's drain. df/dCM is the frequency's
@@ -269,7 +269,7 @@ common-mode change explains, over the change of the differential
 peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
 frequency modulation by df/dCM times the tap's noise,
 (df/dCM x noise)^2 / (2 x (1 MHz)^2). The table gives the figures
-(extracted core, run N2).
+(extracted core, runs N2 and CI7, which agree).
 
 ======================================  ========  ========  =========  =========
 Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
@@ -479,8 +479,8 @@ core simulates its extracted netlist, with the bias, buffers, divider and
 inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
-corner with fixed seeds. CI runs all of it on a clean clone (run CI6,
-63 minutes of wall time on 8 cores). The runs named in this datasheet are
+corner with fixed seeds. CI runs all of it on a clean clone (run CI7,
+68 minutes of wall time on 8 cores). The runs named in this datasheet are
 listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the
@@ -525,7 +525,7 @@ The items below are open, and each is listed in signoff/pending.
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
 - The phase noise that df/dCM makes of the common mode's noise at 1 MHz is
-  -92.2 to -100.0 dBc/Hz against -130 (section 4.2, run N2).
+  -92.2 to -100.0 dBc/Hz against -130 (section 4.2, run CI7).
 - The system bench takes more than 20 minutes of one core, and a whole CI
   run takes more than 45 minutes on 8 cores.
 - The phase noise is an estimate by Leeson's formula, because ngspice has

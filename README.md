@@ -43,7 +43,7 @@ with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run CI6
+The table gives each row of the specification with its figure from run CI7
 (section 1.2), with the core extracted from its layout and the bias,
 reference, common-mode amplifier, buffers, divider and inductor as
 schematic. Each figure is the worst of the corners that the row names, and
@@ -53,66 +53,67 @@ corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI6 | met |
-| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI6 | met |
-| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI6 | met |
-| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI6 | met |
-| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI6 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI6 | met |
-| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI6 | met |
-| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI6 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI6 | met |
-| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | CI6 | met |
-| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI6 | met |
-| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI6 | met |
-| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI6 | missed, listed |
-| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI6 | missed, listed |
-| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI6 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI6 | met |
-| power | at most 18 mW | 7.04 mW | typical | extracted core | CI6 | met |
-| system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | CI6 | met |
-| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI6 | met |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI6 | met |
-| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI6 | met |
-| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI6 | met |
-| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI6 | met |
-| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI6 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI6 | met |
+| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI7 | met |
+| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI7 | met |
+| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI7 | met |
+| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI7 | met |
+| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI7 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI7 | met |
+| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI7 | met |
+| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI7 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI7 | met |
+| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | CI7 | met |
+| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI7 | met |
+| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI7 | met |
+| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI7 | missed, listed |
+| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI7 | missed, listed |
+| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI7 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI7 | met |
+| power | at most 18 mW | 7.04 mW | typical | extracted core | CI7 | met |
+| system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | CI7 | met |
+| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI7 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI7 | met |
+| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI7 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI7 | met |
+| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI7 | met |
+| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI7 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI7 | met |
 
 The project's own rows are given in the table below. Their limits are in
 signoff/clutank.toml and signoff/clutank_core.toml.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI6 | met |
-| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI6 | met |
-| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI6 | met |
-| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI6 | missed, listed |
-| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI6 | met |
-| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI6 | met |
-| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI6 | met |
-| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI6 | met |
-| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI6 | met |
-| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI6 | missed, listed |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | N2 | missed, listed |
-| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI6 | met |
-| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI6 | met |
-| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI6 | met |
-| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI6 | met |
-| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI6 | met |
-| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI6 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI6 | met |
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI7 | met |
+| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI7 | met |
+| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI7 | met |
+| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI7 | missed, listed |
+| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI7 | met |
+| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI7 | met |
+| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI7 | met |
+| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI7 | met |
+| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI7 | met |
+| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI7 | missed, listed |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI7 | missed, listed |
+| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI7 | met |
+| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
+| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
+| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
+| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
+| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI7 | met |
 
 The phase_noise row's figure is Leeson's estimate from the tank's noise
 and loaded Q. It leaves out the common mode's noise, which df/dCM turns
 into -98.0 dBc/Hz at 1 MHz at typical, above that row's -100 dBc/Hz, by
-the noise bench's figure with the tank still (run N2, doc/datasheet.rst,
+the noise bench's figure with the tank still (run CI7, doc/datasheet.rst,
 section 4.2, and doc/failures.rst, entry 28). At half an LSB every code
 step still lowers the capacitance, so the bank stays monotonic. The drawn core has zero DRC errors in Magic's and the
-kit's KLayout rules and matches its schematic in LVS (run CI6). Every
-row that run CI5 also ran gives the same figure in run CI6, except those
-that the search's shorter windows change: the calibration time, the
-system row's done time, the logic bench's cases and the flow's slack. The
+kit's KLayout rules and matches its schematic in LVS (run CI7). Every
+row that run CI5 also ran gives the same figure in runs CI6 and CI7,
+except those that the search's shorter windows change: the calibration
+time, the system row's done time, the logic bench's cases and the flow's
+slack. The
 crossing of slow transistors with
 low resistors and capacitors cannot be a row at an existing corner, and
 make crossings gives band 0 a gain ratio of 1.62 there (run C2).
@@ -166,36 +167,38 @@ and the 800 s that bank_cap printed inside run CI2 was a 13 s deck
 waiting behind 16 jobs at the lowest priority. Every deck now prints
 cpu_s, its own CPU time from /proc, and the model and agreement commands
 print that of their ngspice runs. The table gives the largest cpu_s of
-each bench over the corners in run CI6, and in runs CI5 and CI3 before it.
-The tune_mid, startup and cm_loop benches run two bands.
+each bench over the corners in run CI7, and in runs CI5 and CI3 before it.
+The tune_mid, startup and cm_loop benches run two bands, and the noise
+bench runs band 16 after band 18 since run CI7.
 
-| bench | CPU s, CI6 | corner | CPU s, CI5 | CPU s, CI3 | runs in CI |
+| bench | CPU s, CI7 | corner | CPU s, CI5 | CPU s, CI3 | runs in CI |
 |---|---|---|---|---|---|
-| system, 7 ps | 2258 | fast_cold | 5754 | 2657 | 4 |
-| agreement, tables and transient | 634 | fast_cold | 1554 | 1062 | 4 |
-| tune_mid | 520 | fast_cold | 1076 | 732 | 5 |
-| cm_loop | 431 | fast_cold | 906 | 588 | 4 |
-| tune_high | 332 | fast_cold | 744 | 500 | 5 |
-| tune_low | 314 | fast_cold | 713 | 481 | 5 |
-| startup | 291 | fast_cold | 618 | 383 | 4 |
-| noise | 178 | typical | 449 | 206 | 1 |
-| divider | 108 | slow_hot | 253 | 153 | 1 |
-| model, tables and search | 90 | fast_cold | 149 | 206 | 33 |
-| power | 44 | typical | 103 | 55 | 1 |
-| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 8 | every corner | under 12 | under 10 | 4 each |
+| system, 7 ps | 2254 | fast_cold | 5754 | 2657 | 4 |
+| agreement, tables and transient | 670 | fast_cold | 1554 | 1062 | 4 |
+| tune_mid | 524 | fast_cold | 1076 | 732 | 5 |
+| noise | 504 | fast_cold | 449 | 206 | 4 |
+| cm_loop | 471 | fast_cold | 906 | 588 | 4 |
+| tune_high | 337 | fast_cold | 744 | 500 | 5 |
+| tune_low | 315 | fast_cold | 713 | 481 | 5 |
+| startup | 300 | fast_cold | 618 | 383 | 4 |
+| divider | 111 | slow_hot | 253 | 153 | 1 |
+| model, tables and search | 85 | slow_hot | 149 | 206 | 33 |
+| power | 45 | typical | 103 | 55 | 1 |
+| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 9 | every corner | under 12 | under 10 | 4 each |
 
-Run CI6, the whole of `.ci/run` on a clean clone, took 63 minutes of wall
-time on 8 cores, and its runs took 21,800 CPU seconds in all. The system
-deck now runs to 7.2 us in place of 9 us, because bits 4, 3 and 2 of the
-search count over 24 cycles (section 3). signoff starts the runs in the
-order of the rows that need them, the locked rows first, so the four
-system runs started 19 to 21 minutes in, after the tune, startup, divider,
-model, agreement, noise and power runs of the locked rows, and took 32 to
-38 minutes each. The rows of the project's own, which come after them,
-ran beside them on the other four cores, and the five faults took 3
-minutes at the end. The core's configuration ended 9 minutes in. The
-system runs thus set the wall time, and the 45 minutes aimed at stay
-listed in signoff/pending.
+Run CI7, the whole of `.ci/run` on a clean clone, took 68 minutes of wall
+time on 8 cores, and its runs took 23,850 CPU seconds in all; run CI6,
+before the noise bench's band-16 run, took 63 minutes and 21,800 CPU
+seconds. The system deck now runs to 7.2 us in place of 9 us, because
+bits 4, 3 and 2 of the search count over 24 cycles (section 3). signoff
+starts the runs in the order of the rows that need them, the locked rows
+first, so the four system runs started 18 to 26 minutes in, after the
+tune, startup, divider, model, agreement, noise and power runs of the
+locked rows, and took 33 to 37 minutes each. The rows of the project's
+own, which come after them, ran beside them on the other four cores, and
+the five faults took 3 minutes at the end. The core's configuration
+ended 9 minutes in. The system runs thus set the wall time, and the 45
+minutes aimed at stay listed in signoff/pending.
 
 Run CI5 took 144 minutes, against 98 for run CI3 and 55 for run CI2, and
 its runs took 50,700 CPU seconds, on a machine that ran the same decks
@@ -204,9 +207,9 @@ noise benches were those of run CI3 but for `.option klu`, with the same
 figures, yet each took 1.5 to 2.2 times its CPU time of run CI3. The
 system deck with 48-cycle windows, to 9 us, took 2586 CPU seconds at
 typical in run S5 against 5754 in run CI5, and the same deck cut to 0.3 us
-took 85.5 (run K4), so run CI6's machine ran 2.2 times faster than run
-CI5's. A machine as slow as run CI5's would take about 2.2 times run
-CI6's 63 minutes. A replay of run CI5's CPU times at run CI6's speed, with
+took 85.5 (run K4), so the machine of runs CI6 and CI7 ran 2.2 times
+faster than run CI5's. A machine as slow as run CI5's would take about
+2.2 times run CI7's 68 minutes. A replay of run CI5's CPU times at that speed, with
 the shorter system runs, ended at 56 minutes with 8 jobs and at 56 to 60
 with 10 to 16 (run Q2). The logic in the system bench runs in a library
 that Verilator builds, because Icarus's d_cosim shim left some runs asleep
@@ -218,7 +221,7 @@ beside it at the lowest priority, and a bank_cap run of 21 CPU seconds
 then passed its 30-minute time-out (doc/failures.rst, entry 26). `make
 test` now gives the oscillator's configuration 8 jobs and the core's 2 of
 its own at normal priority, and the core's configuration ended in 14
-minutes in run CI5 and in 9 in run CI6. A replay of run CI3's CPU times ends the oscillator's
+minutes in run CI5 and in 9 in runs CI6 and CI7. A replay of run CI3's CPU times ends the oscillator's
 rows sooner with 8 jobs than with 12, because the system runs, which
 start last, then have a core each (run Q1). The model's table drive holds
 the common mode with an ideal servo that settles within 15 ns, in place
@@ -310,6 +313,7 @@ with the core's sizes as parameters, on the schematic.
 | N2 | `signoff sim signoff/clutank.toml noise` at the four corners with the band-16 sensitivity run, extracted core |
 | N3 | the noise deck at typical with a noise summary of the centre tap at 1 MHz by device, outside the repository |
 | CI6 | `.ci/run` on a clean clone of the revision with the logic in a Verilator library and 24-cycle windows for bits 4, 3 and 2; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
+| CI7 | `.ci/run` on a clean clone of the revision of run CI6 with the noise bench's band-16 run at every corner; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
 
 ## 2 Interface
 
