@@ -284,6 +284,15 @@ df/dA (MHz per V of swing, p-p)         -41.4     -24.5     -31.6      -36.9
 Swing moved by the tail step (mV)       62        39        89         95
 ======================================  ========  ========  =========  =========
 
+The frequency had not settled inside the windows: between the two halves
+of a window's last 100 ns it still moved by 0.5 to 1.0 MHz after the
+cm_ref step, 0.2 to 0.6 MHz after the supply step and under 0.2 MHz after
+the tail step, at every corner (the records of run CI7). df/dCM and df/dA
+are therefore good to about 10%. The supply step moves the frequency by
+only 0.02 to 1.9 MHz, so df/dvdd is resolved to no better than about
+20 MHz/V, and the figures at typical and slow_hot say only that the
+pushing is small there.
+
 The common mode moves the frequency by more than the tune does, and the
 tap's noise, most of it the bias block's flicker noise, which reaches the
 common mode past the loop, gives a phase noise 20 to 35 dB above the
