@@ -59,7 +59,7 @@ The oscillator's top level, clutank_vco, has the ports below.
 Port          Direction  Function
 ============  =========  ==========================================================
 vdd, vss      supply     1.62 to 1.98 V
-en            input      enables the bias, the loop and the core, low turns the tail off
+en            input      enables the bias, the loop and the core, low turns the tail off; the output buffers have no enable and still draw supply current while en is low
 hold          input      from clutank_cal, high shorts cm_ref's filter resistor
 tune          input      varactor control from the loop filter, 0.5 to 1.3 V in lock
 band0..band4  input      bank code from clutank_cal, band 0 the lowest frequency
@@ -100,8 +100,9 @@ Target N.F                       57.5            65.0
 Clamp time constant while hold                   100    ns
 ===============================  =====  =======  =====  =====
 
-The tune must be within 20 mV of vdd/2 when the first count begins, 400 ns
-after start, which sets the clamp's limit from a discharged loop filter.
+The tune must be within 20 mV of vdd/2 when the first count begins,
+400 ns after hold rises, which sets the clamp's limit from a discharged
+loop filter.
 Each of out_p and out_n drives one prescaler input, and div4 drives one
 flip-flop clock (sky130_fd_sc_hd__dfxtp_1).
 
@@ -242,7 +243,8 @@ Amplifier supply current (uA)           311            331            259       
 Common mode from cm_ref in lock (mV)    0.9            5.7            1.5            2.2
 Overshoot on a cm_ref step (%)          2.9            3.3            3.2            2.3
 Settling of a step to 10% (ns)          63             98             76             105
-Enable to within 10 mV of cm_ref (ns)   131            264            254            167
+Enable to within 10 mV of cm_ref (ns),  131            264            254            167
+with hold high from enable
 df/dCM, band 0 / 31 (MHz/V)             -140 / -271    -74 / -183     -260 / -558    -316 / -517
 ======================================  =============  =============  =============  =============
 
@@ -310,14 +312,18 @@ signoff/pending.
 5.1 Band search
 ~~~~~~~~~~~~~~~
 
-The synthesizer raises en and start together. clutank_cal asserts hold at
-once and waits for the amplitude, which also gives the clamp 400 ns to
+The synthesizer raises en and start together. clutank_cal raises hold on
+the third reference edge after start, 50 to 75 ns after it, and waits 16
+cycles for the amplitude, which also gives the clamp 400 ns from hold to
 bring the tune within 20 mV of vdd/2. It then decides the five bank bits
 from the MSB down, one trial each. Bits 4, 3 and 2 count over 24 cycles,
 and a count above N.F x 6 clears the bit; bits 1 and 0 count over 48, and a
 count above N.F x 12 clears it. A sixth trial counts the neighbour on the
 target's side over 48 cycles, and the nearer of the two codes is kept. done
-then rises and hold falls. One count is 4 x 40 MHz / 48 = 3.33 MHz of
+then rises and hold falls. The band holds the target inside a tune of 0.5
+to 1.3 V only near the temperature at which it was found, and it is held
+until the next start. The synthesizer must start a new search after the
+die temperature has moved. One count is 4 x 40 MHz / 48 = 3.33 MHz of
 oscillator frequency in the full window and 6.67 MHz in the short one. A
 wrong decision at a short window leaves the search on that trial code or
 its neighbour, which the full windows then resolve, so the nearest-band
@@ -328,7 +334,7 @@ The schedule in reference cycles is given in the table below.
 =========================================  ======  ========
 Step                                       Cycles  Time
 =========================================  ======  ========
-Amplitude wait, from start to first trial  16      400 ns
+Amplitude wait, from hold to first count   16      400 ns
 Settling after a band change               2       50 ns
 Count window, bits 4, 3 and 2               24      600 ns
 Count window, bits 1 and 0 and neighbour   48      1.2 us

@@ -7,7 +7,8 @@ Clutank design review
 The plan was reviewed by reading before any design work, and a second
 reading added R10 to R13. R14 to R16 come from a review of the AC-coupled
 PMOS pair before it was built, and R17 to R22 from a review of the
-common-mode and amplitude loops before either was built. Each finding is listed once with its failing case,
+common-mode and amplitude loops before either was built, and R23 from
+reading the documents against the logic and the benches. Each finding is listed once with its failing case,
 its severity, the fix or the reason for none, and the test or run that
 covers it. Status gives the state of this revision.
 
@@ -256,3 +257,11 @@ covers it. Status gives the state of this revision.
        -130 dBc/Hz (failure 28).
      - noise bench, cm_noise_phase_noise (listed).
      - open
+   * - R23
+     - Documents had hold rise at start, the first count 400 ns after
+       start, and en as a power-down.
+     - low
+     - Timing corrected; the buffers' current and a new search after a
+       temperature change stated.
+     - Reading the RTL.
+     - fixed

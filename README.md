@@ -322,7 +322,7 @@ The oscillator's top level, clutank_vco, has these ports.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | enables the references, the common-mode loop and the core; low parks the tail off and cm_gate at its preset |
+| en | input | enables the references, the common-mode loop and the core; low parks the tail off and cm_gate at its preset. The output buffers have no enable and still draw supply current while en is low |
 | hold | input | from clutank_cal; high shorts cm_ref's filter resistor, so cm_ref follows the reference during start-up and the search |
 | tune | input | varactor control from the loop filter, 0.5 to 1.3 V in lock |
 | band0 to band4 | input | bank code from clutank_cal; band 0 is the lowest frequency |
@@ -344,16 +344,21 @@ The calibration logic, clutank_cal, has these ports.
 
 ## 3 Calibration
 
-The synthesizer raises en and start together. clutank_cal asserts hold and
-waits 16 reference cycles (400 ns) for the amplitude. It then decides the
-bank bits from the MSB down. Each trial waits 2 cycles, counts div4 edges
+The synthesizer raises en and start together. clutank_cal raises hold on
+the third reference edge after start, 50 to 75 ns after it, and waits 16
+reference cycles (400 ns) for the amplitude, so the first count begins
+450 to 475 ns after start. It then decides the bank bits from the MSB
+down. Each trial waits 2 cycles, counts div4 edges
 over its window and waits 4 cycles for the count to cross into the
 reference domain. Bits 4, 3 and 2 count over 24 cycles (30 cycles a trial),
 and a count above N.F x 6 clears the bit. Bits 1 and 0 count over 48 cycles
 (54 a trial), and a count above N.F x 12 clears the bit. After the five bits
 the neighbour on the target's side is counted over 48 cycles, and the
 nearer of the two codes is kept. done rises and hold falls 269 cycles
-(6.725 us) after start.
+(6.725 us) after start. The band holds the target inside a tune of 0.5 to
+1.3 V only near the temperature at which it was found, and it is held
+until the next start. The synthesizer must start a new search after the
+die temperature has moved.
 
 The tuning range of each band is budgeted for the count resolution of the
 48-cycle window (3.3 MHz), which decides bits 1 and 0 and the neighbour.
@@ -365,11 +370,15 @@ side of every code that bits 4, 3 and 2 count.
 
 hold also goes to clutank_vco, where it shorts the resistor of cm_ref's
 filter, so that the common mode follows the reference from enable to the
-end of the search and is filtered in lock.
+end of the search and is filtered in lock. The startup bench takes its
+common-mode figures (startup_cm_20mv, startup_cm_10mv) with hold high from
+enable. With hold raised by clutank_cal 50 to 75 ns after start, cm_ref's
+filter resistor is in circuit until then, and the common mode settles
+later.
 
 While hold is high the synthesizer must clamp the tune at vdd/2 through its
 loop filter. The tune must be within 20 mV of vdd/2 before the first count,
-which begins 400 ns after start, so the clamp's time constant must be
+which begins 400 ns after hold rises, so the clamp's time constant must be
 100 ns or less from a discharged filter.
 
 The search ends at once with done and error, and band returns to 16, if no
