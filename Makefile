@@ -11,7 +11,7 @@ CROSSING_BENCHES = bias_start startup tune_low tune_high divider
 TABLES           = tests/cases/model/typical.tables
 FAST_TABLES      = tests/cases/model/fast_cold.tables
 
-.PHONY: all build layout netlists test test-tcl test-logic model model-tables plots signoff varactor crossings flow clean
+.PHONY: all build layout netlists test test-tcl test-logic model model-tables plots signoff varactor noise-check crossings flow clean
 
 # whole oscillator at typical, band search for 2.45 GHz
 all: build
@@ -136,6 +136,18 @@ build/netlist/clutank_core.spice: build/layout/clutank_core.gds tcl/merge_finger
 # varactor C-V over common mode and swing at the four corners, outside CI
 varactor:
 	signoff sim signoff/clutank.toml varactor_cv --corner typical,slow_hot,slow_cold,fast_cold -j 4
+
+# 1 MHz injection into the bias in lock against the noise bench's paths,
+# at typical, outside CI
+NOISE_RUN        = build/signoff/clutank.sim.noise/spec/noise/typical
+CHECK_RUN        = build/signoff/clutank.sim.noise_check/spec/noise_check/typical
+
+noise-check: build
+	@mkdir -p build/logs
+	signoff sim signoff/clutank.toml noise --corner typical > build/logs/noise.log 2>&1 & noise=$$!; \
+	signoff sim signoff/clutank.toml noise_check --corner typical; check=$$?; \
+	wait $$noise && test $$check -eq 0
+	tclsh tcl/post_noise.tcl check $(NOISE_RUN) $(CHECK_RUN)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build

@@ -1,19 +1,30 @@
-noise: Leeson estimate at 1 MHz from 2.45 GHz
+noise: phase noise at 1 MHz from 2.45 GHz, tank and bias paths
 * ----------------------------------------------------------------------------
-* noise.sp                  tank noise current, capacitance and loss
+* noise.sp                  tank noise, bias noise and their sensitivities
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/clutank_vco.spice
 .include $ROOT/benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* band 18 at mid-rail is the band nearest 2.45 GHz at typical
-.param band = 18
+* band 20 at mid-rail holds 2.45 GHz at typical
+.param band = 20
+
+* Steps of the band-20 run (bias lines) and of the band-16 run (supply and
+* tail), switched between the runs by alterparam
+.param bias_level = 15u
+.param gate_level = 30u
+.param supply_level = 0
+.param tail_level = 0
 
 * ---------------------------------------------------------------- oscillator
-* The supply steps by 30 mV at 750 ns, in the sensitivity run only, since
-* the free run and the drive end at 200 ns.
-xfixture   vdd  en  hold  out_p  div4  fixture  supply_step=30m  supply_step_at=750n
+* en is high from the start. hold stays high through the Leeson runs, which
+* read the settled tank. It falls 300 ns into the stepped runs, so their
+* bias lines are filtered as in lock, and it is low at the operating point
+* of each .noise at 1 MHz.
+.param hold_at = 1
+xfixture   vdd  en  hold  out_p  div4  fixture  hold_level=0  hold_fall={hold_at}
++          supply_step={supply_level}  supply_step_at=750n
 xband      b0  b1  b2  b3  b4  band_word  band={band}
 xvco       vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 vtune      tune_src  0  {vdd / 2}
@@ -25,12 +36,37 @@ ikick      xvco.tank_n  xvco.tank_p  pulse(0 10u 10p 10p 10p 80p)
 
 * ---------------------------------------------------------------- sensitivity steps
 * A logic step through 0.5 pF lifts the filtered cm_ref by charge sharing,
-* 36 to 44 mV, at 500 ns, as in the cm_loop bench. 200 uA into the tail's
-* drain, about a tenth of the tail, at 1000 ns moves the swing.
+* 36 to 44 mV, at 500 ns, as in the cm_loop bench. In band 20, 15 uA into
+* the tail's mirror diode lifts the tail gate by about 10 mV at 750 ns, and
+* 30 uA into the replica's diode lifts the pair gates' bias by about 20 mV
+* at 1000 ns. In band 16 the supply steps by 30 mV at 750 ns, and 200 uA
+* into the tail's drain, about a tenth of the tail, moves the swing at
+* 1000 ns.
 vref_step  ref_src     0  dc 0 ac 1 pwl(0 0 500n 0 501n 1.0)
 rref_step  ref_src     ref_inject  1k
 cref_step  ref_inject  xvco.cm_ref  0.5p
-itail_step 0  xvco.xcore.xgm_top  pwl(0 0 1000n 0 1001n 200u)
+ibias_step 0  xvco.bias_p  pwl(0 0 750n 0 751n {bias_level})
+igate_step 0  xvco.vbp     pwl(0 0 1000n 0 1001n {gate_level})
+itail_step 0  xvco.xcore.xgm_top  pwl(0 0 1000n 0 1001n {tail_level})
+
+* ---------------------------------------------------------------- noise probes
+* Mean of the PMOS gates, where vbp, its filter and the gate resistors all
+* arrive. Inner nets of the drawn core carry their extracted names.
+egate_p    gate_half  0          xvco.xcore.xgm_pgate_p  0  0.5
+egate_n    gate_cm    gate_half  xvco.xcore.xgm_pgate_n  0  0.5
+
+* A copy of the whole tail sees the core's own gate, drain and supply
+* through ideal buffers. Its drain noise referred to vtail_in is the
+* tail gate's noise plus the tail's own channel noise.
+etail_g    tail_gate    0  xvco.bias_p          0  1
+etail_d    tail_drain   0  xvco.xcore.xgm_top   0  1
+etail_s    tail_supply  0  vdd                  0  1
+vtail_in   tail_in      tail_gate    dc 0 ac 1
+vtail_i    tail_supply  tail_source  0
+xtail_copy tail_drain  tail_in  tail_source  tail_source  sky130_fd_pr__pfet_01v8_lvt
++          w=3000  l=0.5  nf=600
++          ad=435  as=439.35  pd=3174  ps=3205.74
+htail_i    tail_noise  0  vtail_i  1
 
 * ---------------------------------------------------------------- tank link
 * Short and drive in series across the tank, with the common mode free.
@@ -64,9 +100,10 @@ set drive_amplitude = $&amplitude
 set drive_frequency = $&f0
 echo drive at $drive_frequency Hz and $drive_amplitude V peak
 
-* ---------------------------------------------------------------- noise
+* ---------------------------------------------------------------- tank noise
 * The short holds the pairs at zero differential drive, so the analysis
-* sees no regeneration. A save list would leave it nothing to save.
+* sees no regeneration. A save list would leave it nothing to save. This is
+* the first noise analysis of the deck, so its spectrum is plot noise1.
 alter rlink = 1m
 delete all
 noise v(sense) vshort lin 7 2.2g 2.8g
@@ -92,10 +129,48 @@ let i_half_n = i(l.xvco.xinductor.l_half_n)
 let i_inductor = (i_half_p + i_half_n) / 2
 wrdata noise_drive.dat v_tank i_tank i_inductor
 
-* ---------------------------------------------------------------- sensitivities
-* Band 16 at mid-rail. reset brings back the fixture's KLU, which .noise
-* does not take.
+* ---------------------------------------------------------------- noise at 1 MHz
+* At the operating point, with hold low as in lock and the tank still. A
+* single point leaves no integrated plot, so each analysis' own plot is
+* current when its totals and devices are written. The last argument, one
+* point a summary, makes ngspice keep each device's part.
+alterparam hold_at = -1
+reset
+option sparse
+noise v(xvco.ct) vref_step lin 1 1meg 1meg 1
+print all > noise_ct.txt
+noise v(xvco.bias_p) vref_step lin 1 1meg 1meg 1
+print all > noise_bias_p.txt
+noise v(gate_cm) vref_step lin 1 1meg 1meg 1
+print all > noise_gate.txt
+noise v(tail_noise) vtail_in lin 1 1meg 1meg 1
+print all > noise_tail.txt
+
+* ---------------------------------------------------------------- bias sensitivities
+* Free run in band 20: 500 ns to settle, then cm_ref, the tail gate and the
+* pair gates' bias each stepped and held 250 ns. 10 ps suffices, since only
+* the frequency's changes are read. reset brings back the fixture's KLU.
+alterparam hold_at = 300n
+reset
+option sparse
+delete all
+save v(xvco.tank_p) v(xvco.tank_n) v(xvco.ct) v(xvco.bias_p) v(gate_cm)
+tran 10p 1250n 300n 10p
+let diff = v(xvco.tank_p) - v(xvco.tank_n)
+let cm = v(xvco.ct)
+let bias_p = v(xvco.bias_p)
+let gate = v(gate_cm)
+wrdata noise_lock.dat diff cm bias_p gate
+
+* ---------------------------------------------------------------- band 16
+* Mid-rail, with the cm_ref, supply and tail steps in place of the bias
+* lines' steps.
 alterparam band = 16
+alterparam bias_level = 0
+alterparam gate_level = 0
+alterparam supply_level = 30m
+alterparam tail_level = 200u
+alterparam hold_at = -1
 reset
 option sparse
 
@@ -105,8 +180,8 @@ option sparse
 * so it suppresses the common-mode noise of the core and its bias less, and
 * the figure errs high.
 noise v(xvco.ct) vref_step lin 1 1meg 1meg
-let cm_noise_ct = onoise_spectrum
-set cm_noise_ct = "$&cm_noise_ct"
+let value = onoise_spectrum
+set cm_noise_ct = "$&value"
 alter @vshort[acmag] = 0
 ac lin 1 1meg 1meg
 let cm_gain = mag(v(xvco.ct) / v(xvco.cm_ref))
@@ -114,8 +189,10 @@ let cm_noise = cm_gain * 0 + $cm_noise_ct
 wrdata noise_cm.dat cm_noise cm_gain
 
 * Free run: 500 ns to settle, then cm_ref, the supply and the tail current
-* each stepped and held 250 ns. 10 ps suffices, since only the frequency's
-* changes are read.
+* each stepped and held 250 ns.
+alterparam hold_at = 300n
+reset
+option sparse
 delete all
 save v(xvco.tank_p) v(xvco.tank_n) v(xvco.ct)
 tran 10p 1250n 300n 10p

@@ -180,7 +180,7 @@ proc post_noise::estimate {folder temp_c {offset 1e6}} {
         * $c_total * $c_total * $peak * $peak * $offset * $offset))}]
 
     return [dict create \
-        pn_1mhz_dbc             $pn \
+        pn_tank_1mhz_dbc        $pn \
         q_loaded                $q_loaded \
         noise_factor            $noise_factor \
         c_total_pf              [expr {1e12 * $c_total}] \
@@ -193,100 +193,335 @@ proc post_noise::estimate {folder temp_c {offset 1e6}} {
 }
 
 # ----------------------------------------------------------------------------
+# Stepped free runs
+# ----------------------------------------------------------------------------
+
+# A free run settles until settle, then its inputs are stepped in turn, one
+# window apart. Each level is read over the last lead of its window: the
+# frequency, the peak-to-peak swing and the mean of each named column.
+proc post_noise::levels {folder name columns count
+        {settle 500e-9} {window 250e-9} {lead 100e-9}} {
+    set table [measure::read_table [file join $folder $name]]
+    set time [measure::column $table time]
+    set diff [measure::column $table diff]
+    set needed [expr {$settle + ($count - 1) * $window}]
+    if {[lindex $time end] < $needed - 1e-12} {
+        measure::fail levels [format "%s ends at %.4g ns, before the last\
+            window closes at %.4g ns" $name [expr {1e9 * [lindex $time end]}] \
+            [expr {1e9 * $needed}]]
+    }
+    foreach column $columns {
+        set values($column) [measure::column $table $column]
+    }
+    set result {}
+    for {set level 0} {$level < $count} {incr level} {
+        set to [expr {$settle + $level * $window}]
+        set from [expr {$to - $lead}]
+        set reading [dict create \
+            f [measure::frequency $time $diff $from $to] \
+            swing [measure::amplitude_pp $time $diff $from $to]]
+        foreach column $columns {
+            dict set reading $column \
+                [measure::average $time $values($column) $from $to]
+        }
+        lappend result $reading
+    }
+    return $result
+}
+
+# Change of a column between two levels, which must exceed 1 mV
+proc post_noise::moved {where before after column step what} {
+    set change [expr {[dict get $after $column] - [dict get $before $column]}]
+    if {abs($change) < 1e-3} {
+        measure::fail $where [format "the %s step moved %s by %.3g mV, under\
+            1 mV" $step $what [expr {1e3 * $change}]]
+    }
+    return $change
+}
+
+# Noise at one point from ngspice's `print all` of a noise plot: the total
+# and each device's part, in V/rtHz. An entry whose name extends another's
+# by a '.' or '_' field is a part of that device's noise, not a device.
+# The devices must add in power to the total. referred divides each by the
+# analysis' gain, so that a drain current is read at its gate.
+proc post_noise::devices {folder name offset {referred 0}} {
+    set path [file join $folder $name]
+    if {![file exists $path]} {
+        measure::fail devices "$path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> entry value]
+                || ![measure::is_number $value]} {
+            measure::fail devices "$name: cannot read '[string trim $line]'"
+        }
+        set values($entry) $value
+        lappend names $entry
+    }
+    foreach entry {frequency onoise_spectrum inoise_spectrum} {
+        if {![info exists values($entry)]} {
+            measure::fail devices "$name holds no $entry"
+        }
+    }
+    if {abs($values(frequency) / $offset - 1.0) > 1e-6} {
+        measure::fail devices "$name is at $values(frequency) Hz, not $offset Hz"
+    }
+    set total $values(onoise_spectrum)
+    if {$total <= 0} {
+        measure::fail devices "$name: total noise $total V/rtHz, must be positive"
+    }
+    set scale [expr {$referred ? $values(inoise_spectrum) / $total : 1.0}]
+
+    set parts [dict create]
+    set power 0.0
+    foreach entry $names {
+        if {![regexp {^onoise[._]} $entry] || $entry eq "onoise_spectrum"} {
+            continue
+        }
+        set stem $entry
+        set part 0
+        while {[regexp {^(.+)[._][^._]+$} $stem -> stem]} {
+            if {[info exists values($stem)] && $stem ne "onoise"} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            dict set parts $entry [expr {$scale * $values($entry)}]
+            set power [expr {$power + $values($entry) ** 2}]
+        }
+    }
+    if {abs(sqrt($power) / $total - 1.0) > 0.01} {
+        measure::fail devices [format "%s: the devices add to %.4g V/rtHz,\
+            not the total %.4g" $name [expr {sqrt($power)}] $total]
+    }
+    return [list [expr {$scale * $total}] $parts]
+}
+
+# One point at the offset from a noise table, each named density positive
+proc post_noise::densities {folder name columns offset} {
+    set table [measure::read_table [file join $folder $name]]
+    set frequencies [measure::column $table frequency]
+    if {[llength $frequencies] != 1
+            || abs([lindex $frequencies 0] / $offset - 1.0) > 1e-6} {
+        measure::fail densities "$name must hold one point at $offset Hz"
+    }
+    set result {}
+    foreach column $columns {
+        set density [lindex [measure::column $table $column] 0]
+        if {$density <= 0} {
+            measure::fail densities [format "%s in %s is %.4g V/rtHz, must\
+                be positive" $column $name $density]
+        }
+        dict set result $column $density
+    }
+    return $result
+}
+
+# Phase noise at the offset of a frequency modulation of deviation
+# deviation Hz/rtHz
+proc post_noise::modulation_dbc {deviation offset} {
+    return [expr {20.0 * log10($deviation / (sqrt(2.0) * $offset))}]
+}
+
+# ----------------------------------------------------------------------------
+# Bias paths in band 20
+# ----------------------------------------------------------------------------
+
+# noise_lock.dat steps cm_ref, the tail gate and the pair gates' bias in
+# turn. Each bias line's sensitivity is its step's frequency change, less
+# what its common-mode change explains, over its own change.
+proc post_noise::slopes {folder} {
+    lassign [levels $folder noise_lock.dat {cm bias_p gate} 4] \
+        start reference bias gate
+    set df_dcm [expr {([dict get $reference f] - [dict get $start f])
+        / [moved paths $start $reference cm cm_ref "the common mode"]}]
+    set result [dict create cm $df_dcm f [dict get $start f]]
+    foreach {before after column what path} [list $reference $bias bias_p "the tail gate" tail \
+            $bias $gate gate "the pair gates" gate] {
+        set frequency [expr {[dict get $after f] - [dict get $before f]
+            - $df_dcm * ([dict get $after cm] - [dict get $before cm])}]
+        dict set result $path [expr {$frequency
+            / [moved paths $before $after $column $column $what]}]
+    }
+    return $result
+}
+
+# The noise at 1 MHz at the operating point comes device by device at the
+# centre tap, the tail gate, the mean of the pair gates, and the tail's
+# drain referred to its gate. One device's noise reaches every path at
+# once, so its deviations add in amplitude, an upper bound; different
+# devices add in power, and their sum adds in power to the tank's own
+# Leeson term.
+proc post_noise::paths {folder tank_dbc {offset 1e6}} {
+    measure::check_number paths tank_dbc $tank_dbc
+    set slopes [slopes $folder]
+    foreach {path file referred} {cm noise_ct.txt 0 bias_p noise_bias_p.txt 0
+            gate noise_gate.txt 0 tail noise_tail.txt 1} {
+        lassign [devices $folder $file $offset $referred] total($path) parts($path)
+    }
+    set power 0.0
+    foreach device [lsort -unique [concat {*}[lmap path {cm tail gate} {
+            dict keys $parts($path)}]]] {
+        set deviation 0.0
+        foreach path {cm tail gate} {
+            if {[dict exists $parts($path) $device]} {
+                set deviation [expr {$deviation + abs([dict get $slopes $path])
+                    * [dict get $parts($path) $device]}]
+            }
+        }
+        set power [expr {$power + $deviation ** 2}]
+    }
+    set paths_dbc [modulation_dbc [expr {sqrt($power)}] $offset]
+    set total_dbc [expr {10.0 * log10(10.0 ** ($tank_dbc / 10.0)
+        + 10.0 ** ($paths_dbc / 10.0))}]
+
+    set figures [dict create pn_1mhz_dbc $total_dbc pn_paths_1mhz_dbc $paths_dbc]
+    foreach path {cm tail gate} {
+        dict set figures pn_${path}_path_dbc [modulation_dbc \
+            [expr {abs([dict get $slopes $path]) * $total($path)}] $offset]
+    }
+    foreach path {cm bias_p gate tail} name {noise_ct noise_bias_p noise_gate noise_tail} {
+        dict set figures ${name}_nv [expr {1e9 * $total($path)}]
+    }
+    return [dict merge $figures [dict create \
+        lock_df_dcm_mhz_v       [expr {1e-6 * [dict get $slopes cm]}] \
+        df_dbias_mhz_v          [expr {1e-6 * [dict get $slopes tail]}] \
+        df_dgate_mhz_v          [expr {1e-6 * [dict get $slopes gate]}] \
+        lock_f_ghz              [expr {[dict get $slopes f] / 1e9}]]]
+}
+
+# ----------------------------------------------------------------------------
+# Injection check
+# ----------------------------------------------------------------------------
+
+# Instantaneous frequency from the rising zero crossings, one sample a
+# cycle at its middle
+proc post_noise::cycle_frequencies {times values} {
+    set edges [measure::crossings $times $values 0 rise]
+    if {[llength $edges] < 3} {
+        measure::fail cycle_frequencies "only [llength $edges] rising zero\
+            crossings, need at least 3"
+    }
+    set middles {}
+    set frequencies {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend middles [expr {0.5 * ($start + $stop)}]
+        lappend frequencies [expr {1.0 / ($stop - $start)}]
+    }
+    return [list $middles $frequencies]
+}
+
+# noise_check.dat holds a free run in lock with a sine injected into the
+# bias from `from` to `to`, whole periods of the modulation. The frequency's
+# phasor at the modulation is compared with the sum of each path's slope,
+# from the noise bench's noise_lock.dat, times its node's phasor.
+proc post_noise::injection {lock_folder check_folder
+        {from 500e-9} {to 2500e-9} {modulation 1e6}} {
+    set slopes [slopes $lock_folder]
+    set table [measure::read_table [file join $check_folder noise_check.dat]]
+    set time [measure::column $table time]
+    measure::check_inside injection $time $from $to
+    lassign [cycle_frequencies $time [measure::column $table diff]] middles frequencies
+    measure::check_inside injection $middles $from $to
+    set mean [expr {[tcl::mathop::+ {*}$frequencies] / [llength $frequencies]}]
+    lassign [phasor $middles [lmap f $frequencies {expr {$f - $mean}}] \
+        $from $to $modulation] f_re f_im
+
+    set predicted_re 0.0
+    set predicted_im 0.0
+    set bound 0.0
+    set figures [dict create]
+    foreach column {cm bias_p gate} path {cm tail gate} {
+        lassign [phasor $time [measure::column $table $column] $from $to $modulation] re im
+        set slope [dict get $slopes $path]
+        set predicted_re [expr {$predicted_re + $slope * $re}]
+        set predicted_im [expr {$predicted_im + $slope * $im}]
+        set bound [expr {$bound + abs($slope) * hypot($re, $im)}]
+        dict set figures check_${column}_uv [expr {1e6 * hypot($re, $im)}]
+    }
+    if {[tcl::mathfunc::max {*}[dict values $figures]] < 1.0} {
+        measure::fail injection "the injection moved none of the paths' nodes\
+            by 1 uV"
+    }
+    set measured [expr {hypot($f_re, $f_im)}]
+    set predicted [expr {hypot($predicted_re, $predicted_im)}]
+    return [dict merge [dict create \
+        check_df_khz            [expr {1e-3 * $measured}] \
+        check_predicted_khz     [expr {1e-3 * $predicted}] \
+        check_bound_khz         [expr {1e-3 * $bound}] \
+        check_ratio             [expr {$measured / $predicted}]] $figures]
+}
+
+# ----------------------------------------------------------------------------
 # Sensitivities in band 16
 # ----------------------------------------------------------------------------
 
-# The free run of noise_sense.dat settles until settle, then cm_ref, the
-# supply and the tail current are stepped in turn, one window apart. Each
-# level is read over the last lead of its window and compared with the
-# level before. The centre tap's noise at 1 MHz and its gain from cm_ref,
-# in noise_cm.dat, come from the operating point with hold low. The phase
-# noise at the offset is that of a frequency modulation by df/dCM times
-# that noise.
-proc post_noise::sensitivities {folder supply_step {offset 1e6}
-        {settle 500e-9} {window 250e-9} {lead 100e-9}} {
+# noise_sense.dat steps cm_ref, the supply and the tail current in turn.
+# The centre tap's noise at 1 MHz and its gain from cm_ref, in noise_cm.dat,
+# come from the operating point with hold low. The phase noise at the
+# offset is that of a frequency modulation by df/dCM times that noise.
+proc post_noise::sensitivities {folder supply_step {offset 1e6}} {
     measure::check_number sensitivities supply_step $supply_step
-    set table [measure::read_table [file join $folder noise_sense.dat]]
-    set time [measure::column $table time]
-    set diff [measure::column $table diff]
-    set cm [measure::column $table cm]
-    set needed [expr {$settle + 3 * $window}]
-    if {[lindex $time end] < $needed - 1e-12} {
-        measure::fail sensitivities [format "noise_sense.dat ends at %.4g ns,\
-            before the last window closes at %.4g ns" \
-            [expr {1e9 * [lindex $time end]}] [expr {1e9 * $needed}]]
-    }
-    foreach level {0 1 2 3} {
-        set to [expr {$settle + $level * $window}]
-        set from [expr {$to - $lead}]
-        lappend f [measure::frequency $time $diff $from $to]
-        lappend level_cm [measure::average $time $cm $from $to]
-        lappend swing [measure::amplitude_pp $time $diff $from $to]
-    }
-    lassign $f f_start f_reference f_supply f_tail
-    lassign $level_cm cm_start cm_reference cm_supply cm_tail
-    lassign $swing swing_start swing_reference swing_supply swing_tail
+    lassign [levels $folder noise_sense.dat cm 4] start reference supply tail
 
-    set cm_moved [expr {$cm_reference - $cm_start}]
-    if {abs($cm_moved) < 1e-3} {
-        measure::fail sensitivities [format "the cm_ref step moved the common\
-            mode by %.3g mV, under 1 mV" [expr {1e3 * $cm_moved}]]
-    }
-    set df_dcm [expr {($f_reference - $f_start) / $cm_moved}]
-    set df_dvdd [expr {($f_supply - $f_reference) / $supply_step}]
+    set df_dcm [expr {([dict get $reference f] - [dict get $start f])
+        / [moved sensitivities $start $reference cm cm_ref "the common mode"]}]
+    set df_dvdd [expr {([dict get $supply f] - [dict get $reference f])
+        / $supply_step}]
 
     # The tail step's frequency change less what its common-mode change
     # explains, over the change of the peak-to-peak swing
-    set swing_moved [expr {$swing_tail - $swing_supply}]
-    if {abs($swing_moved) < 1e-3} {
-        measure::fail sensitivities [format "the tail step moved the swing\
-            by %.3g mV, under 1 mV" [expr {1e3 * $swing_moved}]]
-    }
-    set df_swing [expr {$f_tail - $f_supply - $df_dcm * ($cm_tail - $cm_supply)}]
+    set swing_moved [moved sensitivities $supply $tail swing tail "the swing"]
+    set df_swing [expr {[dict get $tail f] - [dict get $supply f]
+        - $df_dcm * ([dict get $tail cm] - [dict get $supply cm])}]
     set df_da [expr {$df_swing / $swing_moved}]
 
-    set noise [measure::read_table [file join $folder noise_cm.dat]]
-    set frequencies [measure::column $noise frequency]
-    set densities [measure::column $noise cm_noise]
-    set gains [measure::column $noise cm_gain]
-    if {[llength $frequencies] != 1 || abs([lindex $frequencies 0] / $offset - 1.0) > 1e-6} {
-        measure::fail sensitivities "noise_cm.dat must hold one point at $offset Hz"
-    }
-    set density [lindex $densities 0]
-    set gain [lindex $gains 0]
-    if {$density <= 0} {
-        measure::fail sensitivities [format "common-mode noise %.4g V/rtHz\
-            must be positive" $density]
-    }
-    set pn_cm [expr {20.0 * log10(abs($df_dcm) * $density / (sqrt(2.0) * $offset))}]
+    set noise [densities $folder noise_cm.dat {cm_noise cm_gain} $offset]
+    set density [dict get $noise cm_noise]
 
     return [dict create \
         cm_noise_nv_rthz        [expr {1e9 * $density}] \
-        cm_gain_rest            $gain \
+        cm_gain_rest            [dict get $noise cm_gain] \
         df_dcm_mhz_v            [expr {1e-6 * $df_dcm}] \
-        pn_cm_1mhz_dbc          $pn_cm \
+        pn_cm_1mhz_dbc          [modulation_dbc [expr {abs($df_dcm) * $density}] $offset] \
         df_dvdd_mhz_v           [expr {1e-6 * $df_dvdd}] \
         df_da_mhz_v             [expr {1e-6 * $df_da}] \
-        sense_cm_step_mv        [expr {1e3 * $cm_moved}] \
+        sense_cm_step_mv        [expr {1e3 * ([dict get $reference cm] - [dict get $start cm])}] \
         sense_swing_step_mv     [expr {1e3 * $swing_moved}] \
-        sense_f_ghz             [expr {$f_start / 1e9}] \
-        sense_swing_vpp         $swing_start]
+        sense_f_ghz             [expr {[dict get $start f] / 1e9}] \
+        sense_swing_vpp         [dict get $start swing]]
 }
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
+        && [lindex $argv 0] eq "check"} {
+    measure::run_post {
+        if {[llength $::argv] != 3} {
+            error "usage: post_noise.tcl check NOISE_RUN CHECK_RUN"
+        }
+        list [post_noise::injection [lindex $::argv 1] [lindex $::argv 2]] {}
+    }
+} elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         foreach name {SIGNOFF_DIR SIGNOFF_TEMP} {
             if {![info exists env($name)]} {
                 measure::fail post_noise "$name is not set"
             }
         }
-        set figures [post_noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_TEMP)]
+        set tank [post_noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_TEMP)]
+        set figures [post_noise::paths $env(SIGNOFF_DIR) [dict get $tank pn_tank_1mhz_dbc]]
         # the supply step of benches/noise.sp
-        set figures [dict merge $figures \
+        set figures [dict merge $figures $tank \
             [post_noise::sensitivities $env(SIGNOFF_DIR) 0.03]]
     } message]} {
         puts stderr "error: $message"

@@ -651,13 +651,38 @@ proc noise_case {folder args} {
     write_table [file join $folder noise_spectrum.dat] $spectrum
     write_table [file join $folder noise_drive.dat] $drive
     sense_case $folder
+    lock_case $folder
     return $folder
 }
 
-# Writes noise_sense.dat and noise_cm.dat of the band-16 run: four levels,
-# before and after the cm_ref, supply and tail steps, each a sine of its
-# own frequency and swing with a flat common mode, sampled every 10 ps over
-# the 100 ns that each level is read and 5 ns before it.
+# Four levels of a stepped free run, each a sine of its own frequency and
+# swing with flat columns, sampled every 10 ps over the 100 ns that each
+# level is read and 5 ns before it
+proc stepped_table {frequencies swings columns} {
+    set table [dict create time {} diff {}]
+    foreach {name levels} $columns {
+        dict set table $name {}
+    }
+    set index 0
+    foreach frequency $frequencies swing $swings \
+            end {500e-9 750e-9 1000e-9 1250e-9} {
+        set omega [expr {2.0 * 3.14159265358979 * $frequency}]
+        for {set k -10500} {$k <= 0} {incr k} {
+            set time [expr {$end + $k * 10e-12}]
+            dict lappend table time [format %.12g $time]
+            dict lappend table diff [format %.12g \
+                [expr {$swing / 2.0 * sin($omega * $time + 0.3)}]]
+            foreach {name levels} $columns {
+                dict lappend table $name [format %.12g [lindex $levels $index]]
+            }
+        }
+        incr index
+    }
+    return $table
+}
+
+# Writes noise_sense.dat and noise_cm.dat of the band-16 run, before and
+# after the cm_ref, supply and tail steps
 proc sense_case {folder args} {
     set case [dict merge {
         frequencies     {2.45e9 2.446e9 2.449e9 2.4466e9}
@@ -667,21 +692,57 @@ proc sense_case {folder args} {
         noise_at        1e6
     } $args]
     dict with case {}
-    set sense [dict create time {} diff {} cm {}]
-    foreach frequency $frequencies swing $swings level $levels \
-            end {500e-9 750e-9 1000e-9 1250e-9} {
-        set omega [expr {2.0 * 3.14159265358979 * $frequency}]
-        for {set k -10500} {$k <= 0} {incr k} {
-            set time [expr {$end + $k * 10e-12}]
-            dict lappend sense time [format %.12g $time]
-            dict lappend sense diff [format %.12g \
-                [expr {$swing / 2.0 * sin($omega * $time + 0.3)}]]
-            dict lappend sense cm [format %.12g $level]
-        }
-    }
-    write_table [file join $folder noise_sense.dat] $sense
+    write_table [file join $folder noise_sense.dat] \
+        [stepped_table $frequencies $swings [list cm $levels]]
     write_table [file join $folder noise_cm.dat] \
         [dict create frequency $noise_at cm_noise $cm_noise cm_gain 0.3]
+    return $folder
+}
+
+# Writes what ngspice's `print all` writes of a one-point noise plot: the
+# totals and each device with the parts of its noise. gain scales every
+# density, as an analysis whose output is a current does.
+proc write_devices {path devices {gain 1.0}} {
+    set power 0.0
+    foreach {device density} $devices {
+        set power [expr {$power + $density ** 2}]
+    }
+    set total [expr {sqrt($power)}]
+    set channel [open $path w]
+    puts $channel "frequency = 1.000000e+06"
+    puts $channel [format "inoise_spectrum = %.10e" $total]
+    puts $channel [format "onoise_spectrum = %.10e" [expr {$gain * $total}]]
+    foreach {device density} $devices {
+        set value [expr {$gain * $density}]
+        puts $channel [format "%s = %.10e" $device $value]
+        puts $channel [format "%s.1overf = %.10e" $device [expr {0.8 * $value}]]
+        puts $channel [format "%s_thermal = %.10e" $device [expr {0.6 * $value}]]
+    }
+    close $channel
+}
+
+# Writes noise_lock.dat and the four noise dumps of the band-20 run. One
+# device, m1, reaches the tap, the tail and the gates; r1 only the tap, m2
+# only the gates and m3 only the tail, whose dump is a drain current at a
+# gain of 0.05 from its gate.
+proc lock_case {folder args} {
+    set case [dict merge {
+        frequencies     {2.45e9 2.446e9 2.4488e9 2.4439e9}
+        cm              {1.030 1.050 1.051 1.0505}
+        bias_p          {1.240 1.240 1.250 1.250}
+        gate            {1.110 1.110 1.110 1.130}
+        ct_devices      {onoise.m.xa.m1 6e-9 onoise_r.xb.r1 8e-9}
+        gate_devices    {onoise.m.xa.m1 4e-9 onoise.m.xc.m2 6.92820323e-9}
+        tail_devices    {onoise.m.xa.m1 2e-9 onoise.m.xd.m3 2.23606798e-9}
+    } $args]
+    dict with case {}
+    write_table [file join $folder noise_lock.dat] \
+        [stepped_table $frequencies {2.0 2.0 2.0 2.0} \
+            [list cm $cm bias_p $bias_p gate $gate]]
+    write_devices [file join $folder noise_ct.txt] $ct_devices
+    write_devices [file join $folder noise_bias_p.txt] {onoise.m.xa.m1 2e-9}
+    write_devices [file join $folder noise_gate.txt] $gate_devices
+    write_devices [file join $folder noise_tail.txt] $tail_devices 0.05
     return $folder
 }
 
@@ -691,7 +752,7 @@ set noise_folder [noise_case [scratch_folder noise]]
 # P = 1.2^2 2m / 2 = 1.44 mW, so L(1 MHz) = -127.089 dBc/Hz.
 test post-noise-1 {tank of known capacitance, loss and noise} -body {
     check_figures [list [post_noise::estimate $noise_folder 27] {}] {
-        pn_1mhz_dbc             -127.0893   1e-3
+        pn_tank_1mhz_dbc        -127.0893   1e-3
         q_loaded                11.7810     1e-3
         noise_factor            3.01640     1e-4
         c_total_pf              1.50000     1e-4
@@ -761,7 +822,7 @@ test post-noise-8 {script output in order} -body {
         SIGNOFF_TEMP 27]] status output errors
     list $status [lmap line [split $output \n] {lindex $line 0}] \
         [lindex [split $output \n] 0] $errors
-} -result {0 {pn_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc cm_noise_nv_rthz cm_gain_rest df_dcm_mhz_v pn_cm_1mhz_dbc df_dvdd_mhz_v df_da_mhz_v sense_cm_step_mv sense_swing_step_mv sense_f_ghz sense_swing_vpp} {pn_1mhz_dbc = -127.089} {}}
+} -result {0 {pn_1mhz_dbc pn_paths_1mhz_dbc pn_cm_path_dbc pn_tail_path_dbc pn_gate_path_dbc noise_ct_nv noise_bias_p_nv noise_gate_nv noise_tail_nv lock_df_dcm_mhz_v df_dbias_mhz_v df_dgate_mhz_v lock_f_ghz pn_tank_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc cm_noise_nv_rthz cm_gain_rest df_dcm_mhz_v pn_cm_1mhz_dbc df_dvdd_mhz_v df_da_mhz_v sense_cm_step_mv sense_swing_step_mv sense_f_ghz sense_swing_vpp} {pn_1mhz_dbc = -111.475} {}}
 
 test post-noise-9 {script on a missing folder} -body {
     run_script post_noise.tcl {} [list SIGNOFF_DIR $scratch/none \
@@ -809,8 +870,143 @@ test post-noise-12 {a record that ends before the tail's window} -setup {
     file copy [file join $noise_folder noise_cm.dat] $folder
 } -body {
     post_noise::sensitivities $folder 0.03
-} -returnCodes error -match glob -result {measure::sensitivities: noise_sense.dat ends at\
+} -returnCodes error -match glob -result {measure::levels: noise_sense.dat ends at\
     *ns, before the last window closes at 1250 ns}
+
+# The cm_ref step moves the common mode 20 mV and the frequency -4 MHz, so
+# df/dCM = -200 MHz/V. The tail-gate step of 10 mV moves the frequency
+# +2.8 MHz, of which -0.2 MHz is its 1 mV of common mode, so 300 MHz/V; the
+# pair-gate step of 20 mV moves it -4.9 MHz, of which +0.1 MHz is common
+# mode, so -250 MHz/V. The tap, the tail and the gates carry 10, 3 and
+# 8 nV/rtHz, 2.0, 0.9 and 2.0 Hz/rtHz on their own paths. m1 gives
+# 1.2 + 0.6 + 1.0 = 2.8 Hz/rtHz, r1 1.6, m2 1.732 and m3 0.671, which add in
+# power to 3.722 Hz/rtHz: -111.596 dBc/Hz, and -111.475 dBc/Hz with the
+# tank's -127.089 dBc/Hz.
+test post-noise-13 {bias paths of a record with known steps and noise} -body {
+    check_figures [list [post_noise::paths $noise_folder -127.0893] {}] {
+        pn_1mhz_dbc             -111.475    0.02
+        pn_paths_1mhz_dbc       -111.596    0.02
+        pn_cm_path_dbc          -116.990    0.02
+        pn_tail_path_dbc        -123.925    0.05
+        pn_gate_path_dbc        -116.990    0.05
+        noise_ct_nv             10.0000     1e-6
+        noise_bias_p_nv         2.00000     1e-6
+        noise_gate_nv           8.00000     1e-6
+        noise_tail_nv           3.00000     1e-6
+        lock_df_dcm_mhz_v       -200.000    0.5
+        df_dbias_mhz_v          300.000     3
+        df_dgate_mhz_v          -250.000    2
+        lock_f_ghz              2.45000     1e-5
+    }
+} -result {{} {}}
+
+# With m1's share at the gates moved to m2, so that no device reaches two
+# paths, the same node totals add in power: m1 1.8, r1 1.6, m2 2.0 and m3
+# 0.671 Hz/rtHz, 3.202 in all, -112.90 dBc/Hz. The tail read at the drain
+# without its gain would be twenty times too small.
+test post-noise-14 {bias paths with no device on two paths} -setup {
+    set folder [lock_case [scratch_folder noise_apart_paths] \
+        gate_devices {onoise.m.xc.m2 8e-9}]
+} -body {
+    set figures [post_noise::paths $folder -147.0893]
+    list [format %.2f [dict get $figures pn_paths_1mhz_dbc]] \
+        [format %.3f [dict get $figures noise_tail_nv]]
+} -result {-112.90 3.000}
+
+test post-noise-15 {a tail-gate step that does not move the tail gate} -setup {
+    set folder [lock_case [scratch_folder noise_stuck] bias_p {1.240 1.240 1.2402 1.2402}]
+} -body {
+    post_noise::paths $folder -127.0893
+} -returnCodes error -result {measure::paths: the bias_p step moved the tail gate by\
+    0.2 mV, under 1 mV}
+
+test post-noise-16 {missing noise at the operating point} -setup {
+    set folder [scratch_folder noise_no_paths]
+    file copy [file join $noise_folder noise_lock.dat] $folder
+} -body {
+    post_noise::paths $folder -127.0893
+} -returnCodes error -match glob -result {measure::devices: */noise_no_paths/noise_ct.txt\
+    does not exist}
+
+test post-noise-17 {a dump whose devices do not add to its total} -setup {
+    set folder [lock_case [scratch_folder noise_short_dump]]
+    set channel [open [file join $folder noise_gate.txt] a]
+    puts $channel "onoise.m.xe.m4 = 5e-9"
+    close $channel
+} -body {
+    post_noise::paths $folder -127.0893
+} -returnCodes error -result {measure::devices: noise_gate.txt: the devices add to 9.434e-09\
+    V/rtHz, not the total 8e-09}
+
+test post-noise-22 {a garbled line in a dump} -setup {
+    set folder [lock_case [scratch_folder noise_garbled_dump]]
+    set channel [open [file join $folder noise_ct.txt] a]
+    puts $channel "onoise.m.xe.m4 = nan"
+    close $channel
+} -body {
+    post_noise::paths $folder -127.0893
+} -returnCodes error -result {measure::devices: noise_ct.txt: cannot read 'onoise.m.xe.m4 = nan'}
+
+# Writes noise_check.dat: a 200 MHz carrier, which the method does not care
+# about, frequency-modulated at 1 MHz by -80 kHz cos(w (t - 500 ns)), with the
+# common mode, the tail gate and the pair gates moving by 0.3, -0.2 and
+# -0.16 mV cos(w (t - 500 ns)) from 400 to 2520 ns, sampled every 0.25 ns.
+proc check_case {folder args} {
+    set case [dict merge {deviation -80e3 cm 0.3e-3 bias_p -0.2e-3 gate -0.16e-3} $args]
+    dict with case {}
+    set pi 3.14159265358979
+    set table [dict create time {} diff {} cm {} bias_p {} gate {}]
+    for {set k 1600} {$k <= 10080} {incr k} {
+        set time [expr {$k * 0.25e-9}]
+        set angle [expr {2.0 * $pi * 1e6 * ($time - 500e-9)}]
+        dict lappend table time [format %.12g $time]
+        dict lappend table diff [format %.12g [expr {sin(2.0 * $pi * 200e6 * $time
+            + $deviation / 1e6 * sin($angle))}]]
+        foreach {name level} [list cm 1.03 bias_p 1.24 gate 1.11] {
+            dict lappend table $name [format %.12g \
+                [expr {$level + [set $name] * cos($angle)}]]
+        }
+    }
+    write_table [file join $folder noise_check.dat] $table
+    return $folder
+}
+
+# With the slopes of lock_case, -200, 300 and -250 MHz/V, the nodes predict
+# -60 - 60 + 40 = -80 kHz, the modulation itself, and bound it by 160 kHz.
+test post-noise-18 {injection check of a known modulation} -setup {
+    set folder [check_case [scratch_folder noise_check]]
+} -body {
+    check_figures [list [post_noise::injection $noise_folder $folder] {}] {
+        check_df_khz            80.0        1.0
+        check_predicted_khz     80.0        1.0
+        check_bound_khz         160.0       1.0
+        check_ratio             1.0         0.02
+        check_cm_uv             300.0       1.0
+        check_bias_p_uv         200.0       1.0
+        check_gate_uv           160.0       1.0
+    }
+} -result {{} {}}
+
+# The pair gates moving the other way turn the prediction to -160 kHz, twice
+# the modulation.
+test post-noise-19 {injection check with a path of the wrong sign} -setup {
+    set folder [check_case [scratch_folder noise_check_sign] gate 0.16e-3]
+} -body {
+    set figures [post_noise::injection $noise_folder $folder]
+    list [format %.0f [dict get $figures check_predicted_khz]] \
+        [format %.2f [dict get $figures check_ratio]]
+} -result {160 0.50}
+
+test post-noise-20 {injection check with the nodes still} -setup {
+    set folder [check_case [scratch_folder noise_check_still] cm 0 bias_p 0 gate 0]
+} -body {
+    post_noise::injection $noise_folder $folder
+} -returnCodes error -result {measure::injection: the injection moved none of the paths' nodes\
+    by 1 uV}
+
+test post-noise-21 {injection check on a missing record} -body {
+    post_noise::injection $noise_folder $scratch/none
+} -returnCodes error -result "measure::read_table: $scratch/none/noise_check.dat does not exist"
 
 # ----------------------------------------------------------------------------
 # Case data
