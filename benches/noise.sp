@@ -19,9 +19,9 @@ noise: phase noise at 1 MHz from 2.45 GHz, tank and bias paths
 
 * ---------------------------------------------------------------- oscillator
 * en is high from the start. hold stays high through the Leeson runs, which
-* read the settled tank. It falls 300 ns into the stepped runs, so their
-* bias lines are filtered as in lock, and it is low at the operating point
-* of each .noise at 1 MHz.
+* read the settled tank. It falls 300 ns into the stepped runs, so cm_ref
+* is filtered as in lock, and it is low at the operating point of each
+* .noise at 1 MHz.
 .param hold_at = 1
 xfixture   vdd  en  hold  out_p  div4  fixture  hold_level=0  hold_fall={hold_at}
 +          supply_step={supply_level}  supply_step_at=750n
@@ -50,7 +50,7 @@ igate_step 0  xvco.vbp     pwl(0 0 1000n 0 1001n {gate_level})
 itail_step 0  xvco.xcore.xgm_top  pwl(0 0 1000n 0 1001n {tail_level})
 
 * ---------------------------------------------------------------- noise probes
-* Mean of the PMOS gates, where vbp, its filter and the gate resistors all
+* Mean of the PMOS gates, where vbp and the gate resistors all
 * arrive. Inner nets of the drawn core carry their extracted names.
 egate_p    gate_half  0          xvco.xcore.xgm_pgate_p  0  0.5
 egate_n    gate_cm    gate_half  xvco.xcore.xgm_pgate_n  0  0.5

@@ -14,8 +14,7 @@ noise_check: 1 MHz injection into the bias in lock, band 20
 .param band = 20
 
 * ---------------------------------------------------------------- oscillator
-* hold falls at 300 ns, as done does, so the bias lines are filtered as in
-* lock
+* hold falls at 300 ns, as done does, so cm_ref is filtered as in lock
 xfixture   vdd  en  hold  out_p  div4  fixture  hold_fall=300n
 xband      b0  b1  b2  b3  b4  band_word  band={band}
 xvco       vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco

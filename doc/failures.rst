@@ -705,5 +705,138 @@ Cause
    cold corners, whose gain from cm_ref to the tap is 0.12 and 0.37 at
    rest against 0.98 and 1.02 at the hot and typical ones.
 Fix
-   None yet; the row is listed. A filter on the bias lines to the tail
-   and the amplifier, or a quieter reference leg, is the next attempt.
+   The filter of entry 29 took the beta multiplier's part out of the tap's
+   noise; what was left is the amplifier's own devices, the sinks' own
+   flicker noise and the filter's resistor (runs B13 and CI8). The filter
+   does not land yet (entry 33), and the row stays listed.
+
+29 Bias noise reaches the frequency past the Leeson estimate
+------------------------------------------------------------
+
+Symptom
+   Counting every path by which device noise reaches the frequency in
+   lock, the noise bench put the phase noise at 1 MHz in band 20 at
+   typical at -85.5 dBc/Hz, against -100, while Leeson's tank term alone
+   was -124.4 dBc/Hz (run B1, the circuit before the filter). At the
+   operating point the centre tap carried 79.4 nV/rtHz, the tail gate
+   54.5 nV/rtHz (65.2 with the tail's own channel noise referred to its
+   gate) and the mean of the PMOS gates 130 nV/rtHz at 1 MHz. In lock the
+   frequency moved by -243 MHz/V of common mode, 383 MHz/V of tail gate
+   and 234 MHz/V of pair-gate bias (runs B1 and B2).
+Cause
+   The beta multiplier's flicker noise, xn1's most of all, reached the
+   tail gate through xn5 and xp6, the pair gates through the replica's
+   sink xnr1, and the tap through the loop amplifier's tail, with nothing
+   to filter it. The Leeson estimate counts only the tank's noise near the
+   carrier.
+Fix
+   Not landed (entry 33). clutank_bias_filter, drawn for it, gives xn5,
+   xnr1 and the amplifier's tail a copy of bias_n through 2.9 Mohm into
+   5.2 pF, shorted while en is low, for about 230 ns after it rises and
+   while hold is high. The copy is a diode of
+   eight units fed from pgate, so the filter does not load the beta
+   multiplier at enable. The tail gate and vbp stay on their diodes, and
+   the replica leg carries sixteen units, so that its own flicker noise is
+   a quarter of one unit's, behind 7.2 kohm (entry 32). The phase noise
+   at typical was -104.3 dBc/Hz with every path counted (run CI8). Until
+   it lands, phase_noise and phase_noise_paths are listed.
+
+30 Filters on the tail gate and the pair gates' bias
+----------------------------------------------------
+
+Symptom
+   The first filters sat on the tail gate and on vbp. A 20 pF MOS
+   capacitor on vbp was drawn with its drain, not its gate, on vbp, which
+   left vbp with junction capacitance and about 90 nA of leakage at ff and
+   85 C (found by reading). Turned the right way round, its charge at
+   enable made startup_cm_20mv 448 ns and the settling 204 ns at slow_hot
+   (run B3). Without the capacitor the phase noise fell to -110.8 dBc/Hz
+   at typical (run B4), but df/dvdd in band 16 went from 0.7 to
+   -151 MHz/V, and hold falling at 300 ns froze vbp 10 mV off its settled
+   value, 1.85 MHz at fast_cold (run B5). With only the tail gate filtered
+   df/dvdd was +88.6 MHz/V (run B6). A filter on bias_n itself made the
+   settling 328 ns at slow_hot (run B7), and a replica leg of eight units
+   switched on with en made it 246 ns (run B8).
+Cause
+   vbp sets the pair's gates through 6.5 kohm and the coupling MIMs, so a
+   resistor in its path leaves it to the tank's common mode and not to
+   vdd, and a capacitor on it must be charged at enable. The tail gate in
+   triode follows vdd only through its gate-source share of its
+   capacitance. bias_n is the beta multiplier's own diode. A strong
+   replica leg with its sink still off lifts vbp and the gates while the
+   core starts.
+Fix
+   Not landed (entry 33). The filter moved below the diodes, into the nfet sinks' gates
+   (entry 29), fed from a copy of bias_n, and the replica leg waits for
+   the beta multiplier's start-up node before it turns on. The settling is
+   89 ns at slow_hot and 110 ns at slow_cold (run B12).
+
+31 Benches started with the bias filters open
+---------------------------------------------
+
+Symptom
+   With hold low from the operating point, as the fixture gave it, the
+   filters were open while the oscillator started, and the start left vbp
+   40 mV above its replica in a filter of run B4's kind; raising hold
+   moved the frequency by -9.7 MHz (run B9).
+Cause
+   A filter holds whatever the start-up leaves on its node for tens of
+   microseconds. In use, hold falls only when the search ends, long after
+   the start.
+Fix
+   With the filter, not landed (entry 33), the fixture holds hold high
+   unless a bench asks, as in the search, so
+   the filters are shorted and every bias settles as fast as without them.
+   Their DC is the same, so the tuning curves are those of lock. The noise
+   bench's stepped runs and the cm_loop bench drop hold at 300 ns.
+
+32 A stiff vbp raised df/dCM and the loop's overshoot
+-----------------------------------------------------
+
+Symptom
+   With the replica leg of sixteen units driving vbp straight from its
+   diode, the cm_loop bench at slow_hot gave 15.5% overshoot on the
+   cm_ref step in band 31, against 10, and df/dCM of -222 and -349 MHz/V
+   in bands 0 and 31, against -74 and -184 with a one-unit leg. Four units
+   gave 11.4%. A one-unit leg behind the filter held the overshoot at 3.3%
+   but left the phase noise at -100.2 dBc/Hz at typical, and four units at
+   -101.1 (runs B10 and B11).
+Cause
+   Both follow vbp's source resistance: the overshoot fell from 15.5% with
+   the sixteen-unit diode alone to 7.0% and 3.9% behind 3.6 and 7.2 kohm
+   (runs B10). The pair's gates reach vbp through 6.5 kohm each and the
+   tank through the coupling capacitors, so that resistance sets how far
+   the gates' bias moves with a slow common-mode change. The path inside
+   the core was not traced further.
+Fix
+   Not landed (entry 33). xr_vbp, 7.2 kohm of res_high_po, between the sixteen-unit diode and
+   vbp. The overshoot is 3.9% and df/dCM -77 and -191 MHz/V at slow_hot;
+   3.6 kohm left 7.0%. The phase noise at typical is -104.3 dBc/Hz, and
+   the gates carry 17.2 nV/rtHz at 1 MHz, of which the resistor gives
+   about 10 (runs B10 and B11).
+
+33 The model's tables with the bias filter, and a fresh mismatch draw
+---------------------------------------------------------------------
+
+Symptom
+   With the circuit of entries 29 to 32, the model bench gave no tables
+   at 3 of its 32 runs: the capacitance at the windows of 30, 60 and 90 ns
+   moved by -1.26 and then -1.84 fF at slow_cold sample 4, and by +1.81
+   and -0.67 fF at fast_cold sample 4, not as one settling exponential
+   (run CI8). With windows at 60, 120 and 180 ns every run of slow_cold
+   and fast_cold gave tables, but fast_cold sample 4 then needs a tune of
+   0.452 V for the lowest target, against at least 0.5 V for
+   model_tune_low, which run CI7 met at 0.545 V (run B15).
+Cause
+   The new devices of clutank_bias come before the core and the reference
+   in the netlist, so every mismatch sample draws afresh. At fast_cold
+   sample 4 the tank's common mode sits at 0.860 V against 0.931 V without
+   mismatch, the reference's offset of entry 25; band 0 then lies about
+   20 MHz higher, and the tune must go lower to reach 2.30 GHz. At
+   slow_cold sample 4 the common mode sits at 0.848 V against 0.927 V,
+   and the servo and the capacitance were still moving at 30 to 45 ns.
+Fix
+   None that lands yet. With the filter, the tables' windows move to 60,
+   120 and 180 ns (run B15). The reference's offset must be cut before the
+   filter can land, since model_tune_low, met before, is then missed at a
+   fresh draw. Until then phase_noise and phase_noise_paths are listed.
