@@ -141,7 +141,7 @@ Tuning-gain ratio, band 31                 3.0    1.40     1.52      1.31       
 Amplitude, weakest band             0.8           2.06     1.15      1.65       2.75       Vpp
 Enable to 90% of amplitude                 300    46.3     79.4      100.3      85.4       ns
 div4 ratio, band 31 at 1.3 V        3.999  4.001  --       4.000     --         --
-Phase noise at 1 MHz, estimate             -100   -124.5   --        --         --         dBc/Hz
+Phase noise at 1 MHz, every path           -100   -87.8    --        --         --         dBc/Hz
 Supply power, band 31 at 1.3 V             18     7.04     --        --         --         mW
 Tune margin, search for 2.45 GHz    0             21.2     30.6      31.2       15.4       MHz
 Bias start-up current ratio         0.95          1.000    1.000     1.000      1.000
@@ -156,13 +156,10 @@ simulation as the oscillator from enable. The amplitude and settling rows
 are set at the slow corners only, and the startup bench runs at the other
 two for the common-mode rows. At fast process, 85 C and 1.62 V band 0
 reaches 2.180 GHz and band 31 2.627 GHz, with gain ratios of 1.99, 1.82
-and 1.67 in bands 0, 16 and 31. The phase noise also meets the stretch
-goal of -110 dBc/Hz. It is Leeson's estimate from the whole oscillator
-with the extracted core: the noise current through a 0 V source that
-shorts the tank differentially, and the loaded Q (11.8) and noise factor
-(5.87) from the tank's capacitance and the core's net conductance under a
-large-signal drive at the oscillation's own frequency (2.418 GHz) and
-amplitude (2.29 Vpp). It leaves out the common-mode loop's noise. The bias start-up ratio is the
+and 1.67 in bands 0, 16 and 31. The phase noise counts the tank's Leeson
+term and every path by which device noise reaches the frequency in lock,
+in band 20, the band that holds 2.45 GHz (section 4.2, run CI10); it
+misses -100 dBc/Hz and is listed. The bias start-up ratio is the
 tail reference current after a slow and a fast supply ramp over its
 operating point, on the bias block alone.
 
@@ -256,55 +253,103 @@ the overshoot is 5.8% and the settling 72 ns (run L2). cm_gate's preset
 lies 37 to 119 mV from the gate voltage that the loop settles to, which
 moves with the band (section 7.2).
 
-4.2 Sensitivities
-~~~~~~~~~~~~~~~~~
+4.2 Phase noise and sensitivities
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After its phase-noise runs, the noise bench switches to band 16 at
-mid-rail. At the operating point, with hold low and the tank still, it
-takes the centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core
-then runs 500 ns, and cm_ref, the supply and the tail current are stepped
-in turn and held 250 ns each: about 40 mV on the filtered cm_ref, 30 mV on
+The phase noise is taken in band 20 at a tune of vdd/2, the band that
+holds 2.45 GHz at typical, with en high and hold low as in lock. It is
+the frequency noise that .noise device noise makes at 1 MHz by every path
+that reaches the frequency, and the tank's own term:
+
+- the tank: Leeson's formula from the noise current through a 0 V source
+  that shorts the tank differentially, with the loaded Q and noise factor
+  from the tank's capacitance and the core's net conductance under a
+  large-signal drive at the oscillation's own frequency and amplitude;
+- the common mode: each device's part of the centre tap's noise, times
+  df/dCM read in lock from a cm_ref step;
+- the tail: each device's part of the tail gate's noise, the tail's own
+  channel noise referred to its gate included, times the frequency's
+  change per volt of tail gate, from a current step into bias_p in lock;
+- the PMOS gates: each device's part of the mean of the pair's gate
+  voltages, times the frequency's change per volt, from a current step
+  into vbp in lock.
+
+The device noise is read at the operating point with the tank still, and
+the frequency changes from the oscillator running in lock, each 240 to
+300 ns after its step. A device's parts on the three paths add as
+voltages with their signs, the devices add in power, and a frequency
+noise S_f in Hz^2/Hz is a phase noise of S_f / (2 x (1 MHz)^2). The table
+gives the figures (extracted core, run CI10).
+
+======================================  ========  ========  =========  =========
+Figure, band 20 at vdd/2                typical   slow_hot  slow_cold  fast_cold
+======================================  ========  ========  =========  =========
+Phase noise at 1 MHz (dBc/Hz),          -87.8     -88.8     -89.5      -86.7
+limit -100 at typical
+Tank term, Leeson (dBc/Hz)              -124.4    -120.2    -124.6     -126.9
+Common-mode path (dBc/Hz)               -97.3     -99.3     -92.9      -91.6
+Tail path (dBc/Hz)                      -99.5     -107.0    -100.6     -94.0
+PMOS gate path (dBc/Hz)                 -95.7     -93.5     -116.6     -165.4
+Centre tap noise (nV/rtHz)              79.6      74.6      77.1       88.5
+Tail gate noise with the tail's         65.5      68.4      41.2       48.8
+channel (nV/rtHz)
+PMOS gates' noise (nV/rtHz)             130.7     134.2     81.0       101.0
+df/dCM in lock (MHz/V)                  -243      -206      -418       -419
+df/d tail gate in lock (MHz/V)          229       -92       321        577
+df/d gate bias in lock (MHz/V)          177       222       -26        0
+Loaded Q                                12.0      11.3      13.3       12.8
+Noise factor                            6.00      5.21      6.47       6.99
+======================================  ========  ========  =========  =========
+
+The phase noise row is set at typical only, where it misses -100 dBc/Hz
+and is listed. The bias block's flicker noise, the beta multiplier's
+nfet and its mirror most of all, sets the tail current, the PMOS gates'
+bias and the loop amplifier's current unfiltered, and reaches the
+frequency by all three paths (doc/failures.rst, entry 29). A bias filter
+that met the row at -104.3 dBc/Hz on the same bench (run CI8) waits for
+the reference's offset to be cut, since with it a fresh mismatch draw
+missed model_tune_low (entry 33).
+
+A 1 uA sine at 1 MHz into the beta multiplier's diode, with the
+oscillator running in lock, checks the paths (`make noise-check`, outside
+CI). On the filtered cut it moved the frequency 1.22 times as far as the
+paths predict from the tap's, the tail gate's and the gates' movements
+(run B13), so the paths may read the bias's part about 1.8 dB low. It
+was not run on this circuit.
+
+After its band-20 runs, the noise bench switches to band 16 at mid-rail.
+At the operating point, with hold low and the tank still, it takes the
+centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core then
+runs 500 ns, and cm_ref, the supply and the tail current are stepped in
+turn and held 250 ns each: about 40 mV on the filtered cm_ref, 30 mV on
 the supply and 200 uA into the tail's drain. df/dCM is the frequency's
 change over the common mode's; df/dvdd is the whole frequency change over
 the supply step; df/dA is the tail step's frequency change, less what its
 common-mode change explains, over the change of the differential
 peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
 frequency modulation by df/dCM times the tap's noise,
-(df/dCM x noise)^2 / (2 x (1 MHz)^2). The table gives the figures
-(extracted core, runs N2 and CI7, which agree).
+(df/dCM x noise)^2 / (2 x (1 MHz)^2), a row of the project's own with a
+limit of -130 dBc/Hz. The table gives the figures (extracted core, run
+CI10).
 
 ======================================  ========  ========  =========  =========
 Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
 Centre tap noise at 1 MHz (nV/rtHz)     79.6      74.6      77.1       88.5
 Gain from cm_ref to the tap at rest     0.98      1.02      0.12       0.37
-df/dCM (MHz/V)                          -223      -190      -385       -394
-Phase noise from the common mode        -98.0     -100.0    -93.6      -92.2
+df/dCM (MHz/V)                          -223      -189      -380       -392
+Phase noise from the common mode        -98.0     -100.0    -93.7      -92.2
 at 1 MHz (dBc/Hz), limit -130
-df/dvdd (MHz/V)                         0.7       3.3       63.5       63.4
-df/dA (MHz per V of swing, p-p)         -41.4     -24.5     -31.6      -36.9
-Swing moved by the tail step (mV)       62        39        89         95
+df/dvdd (MHz/V)                         0.6       3.3       63.0       63.5
+df/dA (MHz per V of swing, p-p)         -41.4     -24.5     -31.8      -36.8
+Swing moved by the tail step (mV)       62        39        88         95
 ======================================  ========  ========  =========  =========
 
 The frequency had not settled inside the windows: between the two halves
 of a window's last 100 ns it still moved by 0.5 to 1.0 MHz after the
 cm_ref step, 0.2 to 0.6 MHz after the supply step and under 0.2 MHz after
 the tail step, at every corner (the records of run CI7). df/dCM and df/dA
-are therefore good to about 10%. The supply step moves the frequency by
-only 0.02 to 1.9 MHz, so df/dvdd is resolved to no better than about
-20 MHz/V, and the figures at typical and slow_hot say only that the
-pushing is small there.
-
-The common mode moves the frequency by more than the tune does, and the
-tap's noise, most of it the bias block's flicker noise, which reaches the
-common mode past the loop, gives a phase noise 20 to 35 dB above the
-Leeson estimate and 30 to 38 dB above its limit (doc/failures.rst, entry
-28). At typical it is -98.0 dBc/Hz, above the phase-noise row's
--100 dBc/Hz, which the Leeson estimate meets because it leaves this path
-out. The figure is taken with the tank still, where the loop is slower
-than in lock, so it may err high, most at the cold corners, whose gain
-from cm_ref to the tap at rest is low. The row is listed in
-signoff/pending.
+are therefore good to about 10%, and df/dvdd to about 20 MHz/V.
 
 5 Calibration
 -------------
@@ -494,8 +539,8 @@ core simulates its extracted netlist, with the bias, buffers, divider and
 inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
-corner with fixed seeds. CI runs all of it on a clean clone (run CI7,
-68 minutes of wall time on 8 cores). The runs named in this datasheet are
+corner with fixed seeds. CI runs all of it on a clean clone (run CI10,
+93 minutes of wall time on 8 cores). The runs named in this datasheet are
 listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the
@@ -539,9 +584,13 @@ The items below are open, and each is listed in signoff/pending.
   cannot be a row at an existing corner, because a row's `at` sets only
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
-- The phase noise that df/dCM makes of the common mode's noise at 1 MHz is
-  -92.2 to -100.0 dBc/Hz against -130 (section 4.2, run CI7).
+- With every path counted, the phase noise at 1 MHz at typical is
+  -87.8 dBc/Hz against -100 (section 4.2, run CI10, doc/failures.rst,
+  entries 29 to 33).
+- The phase noise that df/dCM makes of the common mode's noise at 1 MHz in
+  band 16 is -100.0 to -92.2 dBc/Hz against -130 (section 4.2, run CI10).
 - The system bench takes more than 20 minutes of one core, and a whole CI
   run takes more than 45 minutes on 8 cores.
-- The phase noise is an estimate by Leeson's formula, because ngspice has
-  no periodic noise analysis.
+- The phase noise is an estimate, because ngspice has no periodic noise
+  analysis: Leeson's formula for the tank, and .noise densities times
+  sensitivities read from steps in lock for the bias paths.

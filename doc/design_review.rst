@@ -7,8 +7,9 @@ Clutank design review
 The plan was reviewed by reading before any design work, and a second
 reading added R10 to R13. R14 to R16 come from a review of the AC-coupled
 PMOS pair before it was built, and R17 to R22 from a review of the
-common-mode and amplitude loops before either was built, and R23 from
-reading the documents against the logic and the benches. Each finding is listed once with its failing case,
+common-mode and amplitude loops before either was built, R23 from
+reading the documents against the logic and the benches, and R24 from
+counting the bias noise's paths in the noise bench. Each finding is listed once with its failing case,
 its severity, the fix or the reason for none, and the test or run that
 covers it. Status gives the state of this revision.
 
@@ -265,3 +266,11 @@ covers it. Status gives the state of this revision.
        temperature change stated.
      - Reading the RTL.
      - fixed
+   * - R24
+     - Leeson's tank term alone missed the bias noise that reaches the
+       frequency in lock.
+     - high
+     - Every path counted; a bias filter waits for the reference's offset
+       (failures 29 to 33).
+     - noise bench, phase_noise_paths (listed).
+     - open

@@ -43,8 +43,8 @@ with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run CI7
-(section 1.2), with the core extracted from its layout and the bias,
+The table gives each row of the specification with its figure from run CI7,
+and the phase-noise rows from run CI10 (section 1.2), with the core extracted from its layout and the bias,
 reference, common-mode amplifier, buffers, divider and inductor as
 schematic. Each figure is the worst of the corners that the row names, and
 the corner column says which. The model rows run 8 mismatch samples at each
@@ -67,8 +67,8 @@ corner.
 | model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI7 | met |
 | model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI7 | missed, listed |
 | model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI7 | missed, listed |
-| phase_noise | at most -100 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI7 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -124.5 dBc/Hz (estimate) | typical | extracted core | CI7 | met |
+| phase_noise | at most -100 dBc/Hz | -87.8 dBc/Hz, every path (estimate) | typical | extracted core | CI10 | missed, listed |
+| phase_noise_stretch | at most -110 dBc/Hz | -87.8 dBc/Hz, every path (estimate) | typical | extracted core | CI10 | missed (stretch, gates nothing) |
 | power | at most 18 mW | 7.04 mW | typical | extracted core | CI7 | met |
 | system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | CI7 | met |
 | system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI7 | met |
@@ -94,7 +94,8 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI7 | met |
 | startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI7 | met |
 | startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI7 | missed, listed |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI7 | missed, listed |
+| phase_noise_paths | at most -100 dBc/Hz | -87.8 dBc/Hz, band 20 | typical | extracted core | CI10 | missed, listed |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI10 | missed, listed |
 | model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI7 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
@@ -103,11 +104,14 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
 | bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI7 | met |
 
-The phase_noise row's figure is Leeson's estimate from the tank's noise
-and loaded Q. It leaves out the common mode's noise, which df/dCM turns
-into -98.0 dBc/Hz at 1 MHz at typical, above that row's -100 dBc/Hz, by
-the noise bench's figure with the tank still (run CI7, doc/datasheet.rst,
-section 4.2, and doc/failures.rst, entry 28). At half an LSB every code
+The phase_noise row's figure counts every path by which .noise device
+noise reaches the frequency in lock, in band 20 at vdd/2: the tank's
+Leeson term, and the centre tap's, the tail gate's and the PMOS gates'
+noise at 1 MHz times the frequency's change per volt of each, read from
+steps in lock (doc/datasheet.rst, section 4.2). phase_noise_paths, a row
+of the project's own, judges the same figure. Both miss -100 dBc/Hz and
+are listed: the bias block's flicker noise reaches the frequency
+unfiltered (doc/failures.rst, entries 29 to 33). At half an LSB every code
 step still lowers the capacitance, so the bank stays monotonic. The drawn core has zero DRC errors in Magic's and the
 kit's KLayout rules and matches its schematic in LVS (run CI7). Every
 row that run CI5 also ran gives the same figure in runs CI6 and CI7,
@@ -147,15 +151,18 @@ within 2 MHz of its margin at 3.5 ps (runs S3 and H2). Each tune level is
 read over the last 20 ns of its hold, and the first is held 500 ns, so the
 swing and the common-mode loop have settled (doc/failures.rst, entry 21).
 
-The phase noise is an estimate. ngspice has no periodic noise analysis, so
-the figure is Leeson's formula. The noise current is the .noise current
-through a 0 V source that shorts the tank differentially in the whole
-oscillator with the extracted core, which also stops the regeneration. The
-tank's capacitance and loss come from a large-signal drive at the
-oscillation's own frequency and amplitude, where the core's net negative
-conductance equals the tank's loss: the loaded Q is 11.8 and the noise
-factor 5.87 at typical (run CI3). The common-mode loop's own noise is not
-in the estimate.
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis. The tank's term is Leeson's formula: the noise current is the
+.noise current through a 0 V source that shorts the tank differentially
+in the whole oscillator with the extracted core, which also stops the
+regeneration, and the tank's capacitance and loss come from a
+large-signal drive at the oscillation's own frequency and amplitude,
+where the core's net negative conductance equals the tank's loss. The
+bias paths take each device's .noise density at the operating point with
+the tank still, and the frequency's sensitivities from the oscillator
+running in lock. At typical the tank's term is -124.4 dBc/Hz, the common
+mode's path -97.3, the tail's -99.5 and the PMOS gates' -95.7, and
+their sum -87.8 (run CI10).
 
 ### 1.1 Run times
 
@@ -169,7 +176,8 @@ cpu_s, its own CPU time from /proc, and the model and agreement commands
 print that of their ngspice runs. The table gives the largest cpu_s of
 each bench over the corners in run CI7, and in runs CI5 and CI3 before it.
 The tune_mid, startup and cm_loop benches run two bands, and the noise
-bench runs band 16 after band 18 since run CI7.
+bench runs band 16 after band 18 since run CI7 and band 20 with its steps
+in lock since run CI10.
 
 | bench | CPU s, CI7 | corner | CPU s, CI5 | CPU s, CI3 | runs in CI |
 |---|---|---|---|---|---|
@@ -199,6 +207,15 @@ own, which come after them, ran beside them on the other four cores, and
 the five faults took 3 minutes at the end. The core's configuration
 ended 9 minutes in. The system runs thus set the wall time, and the 45
 minutes aimed at stay listed in signoff/pending.
+
+Run CI10, the whole of `.ci/run` on a clean clone of this revision, took
+93 minutes of wall time on 8 cores, on a machine that ran the same
+decks more slowly than run CI7's: its runs of the oscillator's
+configuration took 36,460 CPU seconds in all, and the system runs up
+to 3375 each, against 2254 in run CI7. The locked limits now put the
+system rows first, so the four system runs start at once. The noise
+bench, with its band-20 steps in lock and its four .noise runs at 1 MHz,
+took up to 1300 CPU seconds.
 
 Run CI5 took 144 minutes, against 98 for run CI3 and 55 for run CI2, and
 its runs took 50,700 CPU seconds, on a machine that ran the same decks
@@ -314,6 +331,18 @@ with the core's sizes as parameters, on the schematic.
 | N3 | the noise deck at typical with a noise summary of the centre tap at 1 MHz by device, outside the repository |
 | CI6 | `.ci/run` on a clean clone of the revision with the logic in a Verilator library and 24-cycle windows for bits 4, 3 and 2; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
 | CI7 | `.ci/run` on a clean clone of the revision of run CI6 with the noise bench's band-16 run at every corner; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's |
+| B1 | the noise bench at typical with every path counted, on the circuit of this revision, extracted core |
+| B2 | the band-20 current steps into bias_p and vbp in lock at typical, on the same circuit, extracted core |
+| B3 to B9 | cuts of a bias filter, outside the repository: startup at slow_hot with 20 pF on vbp (B3), the noise bench with filters on the tail gate and vbp (B4), tune runs at fast_cold with hold falling at 300 ns on that cut (B5), the noise bench with only the tail gate filtered (B6), startup at slow_hot with the filter on bias_n itself (B7) and with an eight-unit replica leg switched by en (B8), and raising hold on the cut of B4 with the oscillator running (B9) |
+| B10 | cm_loop at slow_hot with a filtered copy of bias_n and replica legs of one, four and sixteen units and of sixteen behind 3.6 and 7.2 kohm, and at fast_cold with one unit and with sixteen behind 7.2 kohm, on copies of the tree, extracted core |
+| B11 | the noise bench at typical on the same cuts, extracted core |
+| B12 | startup at slow_hot and slow_cold and bias_start at typical with the last cut, extracted core |
+| B13 | `make noise-check` on the last cut: the noise bench and noise_check.sp at typical, extracted core |
+| B14 | cm_loop at fast process, 85 C and 1.62 V on the last cut, extracted core |
+| B15 | the model bench at slow_cold and fast_cold, 8 samples, on the last cut with the table windows at 60, 120 and 180 ns, extracted core |
+| C3 | tune_low at slow_low_rc on the last cut, extracted core |
+| CI8 | `.ci/run` on a clean clone of the last cut of the bias filter; SIGNOFF FAIL on the oscillator's configuration, where the model bench gave no tables at 3 of its 32 runs, and SIGNOFF PASS on the core's; 96 minutes of wall time on 8 cores |
+| CI10 | `.ci/run` on a clean clone of this revision, with the noise bench counting every path; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's; 93 minutes of wall time on 8 cores |
 
 ## 2 Interface
 
