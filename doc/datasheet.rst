@@ -275,10 +275,12 @@ that reaches the frequency, and the tank's own term:
   into vbp in lock.
 
 The device noise is read at the operating point with the tank still, and
-the frequency changes from the oscillator running in lock, each 240 to
-300 ns after its step. A device's parts on the three paths add as
-voltages with their signs, the devices add in power, and a frequency
-noise S_f in Hz^2/Hz is a phase noise of S_f / (2 x (1 MHz)^2). The table
+the frequency changes from the oscillator running in lock, each over the
+last 100 ns of the 250 ns after its step. .noise gives each device's part
+on a path as a density without its sign, so a device's parts on the
+three paths add in amplitude, as if in phase, which bounds them from
+above; the devices add in power, and a frequency noise S_f in Hz^2/Hz is
+a phase noise of S_f / (2 x (1 MHz)^2). The table
 gives the figures (extracted core, run CI10).
 
 ======================================  ========  ========  =========  =========
