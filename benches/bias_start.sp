@@ -12,7 +12,10 @@ rsupply    supply  vdd     0.5
 xenable    vdd     en      0        sky130_fd_pr__res_high_po_0p35  l=11
 
 * ---------------------------------------------------------------- reference
-xbias      vdd  0  en  bias_p  vbp  bias_n  clutank_bias
+* hold follows en, as in the search that follows every power-up. With hold
+* low the filter's timer opens the filter during a 10 us ramp, and the
+* sinks then need tens of microseconds to reach their bias.
+xbias      vdd  0  en  en  bias_p  vbp  sink_bias  clutank_bias
 cwire_bp   bias_p  0       20f
 
 * ---------------------------------------------------------------- core tail and its load

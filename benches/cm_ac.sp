@@ -23,17 +23,17 @@ ctune      tune     0   10p
 
 * ---------------------------------------------------------------- oscillator blocks
 * as in clutank_vco, with the loop open at the amplifier's input
-xbias      vdd  0  en  bias_p  vbp  bias_n  clutank_bias
+xbias      vdd  0  en  hold  bias_p  vbp  sink_bias  clutank_bias
 xcore      vdd  0  bias_p  vbp  cm_gate  tune  b0  b1  b2  b3  b4  tank_p  tank_n  clutank_core
 xinductor  tank_p  tank_n  ct  clutank_inductor
 xreference vdd  0  en  hold  cm_ref  clutank_reference
-xcm_amp    vdd  0  en  bias_n  cm_ref  sense  cm_gate  clutank_cm_amp
+xcm_amp    vdd  0  en  sink_bias  cm_ref  sense  cm_gate  clutank_cm_amp
 xbuffer_p  vdd  0  tank_p  out_p  clutank_buffer
 xbuffer_n  vdd  0  tank_n  out_n  clutank_buffer
 cwire_op   out_p   0  10f
 cwire_on   out_n   0  10f
 cwire_bp   bias_p  0  20f
-cwire_bn   bias_n  0  20f
+cwire_sb   sink_bias 0  20f
 cwire_ref  cm_ref  0  20f
 cwire_ct   ct      0  30f
 cwire_cmg  cm_gate 0  30f

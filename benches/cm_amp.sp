@@ -14,14 +14,15 @@ cm_amp: common-mode amplifier gain, bandwidth, noise and preset
 vsupply    vdd     0        {vdd}
 vamp       vdd     vdd_amp  0
 venable    en      0        {enable}
+vhold      hold    0        0
 
 * ---------------------------------------------------------------- reference
-xbias      vdd  0  en  bias_p  vbp  bias_n  clutank_bias
+xbias      vdd  0  en  hold  bias_p  vbp  sink_bias  clutank_bias
 cwire_bp   bias_p  0        20f
 bref       cm_ref  0        v = 1.03 + 0.0016 * (temper - 27)
 
 * ---------------------------------------------------------------- amplifier and its load
-xdut       vdd_amp  0  en  bias_n  cm_ref  cm_sense  cm_gate  clutank_cm_amp
+xdut       vdd_amp  0  en  sink_bias  cm_ref  cm_sense  cm_gate  clutank_cm_amp
 xcm        source  cm_gate  0  0  sky130_fd_pr__nfet_01v8
 +          w=60  l=0.5  nf=12
 +          ad=8.7  as=10.15  pd=63.48  ps=74.06

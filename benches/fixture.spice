@@ -6,7 +6,7 @@
 * less CPU time (tune_low at typical, run K2)
 .option klu
 
-.subckt fixture vdd en hold out_p div4 en_delay=-1 hold_level=0 hold_fall=-1
+.subckt fixture vdd en hold out_p div4 en_delay=-1 hold_level=1 hold_fall=-1
 + supply_step=0 supply_step_at=1
 
 * supply, 0.5 ohm of bond wire and board against 200 pF on chip. A bench
@@ -26,7 +26,8 @@ vload     vdd_load  0    {vdd}
 ven       en_src  0      pwl(0 {en_start} {en_edge + 1p} {en_start} {en_edge + 101p} {vdd})
 ren       en_src  en     1k
 
-* hold from the calibration logic, low as in lock unless asked. A positive
+* hold from the calibration logic, high as in the search unless asked, so
+* the bias and cm_ref filters are shorted while a bench settles. A positive
 * hold_fall holds it high from the start and drops it then, as done does.
 .param hold_start = {hold_fall > 0 ? vdd : hold_level * vdd}
 .param hold_end = {hold_fall > 0 ? 0 : hold_level * vdd}

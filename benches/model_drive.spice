@@ -10,7 +10,9 @@
 * The swing shifts vbp and the PMOS gates through the gate resistors with a
 * time constant of 100 to 190 ns, which moves the tank's capacitance by
 * about 1%. tcl/tables.tcl takes the settled capacitance from three windows
-* at 30, 60 and 90 ns, as the shift follows one exponential by then. The
+* at 60, 120 and 180 ns, as the shift follows one exponential by then. With
+* the sinks' filter and the replica's 7.2 kohm, the servo and the
+* capacitance still moved at 30 to 45 ns at some mismatch samples. The
 * tune stays at the grid point nearest vdd/2, because the units and the
 * fixed part do not depend on it and the varactor is taken alone
 * (model_varactor.spice).
@@ -20,7 +22,7 @@
 * supply, enable and bias
 vsupply   vdd       0         {vdd}
 ven       en        0         {vdd}
-xbias     vdd  0  en  bias_p  vbp  bias_n  clutank_bias
+xbias     vdd  0  en  hold  bias_p  vbp  sink_bias  clutank_bias
 
 * band word through 1 kohm
 vb0       b0_src    0         {vdd * (band % 2)}

@@ -13,7 +13,7 @@ noise: phase noise at 1 MHz from 2.45 GHz, tank and bias paths
 * Steps of the band-20 run (bias lines) and of the band-16 run (supply and
 * tail), switched between the runs by alterparam
 .param bias_level = 15u
-.param gate_level = 30u
+.param gate_level = 3u
 .param supply_level = 0
 .param tail_level = 0
 
@@ -38,10 +38,10 @@ ikick      xvco.tank_n  xvco.tank_p  pulse(0 10u 10p 10p 10p 80p)
 * A logic step through 0.5 pF lifts the filtered cm_ref by charge sharing,
 * 36 to 44 mV, at 500 ns, as in the cm_loop bench. In band 20, 15 uA into
 * the tail's mirror diode lifts the tail gate by about 10 mV at 750 ns, and
-* 30 uA into the replica's diode lifts the pair gates' bias by about 20 mV
-* at 1000 ns. In band 16 the supply steps by 30 mV at 750 ns, and 200 uA
-* into the tail's drain, about a tenth of the tail, moves the swing at
-* 1000 ns.
+* 3 uA into vbp, behind the replica's 7.2 kohm, lifts the pair gates' bias
+* by about 20 mV at 1000 ns. In band 16 the supply steps by 30 mV at
+* 750 ns, and 200 uA into the tail's drain, about a tenth of the tail,
+* moves the swing at 1000 ns.
 vref_step  ref_src     0  dc 0 ac 1 pwl(0 0 500n 0 501n 1.0)
 rref_step  ref_src     ref_inject  1k
 cref_step  ref_inject  xvco.cm_ref  0.5p

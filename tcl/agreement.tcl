@@ -25,8 +25,8 @@ proc agreement::transistor_deck {header netlist} {
     set lines [list "agreement: oscillator at $tune V in bands 0, 15, 16 and 31" \
         ".include $header" \
         ".include $netlist"]
-    foreach block {clutank_vco clutank_bias clutank_reference clutank_cm_amp clutank_inductor
-            clutank_buffer clutank_divider} {
+    foreach block {clutank_vco clutank_bias clutank_bias_filter clutank_reference clutank_cm_amp
+            clutank_inductor clutank_buffer clutank_divider} {
         lappend lines ".include [file join $spice $block.spice]"
     }
     lappend lines \

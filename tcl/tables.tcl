@@ -16,8 +16,8 @@ namespace eval tables {
     # settled (model_drive.spice), which is taken from three equally spaced
     # windows at the middle tune.
     variable probe_settle 20e-9
-    variable settle       92.5e-9
-    variable shift_times  {30e-9 60e-9 90e-9}
+    variable settle       182.5e-9
+    variable shift_times  {60e-9 120e-9 180e-9}
 
     # The swing grows from band 0 to band 31, and the fixed and varactor
     # capacitance move with it, so both are taken at each end band's own
@@ -394,6 +394,7 @@ proc tables::deck_head {title header netlist} {
         ".include $header" \
         ".include $netlist" \
         ".include [file join $root spice clutank_bias.spice]" \
+        ".include [file join $root spice clutank_bias_filter.spice]" \
         ".include [file join $root spice clutank_buffer.spice]" \
         ".include [file join $root spice clutank_reference.spice]" \
         ".include [file join $root benches model_drive.spice]" \
