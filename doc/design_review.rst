@@ -270,7 +270,13 @@ covers it. Status gives the state of this revision.
      - Leeson's tank term alone missed the bias noise that reaches the
        frequency in lock.
      - high
-     - Every path counted; a bias filter waits for the reference's offset
-       (failures 29 to 33).
-     - noise bench, phase_noise_paths (listed).
-     - open
+     - Every path counted; the sinks' bias filtered (failures 29 to 34).
+     - noise bench, phase_noise_paths.
+     - fixed
+   * - R25
+     - The reference's mismatch, 33 mV sigma, moved the model rows at every
+       new mismatch draw.
+     - high
+     - Degenerated mirror, standard-threshold pair, faster loop (failure 25).
+     - reference_offset, reference_settling.
+     - fixed

@@ -342,7 +342,19 @@ with the core's sizes as parameters, on the schematic.
 | B15 | the model bench at slow_cold and fast_cold, 8 samples, on the last cut with the table windows at 60, 120 and 180 ns, extracted core |
 | C3 | tune_low at slow_low_rc on the last cut, extracted core |
 | CI8 | `.ci/run` on a clean clone of the last cut of the bias filter; SIGNOFF FAIL on the oscillator's configuration, where the model bench gave no tables at 3 of its 32 runs, and SIGNOFF PASS on the core's; 96 minutes of wall time on 8 cores |
-| CI10 | `.ci/run` on a clean clone of this revision, with the noise bench counting every path; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's; 93 minutes of wall time on 8 cores |
+| CI10 | `.ci/run` on a clean clone of the revision before the bias filter and the new reference, with the noise bench counting every path; SIGNOFF OPEN on the oscillator's configuration, with only listed rows open, and SIGNOFF PASS on the core's; 93 minutes of wall time on 8 cores |
+| R5 | `signoff sim signoff/clutank.toml reference_offset` at the four corners over 30 seeds, and reference_start and reference_line at the four corners, on the previous reference, schematic |
+| R6 | variants of the reference by scripts outside the repository: reference_offset over 30 seeds at the slow corners, reference_start, small steps, loop gains and the mismatch of one device group at a time, schematic |
+| R7 | the first degenerated reference: reference_offset, reference_start and reference_line at the four corners, the mismatch of one device group at a time at the slow corners, and reference_start at five crossings, schematic |
+| L7 | startup at slow_hot and slow_cold with the reference of run R7, before the bias filter, extracted core |
+| M11 | the model bench at fast_cold and slow_hot, 8 samples, with the reference of run R7, before the bias filter, extracted core |
+| R8 | the committed reference: reference_offset, reference_start and reference_line at the four corners, schematic, and startup at slow_hot and slow_cold before the bias filter, extracted core |
+| B16 to B29 | the bias filter drawn again from doc/failures.rst, entries 29 to 32: bias_start at the four corners with hold low (B16) and tied to en (B17), startup at slow_hot with a full-size kick (B18) and as committed (B19), startup at slow_cold (B20), cm_loop at slow_hot (B21) and at fast process, 85 C and 1.62 V (B22), noise at typical (B23), power at typical and fast_cold (B24), tune_low at typical (B25), tune_high at slow_hot (B26), the model at typical (B27) and at fast_cold over 8 samples (B28), cm_amp and cm_ac at typical (B29), extracted core, before the new reference |
+| M12 | `signoff sim signoff/clutank.toml model` at the four corners, 8 samples, with the bias filter and the new reference, extracted core |
+| N4 | the noise bench at typical on the same tree, extracted core |
+| L9 | startup at slow_hot and slow_cold on the same tree, extracted core |
+| L10 | cm_loop at slow_hot on the same tree, extracted core |
+| A9 | agreement at slow_hot on the same tree, extracted core |
 
 ## 2 Interface
 
@@ -398,8 +410,12 @@ lie at least two steps from it, and the full windows then resolve it
 side of every code that bits 4, 3 and 2 count.
 
 hold also goes to clutank_vco, where it shorts the resistor of cm_ref's
-filter, so that the common mode follows the reference from enable to the
-end of the search and is filtered in lock. The startup bench takes its
+filter and that of the bias filter in clutank_bias, so that the common
+mode and the bias follow their references from enable to the end of the
+search and are filtered in lock. The bias filter's resistor is also
+shorted for 159 to 322 ns after en rises, whatever hold does. The
+benches' fixture holds hold high unless a bench drops it, as the search
+does. The startup bench takes its
 common-mode figures (startup_cm_20mv, startup_cm_10mv) with hold high from
 enable. With hold raised by clutank_cal 50 to 75 ns after start, cm_ref's
 filter resistor is in circuit until then, and the common mode settles
@@ -493,7 +509,7 @@ cancels the inductor's loss. Each end band is then driven at that
 amplitude, and each unit's capacitor currents give its on and off
 capacitance. The swing shifts the PMOS gates' bias with a time constant
 of 100 to 190 ns, so the settled conductance and capacitance are
-extrapolated from three windows at 30, 60 and 90 ns. The settled
+extrapolated from three windows at 60, 120 and 180 ns. The settled
 conductance moves the balance to the swing that the oscillator settles
 to, and the capacitance follows the probes' slope to it. The varactor pair
 is driven alone at each end's swing and common mode for its capacitance
@@ -542,12 +558,18 @@ The common-mode loop senses the tank at the inductor's centre tap (ct),
 which loads the tank with nothing. clutank_cm_amp, a single-stage
 amplifier with a 480 um / 1.5 um NMOS input pair and 30 pF at its output,
 compares ct with cm_ref and drives cm_gate. clutank_reference makes cm_ref
-from a current-mode bandgap of 1 : 24 vertical PNPs with the weights
-0.43 Vbe and 9 dVbe, set by ratios of one res_high_po unit, and a follower
-drives its filter of 3.2 Mohm and 10.9 pF. While en is low the amplifier
-is off and a diode leg parks cm_gate at a preset. The reference and the
-amplifier are schematic blocks with estimated wire loads. doc/datasheet.rst
-gives the loop's figures.
+from a current-mode bandgap of 1 : 22 vertical PNPs with the weights
+0.43 Vbe and 9 dVbe, set by ratios of one res_high_po unit, with a
+degenerated mirror and a standard-threshold input pair for its offset,
+and a follower drives its filter of 3.2 Mohm and 10.9 pF. While en is low
+the amplifier is off and a diode leg parks cm_gate at a preset.
+clutank_bias feeds the gates of its nfet sinks, the tail gate's, the
+replica leg's and the amplifier's tail, from a copy of its beta
+multiplier's diode through clutank_bias_filter, 2.9 Mohm and 5.3 pF, so
+that the multiplier's flicker noise stays out of the tail, the PMOS gates
+and the common mode. The reference, the amplifier and the bias are
+schematic blocks with estimated wire loads. doc/datasheet.rst gives the
+loop's figures.
 
 layout/clutank_core.tcl draws the core from the kit's device generators in
 one Magic script, and `make layout` writes build/layout/clutank_core.gds.
