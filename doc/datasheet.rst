@@ -141,8 +141,8 @@ Tuning-gain ratio, band 31                 3.0    1.40     1.52      1.31       
 Amplitude, weakest band             0.8           2.06     1.15      1.65       2.75       Vpp
 Enable to 90% of amplitude                 300    46.3     79.4      100.3      85.4       ns
 div4 ratio, band 31 at 1.3 V        3.999  4.001  --       4.000     --         --
-Phase noise at 1 MHz, every path           -100   -87.8    --        --         --         dBc/Hz
-Supply power, band 31 at 1.3 V             18     7.04     --        --         --         mW
+Phase noise at 1 MHz, every path           -100   -104.4   --        --         --         dBc/Hz
+Supply power, band 31 at 1.3 V             18     8.07     --        --         --         mW
 Tune margin, search for 2.45 GHz    0             21.2     30.6      31.2       15.4       MHz
 Bias start-up current ratio         0.95          1.000    1.000     1.000      1.000
 ==================================  =====  =====  =======  ========  =========  =========  ======
@@ -158,8 +158,9 @@ two for the common-mode rows. At fast process, 85 C and 1.62 V band 0
 reaches 2.180 GHz and band 31 2.627 GHz, with gain ratios of 1.99, 1.82
 and 1.67 in bands 0, 16 and 31. The phase noise counts the tank's Leeson
 term and every path by which device noise reaches the frequency in lock,
-in band 20, the band that holds 2.45 GHz (section 4.2, run CI10); it
-misses -100 dBc/Hz and is listed. The bias start-up ratio is the
+in band 20, the band that holds 2.45 GHz (section 4.2, run N4); it meets
+-100 dBc/Hz. The supply power is that of run B24, before the new
+reference, which draws about 0.23 mA more at typical (run R8). The bias start-up ratio is the
 tail reference current after a slow and a fast supply ramp over its
 operating point, on the bias block alone.
 
@@ -289,43 +290,45 @@ on a path as a density without its sign, so a device's parts on the
 three paths add in amplitude, as if in phase, which bounds them from
 above; the devices add in power, and a frequency noise S_f in Hz^2/Hz is
 a phase noise of S_f / (2 x (1 MHz)^2). The table
-gives the figures (extracted core, run CI10).
+gives the figures at typical (extracted core, run N4). The other corners
+were not run on this revision.
 
 ======================================  ========  ========  =========  =========
 Figure, band 20 at vdd/2                typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
-Phase noise at 1 MHz (dBc/Hz),          -87.8     -88.8     -89.5      -86.7
+Phase noise at 1 MHz (dBc/Hz),          -104.4    --        --         --
 limit -100 at typical
-Tank term, Leeson (dBc/Hz)              -124.4    -120.2    -124.6     -126.9
-Common-mode path (dBc/Hz)               -97.3     -99.3     -92.9      -91.6
-Tail path (dBc/Hz)                      -99.5     -107.0    -100.6     -94.0
-PMOS gate path (dBc/Hz)                 -95.7     -93.5     -116.6     -165.4
-Centre tap noise (nV/rtHz)              79.6      74.6      77.1       88.5
-Tail gate noise with the tail's         65.5      68.4      41.2       48.8
+Tank term, Leeson (dBc/Hz)              -124.4    --        --         --
+Common-mode path (dBc/Hz)               -112.8    --        --         --
+Tail path (dBc/Hz)                      -118.2    --        --         --
+PMOS gate path (dBc/Hz)                 -110.6    --        --         --
+Centre tap noise (nV/rtHz)              13.0      --        --         --
+Tail gate noise with the tail's         6.9       --        --         --
 channel (nV/rtHz)
-PMOS gates' noise (nV/rtHz)             130.7     134.2     81.0       101.0
-df/dCM in lock (MHz/V)                  -243      -206      -418       -419
-df/d tail gate in lock (MHz/V)          229       -92       321        577
-df/d gate bias in lock (MHz/V)          177       222       -26        0
-Loaded Q                                12.0      11.3      13.3       12.8
-Noise factor                            6.00      5.21      6.47       6.99
+PMOS gates' noise (nV/rtHz)             16.7      --        --         --
+df/dCM in lock (MHz/V)                  -248      --        --         --
+df/d tail gate in lock (MHz/V)          254       --        --         --
+df/d gate bias in lock (MHz/V)          251       --        --         --
+Loaded Q                                12.0      --        --         --
+Noise factor                            6.00      --        --         --
 ======================================  ========  ========  =========  =========
 
-The phase noise row is set at typical only, where it misses -100 dBc/Hz
-and is listed. The bias block's flicker noise, the beta multiplier's
-nfet and its mirror most of all, sets the tail current, the PMOS gates'
-bias and the loop amplifier's current unfiltered, and reaches the
-frequency by all three paths (doc/failures.rst, entry 29). A bias filter
-that met the row at -104.3 dBc/Hz on the same bench (run CI8) waits for
-the reference's offset to be cut, since with it a fresh mismatch draw
-missed model_tune_low (entry 33).
+The phase noise row is set at typical only, where it is met. The beta
+multiplier's flicker noise set all three bias paths before
+(doc/failures.rst, entry 29). clutank_bias now feeds the gates of its nfet
+sinks, the tail gate's, the replica leg's and the loop amplifier's tail,
+from a copy of the multiplier's diode through clutank_bias_filter, 2.9
+Mohm and 5.3 pF with a corner near 10 kHz. The filter's resistor is
+shorted while en is low, for 159 to 322 ns after en rises and while hold
+is high, so the sinks follow the multiplier through start-up and the
+search.
 
 A 1 uA sine at 1 MHz into the beta multiplier's diode, with the
 oscillator running in lock, checks the paths (`make noise-check`, outside
-CI). On the filtered cut it moved the frequency 1.22 times as far as the
-paths predict from the tap's, the tail gate's and the gates' movements
-(run B13), so the paths may read the bias's part about 1.8 dB low. It
-was not run on this circuit.
+CI). On an earlier build of the filter it moved the frequency 1.22 times
+as far as the paths predict from the tap's, the tail gate's and the
+gates' movements (run B13), so the paths may read the bias's part about
+1.8 dB low. It was not run on the committed circuit.
 
 After its band-20 runs, the noise bench switches to band 16 at mid-rail.
 At the operating point, with hold low and the tank still, it takes the
@@ -339,20 +342,20 @@ common-mode change explains, over the change of the differential
 peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
 frequency modulation by df/dCM times the tap's noise,
 (df/dCM x noise)^2 / (2 x (1 MHz)^2), a row of the project's own with a
-limit of -130 dBc/Hz. The table gives the figures (extracted core, run
-CI10).
+limit of -130 dBc/Hz. The table gives the figures at typical (extracted
+core, run N4); the other corners were not run on this revision.
 
 ======================================  ========  ========  =========  =========
 Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
-Centre tap noise at 1 MHz (nV/rtHz)     79.6      74.6      77.1       88.5
-Gain from cm_ref to the tap at rest     0.98      1.02      0.12       0.37
-df/dCM (MHz/V)                          -223      -189      -380       -392
-Phase noise from the common mode        -98.0     -100.0    -93.7      -92.2
+Centre tap noise at 1 MHz (nV/rtHz)     13.0      --        --         --
+Gain from cm_ref to the tap at rest     1.00      --        --         --
+df/dCM (MHz/V)                          -228      --        --         --
+Phase noise from the common mode        -113.6    --        --         --
 at 1 MHz (dBc/Hz), limit -130
-df/dvdd (MHz/V)                         0.6       3.3       63.0       63.5
-df/dA (MHz per V of swing, p-p)         -41.4     -24.5     -31.8      -36.8
-Swing moved by the tail step (mV)       62        39        88         95
+df/dvdd (MHz/V)                         21.5      --        --         --
+df/dA (MHz per V of swing, p-p)         -42.6     --        --         --
+Swing moved by the tail step (mV)       61        --        --         --
 ======================================  ========  ========  =========  =========
 
 The frequency had not settled inside the windows: between the two halves

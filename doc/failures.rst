@@ -656,7 +656,9 @@ Fix
    spread by 4.5 mV sigma over the eight samples, and model_tune_low
    needed at least 0.768 V there, against 0.545 V before (run M11, before
    the bias filter). With the committed reference and the filter it needs
-   at least 0.817 V (run M12).
+   at least 0.817 V (run M12). The start-up rows hold with it, the
+   closest being startup_cm_20mv at 296.6 ns at slow_hot against 300
+   (run L9).
 
 26 Core's configuration past its time-out beside the oscillator's
 ------------------------------------------------------------------

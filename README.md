@@ -44,12 +44,16 @@ with its reason.
 ## 1 Results
 
 The table gives each row of the specification with its figure from run CI7,
-and the phase-noise rows from run CI10 (section 1.2), with the core extracted from its layout and the bias,
+or from the runs of this revision where it names them (the bias filter
+and the new reference; section 1.2), with the core extracted from its layout and the bias,
 reference, common-mode amplifier, buffers, divider and inductor as
 schematic. Each figure is the worst of the corners that the row names, and
 the corner column says which. The model rows run 8 mismatch samples at each
 corner. Open items are in signoff/pending, and doc/datasheet.rst gives every
 corner.
+Rows that name run CI7 or CI10 come from the circuit before the bias
+filter and the new reference. The clean-clone run of this revision
+(CI11) had not finished when the table was written.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
@@ -59,17 +63,17 @@ corner.
 | kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI7 | met |
 | kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI7 | met |
 | kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI7 | met |
-| amplitude | at least 0.8 Vpp | 1.15 Vpp | slow_hot | extracted core | CI7 | met |
-| settling | at most 300 ns | 100.3 ns | slow_cold | extracted core | CI7 | met |
+| amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | L9 | met |
+| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | L9 | met |
 | divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI7 | met |
-| model_overlap | at least 30 % | 70.0 % | slow_cold | model, extracted-core tables | CI7 | met |
-| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI7 | met |
-| model_tune_low | at least 0.5 V | 0.545 V | fast_cold | model, extracted-core tables | CI7 | met |
-| model_tune_high | at most 1.3 V | 1.348 V | slow_hot | model, extracted-core tables | CI7 | missed, listed |
-| model_agreement | at most 0.5 % | 0.513 % | slow_hot | model against extracted core | CI7 | missed, listed |
-| phase_noise | at most -100 dBc/Hz | -87.8 dBc/Hz, every path (estimate) | typical | extracted core | CI10 | missed, listed |
-| phase_noise_stretch | at most -110 dBc/Hz | -87.8 dBc/Hz, every path (estimate) | typical | extracted core | CI10 | missed (stretch, gates nothing) |
-| power | at most 18 mW | 7.04 mW | typical | extracted core | CI7 | met |
+| model_overlap | at least 30 % | 70.3 % | fast_cold, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
+| model_calibration_time | at most 10 us | 6.71 us | fast_cold and slow_hot | model, extracted-core tables | M12 | met |
+| model_tune_low | at least 0.5 V | 0.704 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
+| model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
+| model_agreement | at most 0.5 % | 0.455 % | slow_hot | model against extracted core | A9 | met |
+| phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | N4 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | N4 | missed (stretch, gates nothing) |
+| power | at most 18 mW | 8.07 mW, before the new reference, which adds about 0.4 mW | typical | extracted core | B24 | met |
 | system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | CI7 | met |
 | system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI7 | met |
 | bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI7 | met |
@@ -84,18 +88,20 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI7 | met |
-| reference_line | at most 25 mV | 12.5 mV | slow_hot | schematic | CI7 | met |
-| reference_hold_step | at most 1 mV | 0.27 mV | fast_cold | schematic | CI7 | met |
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | R8 | met |
+| reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | R8 | met |
+| reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical | schematic | R8 | met |
+| reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | R8 | met |
+| reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | R8 | met |
 | cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI7 | missed, listed |
 | cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI7 | met |
-| cm_loop_overshoot | at most 10 % | 3.3 % | slow_hot | extracted core | CI7 | met |
-| cm_loop_error | at most 20 mV | 5.7 mV | slow_hot | extracted core | CI7 | met |
-| startup_cm_20mv | at most 300 ns | 248.6 ns | slow_hot | extracted core | CI7 | met |
-| startup_cm_10mv | at most 400 ns | 263.6 ns | slow_hot | extracted core | CI7 | met |
-| startup_preset | at most 50 mV | 119 mV | slow_hot | extracted core | CI7 | missed, listed |
-| phase_noise_paths | at most -100 dBc/Hz | -87.8 dBc/Hz, band 20 | typical | extracted core | CI10 | missed, listed |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -92.2 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI10 | missed, listed |
+| cm_loop_overshoot | at most 10 % | 3.6 %, slow_hot only | slow_hot | extracted core | L10 | met |
+| cm_loop_error | at most 20 mV | 7.2 mV, slow_hot only | slow_hot | extracted core | L10 | met |
+| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | L9 | met |
+| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | L9 | met |
+| startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | L9 | missed, listed |
+| phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | N4 | met |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -113.6 dBc/Hz, band 16, typical only | typical | extracted core, tap noise at rest | N4 | missed, listed |
 | model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI7 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
@@ -109,9 +115,8 @@ noise reaches the frequency in lock, in band 20 at vdd/2: the tank's
 Leeson term, and the centre tap's, the tail gate's and the PMOS gates'
 noise at 1 MHz times the frequency's change per volt of each, read from
 steps in lock (doc/datasheet.rst, section 4.2). phase_noise_paths, a row
-of the project's own, judges the same figure. Both miss -100 dBc/Hz and
-are listed: the bias block's flicker noise reaches the frequency
-unfiltered (doc/failures.rst, entries 29 to 33). At half an LSB every code
+of the project's own, judges the same figure. Both are met since the
+nfet sinks' bias is filtered (doc/failures.rst, entries 29 to 34). At half an LSB every code
 step still lowers the capacitance, so the bank stays monotonic. The drawn core has zero DRC errors in Magic's and the
 kit's KLayout rules and matches its schematic in LVS (run CI7). Every
 row that run CI5 also ran gives the same figure in runs CI6 and CI7,
@@ -161,8 +166,8 @@ where the core's net negative conductance equals the tank's loss. The
 bias paths take each device's .noise density at the operating point with
 the tank still, and the frequency's sensitivities from the oscillator
 running in lock. At typical the tank's term is -124.4 dBc/Hz, the common
-mode's path -97.3, the tail's -99.5 and the PMOS gates' -95.7, and
-their sum -87.8 (run CI10).
+mode's path -112.8, the tail's -118.2 and the PMOS gates' -110.6, and
+their sum -104.4 (run N4).
 
 ### 1.1 Run times
 
@@ -355,6 +360,7 @@ with the core's sizes as parameters, on the schematic.
 | L9 | startup at slow_hot and slow_cold on the same tree, extracted core |
 | L10 | cm_loop at slow_hot on the same tree, extracted core |
 | A9 | agreement at slow_hot on the same tree, extracted core |
+| CI11 | `.ci/run` on a clean clone of this revision, started beside no other runs; it had not finished when these documents were written |
 
 ## 2 Interface
 
