@@ -360,7 +360,7 @@ with the core's sizes as parameters, on the schematic.
 | L9 | startup at slow_hot and slow_cold on the same tree, extracted core |
 | L10 | cm_loop at slow_hot on the same tree, extracted core |
 | A9 | agreement at slow_hot on the same tree, extracted core |
-| CI11 | `.ci/run` on a clean clone of this revision, started beside no other runs; it had not finished when these documents were written |
+| CI11 | `.ci/run` on a clean clone of the revision before these documents, started while the noise and agreement runs of N4 and A9 were ending; it had not finished when the documents were written |
 
 ## 2 Interface
 
