@@ -592,7 +592,9 @@ The items below are open, and each is listed in signoff/pending.
 - The phase noise that df/dCM makes of the common mode's noise at 1 MHz in
   band 16 is -113.3 dBc/Hz at typical against -130 (section 4.2, run B23).
 - The system bench takes more than 20 minutes of one core, and a whole CI
-  run takes more than 45 minutes on 8 cores.
+  run takes more than 45 minutes on 8 cores. With the bias filter and the
+  new reference its four runs reached their 100-minute time-out, so the
+  system rows gave no figure in run CI11 (doc/failures.rst, entry 35).
 - The phase noise is an estimate, because ngspice has no periodic noise
   analysis: Leeson's formula for the tank, and .noise densities times
   sensitivities read from steps in lock for the bias paths.

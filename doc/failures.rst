@@ -892,3 +892,25 @@ Fix
    by en. Start-up then gives startup_cm_20mv 246.6 ns at slow_hot and
    134.7 ns at slow_cold, and settling 141.6 ns at slow_cold against 100.3
    ns before (runs B19 and B20).
+
+35 System bench past its time-out with the bias filter and the new reference
+----------------------------------------------------------------------------
+
+Symptom
+   In the clean-clone run of this revision the four system runs reached
+   their 100-minute time-out at about 5,300 CPU seconds each and gave no
+   figure, where run CI10 took 2,902 to 3,375 CPU seconds on a machine of
+   about the same speed. The tune benches took 1.2 to 1.5 times their run
+   CI7 times, as in run CI10, and the startup bench 677 s against 618
+   (run CI11).
+Cause
+   Not traced. Both new blocks are in every run of the oscillator, but
+   only the system bench, which runs 7.2 us from enable through the search
+   with hold high and then low, slowed this much. The first 0.6 us of the
+   system deck took about the same CPU time with the previous reference as
+   with the new one, both with the bias filter (run K5), so the reference
+   alone does not explain it. The per-step cost and the number of time
+   points were not compared.
+Fix
+   None yet. The system rows were met before and are not listed, so CI
+   fails on them until the system deck runs inside its time-out again.

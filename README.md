@@ -360,7 +360,8 @@ with the core's sizes as parameters, on the schematic.
 | L9 | startup at slow_hot and slow_cold on the same tree, extracted core |
 | L10 | cm_loop at slow_hot on the same tree, extracted core |
 | A9 | agreement at slow_hot on the same tree, extracted core |
-| CI11 | `.ci/run` on a clean clone of the revision before these documents, started while the noise and agreement runs of N4 and A9 were ending; it had not finished when the documents were written |
+| CI11 | `.ci/run` on a clean clone of the revision before these documents, started while the noise and agreement runs of N4 and A9 were ending; its four system runs reached their 100-minute time-out at about 5,300 CPU seconds each (doc/failures.rst, entry 35), and it had not finished when the documents were written |
+| K5 | the system deck at typical cut to 0.6 us, with the new and with the previous reference, both with the bias filter, outside the repository |
 
 ## 2 Interface
 
