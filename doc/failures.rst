@@ -904,13 +904,14 @@ Symptom
    CI7 times, as in run CI10, and the startup bench 677 s against 618
    (run CI11).
 Cause
-   Not traced. Both new blocks are in every run of the oscillator, but
-   only the system bench, which runs 7.2 us from enable through the search
-   with hold high and then low, slowed this much. The first 0.6 us of the
-   system deck took about the same CPU time with the previous reference as
-   with the new one, both with the bias filter (run K5), so the reference
-   alone does not explain it. The per-step cost and the number of time
-   points were not compared.
+   Not fully traced. The first 0.25 us of the system deck at typical took
+   131 s with this revision, 125 s with the bias filter's resistor
+   shorted and 95 s with the previous circuit, each over the same 35,873
+   time points and about 132,000 iterations (run K5). Each iteration thus
+   costs about 38% more, of which the filter explains about 5%; the
+   reference's added resistor units and devices were not measured alone.
+   The tune and startup benches slowed far less, and whether the rest of
+   the system deck costs the same per point was not measured.
 Fix
    None yet. The system rows were met before and are not listed, so CI
    fails on them until the system deck runs inside its time-out again.

@@ -361,7 +361,7 @@ with the core's sizes as parameters, on the schematic.
 | L10 | cm_loop at slow_hot on the same tree, extracted core |
 | A9 | agreement at slow_hot on the same tree, extracted core |
 | CI11 | `.ci/run` on a clean clone of the revision before these documents, started while the noise and agreement runs of N4 and A9 were ending; its four system runs reached their 100-minute time-out at about 5,300 CPU seconds each (doc/failures.rst, entry 35), and it had not finished when the documents were written |
-| K5 | the system deck at typical cut to 0.6 us, with the new and with the previous reference, both with the bias filter, outside the repository |
+| K5 | the system deck at typical cut to 0.25 us, on this revision, with the bias filter's resistor shorted, and on the previous circuit, outside the repository, with `rusage all` |
 
 ## 2 Interface
 
