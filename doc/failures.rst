@@ -897,21 +897,28 @@ Fix
 ----------------------------------------------------------------------------
 
 Symptom
-   In the clean-clone run of this revision the four system runs reached
-   their 100-minute time-out at about 5,300 CPU seconds each and gave no
-   figure, where run CI10 took 2,902 to 3,375 CPU seconds on a machine of
-   about the same speed. The tune benches took 1.2 to 1.5 times their run
-   CI7 times, as in run CI10, and the startup bench 677 s against 618
-   (run CI11).
+   In two clean-clone runs of this revision the four system runs reached
+   their 100-minute time-out and gave no figure: at about 5,300 CPU
+   seconds each in run CI11 and 5,460 in run CI12, where run CI10 took
+   2,902 to 3,375. In run CI12 the other benches also took 2.5 to 3.3
+   times their run CI7 CPU time: tune_low up to 1021 s against 315,
+   tune_mid 1606 against 524, startup 765 against 300 and divider 331
+   against 111.
 Cause
-   Not fully traced. The first 0.25 us of the system deck at typical took
-   131 s with this revision, 125 s with the bias filter's resistor
-   shorted and 95 s with the previous circuit, each over the same 35,873
-   time points and about 132,000 iterations (run K5). Each iteration thus
-   costs about 38% more, of which the filter explains about 5%; the
-   reference's added resistor units and devices were not measured alone.
-   The tune and startup benches slowed far less, and whether the rest of
-   the system deck costs the same per point was not measured.
+   Two parts. The circuit costs about 12% more per Newton iteration: the
+   system deck cut to 0.1, 0.5 and 1.0 us, run beside the previous
+   circuit's, took the same 14,369, 71,713 and 143,393 time points with
+   iterations within 0.2%, and 1.115, 1.128 and 1.121 times its time
+   (runs K6 and K7). With the reference replaced by a source the deck
+   took 0.84 times as long, so the reference is about a sixth of the
+   deck's cost. The 38% of run K5 came from cuts run at different loads.
+   The rest is the machine: one iteration of the same deck took 1.06 ms
+   run alone, and about 2.3 ms of CPU (4.7 ms of wall time) with 16 runs
+   on the 8 cores (runs K6 and K7), so CPU time here grows with the load. The deck needs about 3.8
+   million iterations to 7.2 us, 3.7 at each 7 ps point, which is about
+   4,000 s at the rate alone and more than 5,400 s under CI's eight jobs.
 Fix
    None yet. The system rows were met before and are not listed, so CI
-   fails on them until the system deck runs inside its time-out again.
+   fails on them until the deck runs inside its time-out; the Newton
+   iterations per point and the deck's length are the levers, and both
+   belong to the CI wall time of signoff/pending.
