@@ -125,25 +125,26 @@ fast_cold   ff           low         1.98       -40
 The table below gives each row of the specification at the four corners.
 Every figure comes from a bench on the oscillator with the core extracted
 from its layout and the bias, reference, common-mode amplifier, buffers,
-divider and inductor as schematic (run CI3). A dash marks a corner at
+divider and inductor as schematic (run CI12). A dash marks a corner at
 which the specification does not set the row, or at which the bench
-runs only for a row of the project's own.
+runs only for a row of the project's own, or, for the tune margin, the
+system runs of run CI12 that reached their time-out (section 7.2).
 
 ==================================  =====  =====  =======  ========  =========  =========  ======
 Parameter                           Min    Max    typical  slow_hot  slow_cold  fast_cold  Unit
 ==================================  =====  =====  =======  ========  =========  =========  ======
-Lowest frequency, band 0                   2.30   2.159    2.066     2.124      2.281      GHz
-Highest frequency, band 31          2.60          2.666    2.608     2.726      2.771      GHz
-Overlap of bands 15 and 16          30            73.1     74.4      71.9       69.4       %
-Tuning-gain ratio, band 0                  3.0    1.35     1.98      1.46       1.69
-Tuning-gain ratio, band 16                 3.0    1.35     1.73      1.33       1.92
-Tuning-gain ratio, band 31                 3.0    1.40     1.52      1.31       2.28
-Amplitude, weakest band             0.8           2.06     1.15      1.65       2.75       Vpp
-Enable to 90% of amplitude                 300    46.3     79.4      100.3      85.4       ns
+Lowest frequency, band 0                   2.30   2.159    2.069     2.123      2.277      GHz
+Highest frequency, band 31          2.60          2.666    2.613     2.724      2.764      GHz
+Overlap of bands 15 and 16          30            73.1     74.1      72.1       70.5       %
+Tuning-gain ratio, band 0                  3.0    1.34     2.10      1.43       1.61
+Tuning-gain ratio, band 16                 3.0    1.34     1.81      1.31       1.83
+Tuning-gain ratio, band 31                 3.0    1.39     1.59      1.29       2.16
+Amplitude, weakest band             0.8           2.04     1.16      1.65       2.76       Vpp
+Enable to 90% of amplitude                 300    53.3     89.0      237.8      35.2       ns
 div4 ratio, band 31 at 1.3 V        3.999  4.001  --       4.000     --         --
 Phase noise at 1 MHz, every path           -100   -104.4   --        --         --         dBc/Hz
-Supply power, band 31 at 1.3 V             18     8.07     --        --         --         mW
-Tune margin, search for 2.45 GHz    0             21.2     30.6      31.2       15.4       MHz
+Supply power, band 31 at 1.3 V             18     8.44     --        --         --         mW
+Tune margin, search for 2.45 GHz    0             --       --        --         --         MHz
 Bias start-up current ratio         0.95          1.000    1.000     1.000      1.000
 ==================================  =====  =====  =======  ========  =========  =========  ======
 
@@ -158,28 +159,29 @@ two for the common-mode rows. At fast process, 85 C and 1.62 V band 0
 reaches 2.180 GHz and band 31 2.627 GHz, with gain ratios of 1.99, 1.82
 and 1.67 in bands 0, 16 and 31. The phase noise counts the tank's Leeson
 term and every path by which device noise reaches the frequency in lock,
-in band 20, the band that holds 2.45 GHz (section 4.2, run N4); it meets
--100 dBc/Hz. The supply power is that of run B24, before the new
-reference, which draws about 0.23 mA more at typical (run R8). The bias start-up ratio is the
+in band 20, the band that holds 2.45 GHz (section 4.2, runs N4 and
+CI12); it meets -100 dBc/Hz. The tune margin was 21.2, 30.6, 31.2 and
+15.4 MHz at the four corners in run CI7, before the bias filter and the
+new reference. The bias start-up ratio is the
 tail reference current after a slow and a fast supply ramp over its
 operating point, on the bias block alone.
 
-The benches also print the figures in the table below (run CI3, extracted
-core). The ranges below and above vdd/2 are how far a band tunes from its
+The benches also print the figures in the table below (run CI12,
+extracted core; the bank's figures from runs CI2 and CI3). The ranges below and above vdd/2 are how far a band tunes from its
 frequency at vdd/2 down to a tune of 0.5 V and up to 1.3 V.
 
 ======================================  =============  =============  =============  =============
 Figure                                  typical        slow_hot       slow_cold      fast_cold
 ======================================  =============  =============  =============  =============
-Band 0 at vdd/2 (GHz)                   2.182          2.083          2.143          2.310
-Band 31 at vdd/2 (GHz)                  2.636          2.560          2.681          2.757
-Band 0 below / above vdd/2 (MHz)        23.2 / 21.4    16.7 / 29.3    19.0 / 30.6    28.8 / 13.1
-Band 31 below / above vdd/2 (MHz)       35.1 / 30.4    29.4 / 48.3    29.9 / 45.5    37.2 / 14.0
-Band found for 2.45 GHz                 20             25             20             12
-Tank common mode (V)                    1.032          1.112          0.927          0.931
-Tail saturation margin (V)              -0.040         -0.103         +0.012         +0.085
-Core current (mA)                       2.32           1.75           1.85           2.70
-Supply current (mA)                     3.91           --             --             --
+Band 0 at vdd/2 (GHz)                   2.182          2.086          2.141          2.306
+Band 31 at vdd/2 (GHz)                  2.636          2.566          2.678          2.749
+Band 0 below / above vdd/2 (MHz)        23.0 / 21.4    17.4 / 28.3    18.6 / 31.1    28.9 / 13.6
+Band 31 below / above vdd/2 (MHz)       34.9 / 30.4    30.1 / 46.8    29.8 / 46.2    39.0 / 15.2
+Band found for 2.45 GHz, run CI7        20             25             20             12
+Tank common mode (V)                    1.036          1.104          0.924          0.932
+Tail saturation margin (V)              -0.041         -0.103         +0.014         +0.085
+Core current (mA)                       2.30           1.75           1.85           2.71
+Supply current (mA)                     4.69           --             --             --
 Bank LSB / unit sigma (fF)              21.90 / 0.102  25.55 / 0.106  25.62 / 0.107  18.58 / 0.097
 ======================================  =============  =============  =============  =============
 
@@ -227,8 +229,7 @@ reference from enable through the search and is filtered in lock.
 The figures of the loop are given in the table below. The reference
 figures come from its own benches on the schematic (run R8), the
 amplifier's from its bench (run CI3), and the loop figures from the
-oscillator with the extracted core (run CI3, before the reference and
-the bias filter of this revision). cm_ref's sigma is taken over 30 fixed
+oscillator with the extracted core (run CI12). cm_ref's sigma is taken over 30 fixed
 mismatch seeds, and its settling is from en rising at a steady supply
 with hold high to within 1% of its final value.
 
@@ -246,12 +247,12 @@ Reference supply current (uA)           501            454            401       
 Amplifier input noise at 1 MHz          8.7            9.8            7.9            7.6
 (nV/rtHz)
 Amplifier supply current (uA)           311            331            259            273
-Common mode from cm_ref in lock (mV)    0.9            5.7            1.5            2.2
-Overshoot on a cm_ref step (%)          2.9            3.3            3.2            2.3
-Settling of a step to 10% (ns)          63             98             76             105
-Enable to within 10 mV of cm_ref (ns),  131            264            254            167
+Common mode from cm_ref in lock (mV)    0.9            7.2            1.5            1.5
+Overshoot on a cm_ref step (%)          3.6            3.6            3.6            2.7
+Settling of a step to 10% (ns)          63             101            77             108
+Enable to within 10 mV of cm_ref (ns),  240            316            298            193
 with hold high from enable
-df/dCM, band 0 / 31 (MHz/V)             -140 / -271    -74 / -183     -260 / -558    -316 / -517
+df/dCM, band 0 / 31 (MHz/V)             -146 / -280    -72 / -186     -263 / -562    -318 / -521
 ======================================  =============  =============  =============  =============
 
 The line is 1.03 V at 27 C rising 1.6 mV/K. The steps are a 35 to 46 mV
@@ -259,7 +260,8 @@ step of the filtered cm_ref and a 100 uA step of the current drawn from
 the joined sources, in bands 0 and 31 with the core oscillating, and the
 settling time is the longer of the two. At fast process, 85 C and 1.62 V
 the overshoot is 5.8% and the settling 72 ns (run L2). cm_gate's preset
-lies 37 to 119 mV from the gate voltage that the loop settles to, which
+lies 42 to 115 mV from the gate voltage that the loop settles to (run
+CI12), which
 moves with the band (section 7.2).
 
 4.2 Phase noise and sensitivities
@@ -552,8 +554,10 @@ core simulates its extracted netlist, with the bias, buffers, divider and
 inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
-corner with fixed seeds. CI runs all of it on a clean clone (run CI10,
-93 minutes of wall time on 8 cores). The runs named in this datasheet are
+corner with fixed seeds. CI runs all of it on a clean clone: run CI10
+took 93 minutes of wall time on 8 cores on the circuit before the bias
+filter and the new reference, and run CI12, on this revision and a
+slower machine, passed the system runs' time-out (section 7.2). The runs named in this datasheet are
 listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the
@@ -590,11 +594,12 @@ The items below are open, and each is listed in signoff/pending.
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
 - The phase noise that df/dCM makes of the common mode's noise at 1 MHz in
-  band 16 is -113.3 dBc/Hz at typical against -130 (section 4.2, run B23).
+  band 16 is -113.6 dBc/Hz at typical against -130 (section 4.2, run CI12).
 - The system bench takes more than 20 minutes of one core, and a whole CI
   run takes more than 45 minutes on 8 cores. With the bias filter and the
   new reference its four runs reached their 100-minute time-out, so the
-  system rows gave no figure in run CI11 (doc/failures.rst, entry 35).
+  system rows gave no figure in runs CI11 and CI12, and CI fails on them
+  (doc/failures.rst, entry 35).
 - The phase noise is an estimate, because ngspice has no periodic noise
   analysis: Leeson's formula for the tank, and .noise densities times
   sensitivities read from steps in lock for the bias paths.

@@ -914,9 +914,11 @@ Cause
    deck's cost. The 38% of run K5 came from cuts run at different loads.
    The rest is the machine: one iteration of the same deck took 1.06 ms
    run alone, and about 2.3 ms of CPU (4.7 ms of wall time) with 16 runs
-   on the 8 cores (runs K6 and K7), so CPU time here grows with the load. The deck needs about 3.8
-   million iterations to 7.2 us, 3.7 at each 7 ps point, which is about
-   4,000 s at the rate alone and more than 5,400 s under CI's eight jobs.
+   on the 8 cores (runs K6 and K7), so CPU time here grows with the
+   load. The deck needs about 3.8 million iterations to 7.2 us, 3.7 at
+   each 7 ps point with or without the calibration logic (run K6), which
+   is about 4,000 s at the rate alone and more than 5,400 s under CI's
+   eight jobs.
 Fix
    None yet. The system rows were met before and are not listed, so CI
    fails on them until the deck runs inside its time-out; the Newton

@@ -43,39 +43,40 @@ with its reason.
 
 ## 1 Results
 
-The table gives each row of the specification with its figure from run CI7,
-or from the runs of this revision where it names them (the bias filter
-and the new reference; section 1.2), with the core extracted from its layout and the bias,
-reference, common-mode amplifier, buffers, divider and inductor as
-schematic. Each figure is the worst of the corners that the row names, and
-the corner column says which. The model rows run 8 mismatch samples at each
-corner. Open items are in signoff/pending, and doc/datasheet.rst gives every
-corner.
-Rows that name run CI7 or CI10 come from the circuit before the bias
-filter and the new reference. The clean-clone run of this revision
-(CI11) had not finished when the table was written.
+The table gives each row of the specification with its figure from run
+CI12, a clean-clone run of this revision, or from the run that the row
+names, with the core extracted from its layout and the bias, reference,
+common-mode amplifier, buffers, divider and inductor as schematic. Each
+figure is the worst of the corners that the row names, and the corner
+column says which. The model rows run 8 mismatch samples at each corner.
+Open items are in signoff/pending, and doc/datasheet.rst gives every
+corner. The four system runs of run CI12 reached their 100-minute
+time-out and gave no figure (doc/failures.rst, entry 35), so CI does not
+pass on this revision; their rows give run CI7's figures, from the
+circuit before the bias filter and the new reference, for comparison
+only. Rows that name run CI7 come from that circuit too.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.281 GHz | fast_cold | extracted core | CI7 | met |
-| high_band_reach | at least 2.60 GHz | 2.608 GHz | slow_hot | extracted core | CI7 | met |
-| mid_overlap | at least 30 % | 69.4 % | fast_cold | extracted core | CI7 | met |
-| kvco_ratio_band0 | at most 3.0 | 1.98 | slow_hot | extracted core | CI7 | met |
-| kvco_ratio_band16 | at most 3.0 | 1.92 | fast_cold | extracted core | CI7 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.28 | fast_cold | extracted core | CI7 | met |
-| amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | L9 | met |
-| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | L9 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI7 | met |
+| low_band_reach | at most 2.30 GHz | 2.277 GHz | fast_cold | extracted core | CI12 | met |
+| high_band_reach | at least 2.60 GHz | 2.613 GHz | slow_hot | extracted core | CI12 | met |
+| mid_overlap | at least 30 % | 70.5 % | fast_cold | extracted core | CI12 | met |
+| kvco_ratio_band0 | at most 3.0 | 2.10 | slow_hot | extracted core | CI12 | met |
+| kvco_ratio_band16 | at most 3.0 | 1.83 | fast_cold | extracted core | CI12 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.16 | fast_cold | extracted core | CI12 | met |
+| amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | CI12 | met |
+| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | CI12 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI12 | met |
 | model_overlap | at least 30 % | 70.3 % | fast_cold, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
 | model_calibration_time | at most 10 us | 6.71 us | fast_cold and slow_hot | model, extracted-core tables | M12 | met |
 | model_tune_low | at least 0.5 V | 0.704 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
 | model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
 | model_agreement | at most 0.5 % | 0.455 % | slow_hot | model against extracted core | A9 | met |
-| phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | N4 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | N4 | missed (stretch, gates nothing) |
-| power | at most 18 mW | 8.07 mW, before the new reference, which adds about 0.4 mW | typical | extracted core | B24 | met |
-| system_typical | at least 0 MHz | 21.17 MHz, band 20, done at 6.725 us | typical | extracted core | CI7 | met |
-| system | at least 0 MHz | 15.42 MHz, band 12 | fast_cold | extracted core | CI7 | met |
+| phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | missed (stretch, gates nothing) |
+| power | at most 18 mW | 8.44 mW | typical | extracted core | CI12 | met |
+| system_typical | at least 0 MHz | no figure: time-out; 21.17 MHz, band 20, done at 6.725 us, before the bias filter and the new reference (CI7) | typical | extracted core | CI12 | failed: time-out, entry 35 |
+| system | at least 0 MHz | no figure: time-out; 15.42 MHz, band 12, before the bias filter and the new reference (CI7) | fast_cold | extracted core | CI12 | failed: time-out, entry 35 |
 | bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI7 | met |
 | logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI7 | met |
 | logic_reset | at most 0 | 0 unknown outputs | | RTL | CI7 | met |
@@ -90,18 +91,18 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 |---|---|---|---|---|---|---|
 | reference_startup | at least 0.99 | 1.000 | every corner | schematic | R8 | met |
 | reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | R8 | met |
-| reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical | schematic | R8 | met |
+| reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical, of the four | schematic | R9 | met |
 | reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | R8 | met |
 | reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | R8 | met |
 | cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI7 | missed, listed |
 | cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI7 | met |
-| cm_loop_overshoot | at most 10 % | 3.6 %, slow_hot only | slow_hot | extracted core | L10 | met |
-| cm_loop_error | at most 20 mV | 7.2 mV, slow_hot only | slow_hot | extracted core | L10 | met |
-| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | L9 | met |
-| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | L9 | met |
-| startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | L9 | missed, listed |
-| phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | N4 | met |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -113.6 dBc/Hz, band 16, typical only | typical | extracted core, tap noise at rest | N4 | missed, listed |
+| cm_loop_overshoot | at most 10 % | 3.6 % | typical | extracted core | CI12 | met |
+| cm_loop_error | at most 20 mV | 7.2 mV | slow_hot | extracted core | CI12 | met |
+| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | CI12 | met |
+| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | CI12 | met |
+| startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI12 | missed, listed |
+| phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI12 | met |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -113.6 dBc/Hz, band 16 | typical | extracted core, tap noise at rest | CI12 | missed, listed |
 | model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI7 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
@@ -362,6 +363,10 @@ with the core's sizes as parameters, on the schematic.
 | A9 | agreement at slow_hot on the same tree, extracted core |
 | CI11 | `.ci/run` on a clean clone of the revision before these documents, started while the noise and agreement runs of N4 and A9 were ending; its four system runs reached their 100-minute time-out at about 5,300 CPU seconds each (doc/failures.rst, entry 35), and it had not finished when the documents were written |
 | K5 | the system deck at typical cut to 0.25 us, on this revision, with the bias filter's resistor shorted, and on the previous circuit, outside the repository, with `rusage all` |
+| K6 | the system deck at typical cut to 0.1 us, on this revision, on the previous circuit and on this revision with the reference replaced by a source, three runs at once, and with the calibration logic replaced by fixed levels, outside the repository, with `rusage all` |
+| K7 | the same deck cut to 0.5 and 1.0 us, on this revision and on the previous circuit, beside 12 other runs, outside the repository, with `rusage all` |
+| R9 | `signoff sim signoff/clutank.toml reference_offset` at the four corners, 30 seeds each, schematic |
+| CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures |
 
 ## 2 Interface
 
