@@ -156,8 +156,8 @@ less f(0.5 V) in the band that clutank_cal finds, running in the same
 simulation as the oscillator from enable. The amplitude and settling rows
 are set at the slow corners only, and the startup bench runs at the other
 two for the common-mode rows. At fast process, 85 C and 1.62 V band 0
-reaches 2.180 GHz and band 31 2.627 GHz, with gain ratios of 1.99, 1.82
-and 1.67 in bands 0, 16 and 31. The phase noise counts the tank's Leeson
+reaches 2.183 GHz and band 31 2.630 GHz, with gain ratios of 2.11, 1.92
+and 1.76 in bands 0, 16 and 31 (run CI12). The phase noise counts the tank's Leeson
 term and every path by which device noise reaches the frequency in lock,
 in band 20, the band that holds 2.45 GHz (section 4.2, runs N4 and
 CI12); it meets -100 dBc/Hz. The tune margin was 21.2, 30.6, 31.2 and
@@ -292,27 +292,27 @@ on a path as a density without its sign, so a device's parts on the
 three paths add in amplitude, as if in phase, which bounds them from
 above; the devices add in power, and a frequency noise S_f in Hz^2/Hz is
 a phase noise of S_f / (2 x (1 MHz)^2). The table
-gives the figures at typical (extracted core, run N4). The other corners
-were not run on this revision.
+gives the figures at the four corners (extracted core, run CI12; run N4
+gave the same figures at typical).
 
 ======================================  ========  ========  =========  =========
 Figure, band 20 at vdd/2                typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
-Phase noise at 1 MHz (dBc/Hz),          -104.4    --        --         --
+Phase noise at 1 MHz (dBc/Hz),          -104.4    -104.6    -105.0     -103.2
 limit -100 at typical
-Tank term, Leeson (dBc/Hz)              -124.4    --        --         --
-Common-mode path (dBc/Hz)               -112.8    --        --         --
-Tail path (dBc/Hz)                      -118.2    --        --         --
-PMOS gate path (dBc/Hz)                 -110.6    --        --         --
-Centre tap noise (nV/rtHz)              13.0      --        --         --
-Tail gate noise with the tail's         6.9       --        --         --
+Tank term, Leeson (dBc/Hz)              -124.4    -120.3    -124.7     -126.9
+Common-mode path (dBc/Hz)               -112.8    -113.5    -110.5     -108.9
+Tail path (dBc/Hz)                      -118.2    -128.2    -119.8     -113.1
+PMOS gate path (dBc/Hz)                 -110.6    -108.8    -114.7     -116.1
+Centre tap noise (nV/rtHz)              13.0      14.0      10.0       12.0
+Tail gate noise with the tail's         6.9       7.6       4.5        5.1
 channel (nV/rtHz)
-PMOS gates' noise (nV/rtHz)             16.7      --        --         --
-df/dCM in lock (MHz/V)                  -248      --        --         --
-df/d tail gate in lock (MHz/V)          254       --        --         --
-df/d gate bias in lock (MHz/V)          251       --        --         --
-Loaded Q                                12.0      --        --         --
-Noise factor                            6.00      --        --         --
+PMOS gates' noise (nV/rtHz)             16.7      17.9      11.8       13.5
+df/dCM in lock (MHz/V)                  -248      -213      -422       -424
+df/d tail gate in lock (MHz/V)          254       -72       323        610
+df/d gate bias in lock (MHz/V)          251       286       221        165
+Loaded Q                                12.0      11.3      13.3       12.8
+Noise factor                            6.00      5.19      6.42       7.03
 ======================================  ========  ========  =========  =========
 
 The phase noise row is set at typical only, where it is met. The beta
@@ -344,20 +344,20 @@ common-mode change explains, over the change of the differential
 peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
 frequency modulation by df/dCM times the tap's noise,
 (df/dCM x noise)^2 / (2 x (1 MHz)^2), a row of the project's own with a
-limit of -130 dBc/Hz. The table gives the figures at typical (extracted
-core, run N4); the other corners were not run on this revision.
+limit of -130 dBc/Hz. The table gives the figures at the four corners
+(extracted core, run CI12).
 
 ======================================  ========  ========  =========  =========
 Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
-Centre tap noise at 1 MHz (nV/rtHz)     13.0      --        --         --
-Gain from cm_ref to the tap at rest     1.00      --        --         --
-df/dCM (MHz/V)                          -228      --        --         --
-Phase noise from the common mode        -113.6    --        --         --
+Centre tap noise at 1 MHz (nV/rtHz)     13.0      14.0      10.0       12.0
+Gain from cm_ref to the tap at rest     1.00      1.01      0.12       0.36
+df/dCM (MHz/V)                          -228      -196      -384       -398
+Phase noise from the common mode        -113.6    -114.2    -111.3     -109.5
 at 1 MHz (dBc/Hz), limit -130
-df/dvdd (MHz/V)                         21.5      --        --         --
-df/dA (MHz per V of swing, p-p)         -42.6     --        --         --
-Swing moved by the tail step (mV)       61        --        --         --
+df/dvdd (MHz/V)                         21.5      20.1      74.7       83.5
+df/dA (MHz per V of swing, p-p)         -42.6     -25.6     -31.1      -38.3
+Swing moved by the tail step (mV)       61        39        90         93
 ======================================  ========  ========  =========  =========
 
 The frequency had not settled inside the windows: between the two halves
@@ -431,32 +431,27 @@ At every corner and each of 8 mismatch seeds, clutank_cal searched for
 every target from 2.30 to 2.60 GHz in 5 MHz steps on the model. The table
 below gives the worst seed at each corner (model with tables from the
 extracted core and the common-mode loop held by an ideal servo in the
-drive), and the range over the seeds where a figure has no limit. The
-search's figures, from start to done and the tune needed, come from runs
-M9 and M10 with 24-cycle windows for bits 4, 3 and 2, and the others from
-run M7, whose overlaps and half windows M9 and M10 repeat.
-At slow_hot one seed of eight needs 1.348 V for 2.60 GHz, because its
-mismatch puts the common mode 41 mV above its value without mismatch
-(section 7.2). The half windows are the smallest range of any
-band below and above vdd/2, in steps between adjacent bands at vdd/2. The
-margin is the least, over every band and both sides, of that range less
-half a step and one count.
+drive), and the range over the seeds where a figure has no limit, from
+run CI12, with the bias filter and the new reference. The half windows
+are the smallest range of any band below and above vdd/2, in steps
+between adjacent bands at vdd/2. The margin is the least, over every
+band and both sides, of that range less half a step and one count.
 
 ======================================  ======  =======  ========  =========  =========
 Figure                                  Limit   typical  slow_hot  slow_cold  fast_cold
 ======================================  ======  =======  ========  =========  =========
-Smallest overlap of adjacent bands (%)  >= 30   71.6     72.8      70.0       70.7
+Smallest overlap of adjacent bands (%)  >= 30   72.8     73.5      70.9       70.3
 Longest start to done (us)              <= 10   6.71     6.71      6.71       6.71
-Lowest tune needed (V)                  >= 0.5  0.785    0.702     0.690      0.545
-Highest tune needed (V)                 <= 1.3  1.000    1.348     0.913      1.098
+Lowest tune needed (V)                  >= 0.5  0.780    0.704     0.687      0.817
+Highest tune needed (V)                 <= 1.3  1.007    1.147     0.912      1.098
 Tune off vdd/2 at first count (mV)      <= 20   0.30     0.27      0.27       0.33
-Half window below vdd/2 (steps)                 1.88     1.17      1.19       2.35
-Half window above vdd/2 (steps)                 1.51     2.08      1.92       0.92
-Margin of the half windows (MHz)                11.9     4.4       5.4        5.0
-Amplitude, band 0 (Vpp)                         1.88 to  0.99 to   1.42 to    2.58 to
-                                                2.00     1.15      1.54       2.70
-Amplitude, band 31 (Vpp)                        2.39 to  1.48 to   2.08 to    3.12 to
-                                                2.59     1.74      2.26       3.20
+Half window below vdd/2 (steps)                 1.88     1.38      1.27       2.28
+Half window above vdd/2 (steps)                 1.67     2.25      2.05       0.95
+Margin of the half windows (MHz)                13.0     7.3       7.6        4.9
+Amplitude, band 0 (Vpp)                         1.90 to  1.06 to   1.42 to    2.58 to
+                                                2.07     1.16      1.70       2.85
+Amplitude, band 31 (Vpp)                        2.44 to  1.60 to   2.13 to    3.12 to
+                                                2.57     1.68      2.31       3.32
 Unit on / off capacitance (fF)                  28.0 /   32.1 /    32.2 /     24.3 /
                                                 6.11     6.55      6.53       5.67
 ======================================  ======  =======  ========  =========  =========
@@ -471,9 +466,12 @@ below it.
 
 The agreement bench runs the oscillator with the extracted core at a tune
 of 0.9 V in bands 0, 15, 16 and 31, and the model from tables that it
-makes in the same run without mismatch. The table below gives the
-difference in each band (run A8). The row's 0.5% is missed by 0.013% in
-band 0 at slow_hot (section 7.2).
+makes in the same run without mismatch. With the bias filter and the new
+reference the model is 0.455% above the core in band 0 at slow_hot, the
+corner where it was largest before, against 0.5% (run A9). The other
+corners were not measured on this revision: their runs in run CI12
+reached their 60-minute time-out while other runs shared the machine.
+Before the bias filter the differences were these (run A8).
 
 =========================  =======  ========  =========  =========
 Model less core (%)        typical  slow_hot  slow_cold  fast_cold
@@ -594,7 +592,8 @@ The items below are open, and each is listed in signoff/pending.
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
 - The phase noise that df/dCM makes of the common mode's noise at 1 MHz in
-  band 16 is -113.6 dBc/Hz at typical against -130 (section 4.2, run CI12).
+  band 16 is -109.5 to -114.2 dBc/Hz over the four corners against -130
+  (section 4.2, run CI12).
 - The system bench takes more than 20 minutes of one core, and a whole CI
   run takes more than 45 minutes on 8 cores. With the bias filter and the
   new reference its four runs reached their 100-minute time-out, so the

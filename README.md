@@ -67,49 +67,49 @@ only. Rows that name run CI7 come from that circuit too.
 | amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | CI12 | met |
 | settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | CI12 | met |
 | divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI12 | met |
-| model_overlap | at least 30 % | 70.3 % | fast_cold, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
-| model_calibration_time | at most 10 us | 6.71 us | fast_cold and slow_hot | model, extracted-core tables | M12 | met |
-| model_tune_low | at least 0.5 V | 0.704 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
-| model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of fast_cold and slow_hot | model, extracted-core tables | M12 | met |
-| model_agreement | at most 0.5 % | 0.455 % | slow_hot | model against extracted core | A9 | met |
+| model_overlap | at least 30 % | 70.3 % | fast_cold, of the four | model, extracted-core tables | CI12 | met |
+| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI12 | met |
+| model_tune_low | at least 0.5 V | 0.687 V | slow_cold, of the four | model, extracted-core tables | CI12 | met |
+| model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of the four | model, extracted-core tables | CI12 | met |
+| model_agreement | at most 0.5 % | 0.455 %, slow_hot only; run CI12's four runs reached their 60-minute time-out while the runs of K7 shared the machine | slow_hot | model against extracted core | A9 | met at slow_hot; other corners not measured on this revision |
 | phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | missed (stretch, gates nothing) |
 | power | at most 18 mW | 8.44 mW | typical | extracted core | CI12 | met |
 | system_typical | at least 0 MHz | no figure: time-out; 21.17 MHz, band 20, done at 6.725 us, before the bias filter and the new reference (CI7) | typical | extracted core | CI12 | failed: time-out, entry 35 |
 | system | at least 0 MHz | no figure: time-out; 15.42 MHz, band 12, before the bias filter and the new reference (CI7) | fast_cold | extracted core | CI12 | failed: time-out, entry 35 |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI7 | met |
-| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI7 | met |
-| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI7 | met |
-| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI7 | met |
-| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI7 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI7 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI12 | met |
+| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI12 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI12 | met |
+| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI12 | met |
+| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI12 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI12 | met |
 
 The project's own rows are given in the table below. Their limits are in
 signoff/clutank.toml and signoff/clutank_core.toml.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| reference_startup | at least 0.99 | 1.000 | every corner | schematic | R8 | met |
-| reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | R8 | met |
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI12 | met |
+| reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | CI12 | met |
 | reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical, of the four | schematic | R9 | met |
-| reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | R8 | met |
-| reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | R8 | met |
-| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI7 | missed, listed |
-| cm_loop_gain | at least -30 dB | -18.9 dB | slow_cold | extracted core, at rest | CI7 | met |
+| reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | CI12 | met |
+| reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | CI12 | met |
+| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI12 | missed, listed |
+| cm_loop_gain | at least -30 dB | -19.3 dB | slow_cold | extracted core, at rest | CI12 | met |
 | cm_loop_overshoot | at most 10 % | 3.6 % | typical | extracted core | CI12 | met |
 | cm_loop_error | at most 20 mV | 7.2 mV | slow_hot | extracted core | CI12 | met |
 | startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | CI12 | met |
 | startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | CI12 | met |
 | startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI12 | missed, listed |
 | phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI12 | met |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -113.6 dBc/Hz, band 16 | typical | extracted core, tap noise at rest | CI12 | missed, listed |
-| model_tune_low_typical | at least 0.5 V | 0.800 V | typical | model, extracted-core tables | CI7 | met |
-| low_band_reach_fast_hot | at most 2.30 GHz | 2.180 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
-| high_band_reach_fast_hot | at least 2.60 GHz | 2.627 GHz | ff, 85 C, 1.62 V | extracted core | CI7 | met |
-| kvco_ratio_band0_fast_hot | at most 3.0 | 1.99 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
-| kvco_ratio_band16_fast_hot | at most 3.0 | 1.82 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
-| kvco_ratio_band31_fast_hot | at most 3.0 | 1.67 | ff, 85 C, 1.62 V | extracted core | CI7 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI7 | met |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -109.5 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI12 | missed, listed |
+| model_tune_low_typical | at least 0.5 V | 0.805 V | typical | model, extracted-core tables | CI12 | met |
+| low_band_reach_fast_hot | at most 2.30 GHz | 2.183 GHz | ff, 85 C, 1.62 V | extracted core | CI12 | met |
+| high_band_reach_fast_hot | at least 2.60 GHz | 2.630 GHz | ff, 85 C, 1.62 V | extracted core | CI12 | met |
+| kvco_ratio_band0_fast_hot | at most 3.0 | 2.11 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
+| kvco_ratio_band16_fast_hot | at most 3.0 | 1.92 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
+| kvco_ratio_band31_fast_hot | at most 3.0 | 1.76 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI12 | met |
 
 The phase_noise row's figure counts every path by which .noise device
 noise reaches the frequency in lock, in band 20 at vdd/2: the tank's
@@ -168,7 +168,7 @@ bias paths take each device's .noise density at the operating point with
 the tank still, and the frequency's sensitivities from the oscillator
 running in lock. At typical the tank's term is -124.4 dBc/Hz, the common
 mode's path -112.8, the tail's -118.2 and the PMOS gates' -110.6, and
-their sum -104.4 (run N4).
+their sum -104.4 (runs N4 and CI12).
 
 ### 1.1 Run times
 
@@ -366,7 +366,7 @@ with the core's sizes as parameters, on the schematic.
 | K6 | the system deck at typical cut to 0.1 us, on this revision, on the previous circuit and on this revision with the reference replaced by a source, three runs at once, and with the calibration logic replaced by fixed levels, outside the repository, with `rusage all` |
 | K7 | the same deck cut to 0.5 and 1.0 us, on this revision and on the previous circuit, beside 12 other runs, outside the repository, with `rusage all` |
 | R9 | `signoff sim signoff/clutank.toml reference_offset` at the four corners, 30 seeds each, schematic |
-| CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures |
+| CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures, and its four agreement runs reached their 60-minute time-out; SIGNOFF PASS on the core's configuration |
 
 ## 2 Interface
 
