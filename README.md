@@ -366,7 +366,7 @@ with the core's sizes as parameters, on the schematic.
 | K6 | the system deck at typical cut to 0.1 us, on this revision, on the previous circuit and on this revision with the reference replaced by a source, three runs at once, and with the calibration logic replaced by fixed levels, outside the repository, with `rusage all` |
 | K7 | the same deck cut to 0.5 and 1.0 us, on this revision and on the previous circuit, beside 12 other runs, outside the repository, with `rusage all` |
 | R9 | `signoff sim signoff/clutank.toml reference_offset` at the four corners, 30 seeds each, schematic |
-| CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures, and its four agreement runs reached their 60-minute time-out; SIGNOFF PASS on the core's configuration |
+| CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures, and its four agreement runs reached their 60-minute time-out; SIGNOFF FAIL on the oscillator's configuration, where only the system and agreement rows and listed rows failed, with every planted fault caught, and SIGNOFF PASS on the core's |
 
 ## 2 Interface
 
