@@ -167,8 +167,9 @@ tail reference current after a slow and a fast supply ramp over its
 operating point, on the bias block alone.
 
 The benches also print the figures in the table below (run CI12,
-extracted core; the bank's figures from runs CI2 and CI3). The ranges below and above vdd/2 are how far a band tunes from its
-frequency at vdd/2 down to a tune of 0.5 V and up to 1.3 V.
+extracted core; the bank's figures from runs CI2 and CI3). The ranges
+below and above vdd/2 are how far a band tunes from its frequency at
+vdd/2 down to a tune of 0.5 V and up to 1.3 V.
 
 ======================================  =============  =============  =============  =============
 Figure                                  typical        slow_hot       slow_cold      fast_cold
@@ -467,8 +468,8 @@ below it.
 The agreement bench runs the oscillator with the extracted core at a tune
 of 0.9 V in bands 0, 15, 16 and 31, and the model from tables that it
 makes in the same run without mismatch. With the bias filter and the new
-reference the model is 0.455% above the core in band 0 at slow_hot, the
-corner where it was largest before, against 0.5% (run A9). The other
+reference the model's largest difference from the core at slow_hot, the
+corner where it was largest before, is 0.455% against 0.5% (run A9). The other
 corners were not measured on this revision: their runs in run CI12
 reached their 60-minute time-out while other runs shared the machine.
 Before the bias filter the differences were these (run A8).

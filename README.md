@@ -54,7 +54,7 @@ corner. The four system runs of run CI12 reached their 100-minute
 time-out and gave no figure (doc/failures.rst, entry 35), so CI does not
 pass on this revision; their rows give run CI7's figures, from the
 circuit before the bias filter and the new reference, for comparison
-only. Rows that name run CI7 come from that circuit too.
+only.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ only. Rows that name run CI7 come from that circuit too.
 | model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI12 | met |
 | model_tune_low | at least 0.5 V | 0.687 V | slow_cold, of the four | model, extracted-core tables | CI12 | met |
 | model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of the four | model, extracted-core tables | CI12 | met |
-| model_agreement | at most 0.5 % | 0.455 %, slow_hot only; run CI12's four runs reached their 60-minute time-out while the runs of K7 shared the machine | slow_hot | model against extracted core | A9 | met at slow_hot; other corners not measured on this revision |
+| model_agreement | at most 0.5 % | 0.455 %, slow_hot only; run CI12's four runs reached their 60-minute time-out while runs outside CI shared the machine | slow_hot | model against extracted core | A9 | met at slow_hot; other corners not measured on this revision |
 | phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | missed (stretch, gates nothing) |
 | power | at most 18 mW | 8.44 mW | typical | extracted core | CI12 | met |
