@@ -53,7 +53,9 @@ set wr_vecnames
 foreach code 0 31
   alterparam band = $code
   reset
-  tran 10p 1000n 0 10p
+  * 20 ps: the figures are the centre tap's mean and the loop's settling,
+  * which the trapezoidal rule's 0.8% shortfall in frequency leaves alone
+  tran 20p 1000n 0 20p
   let cm = v(cm_low)
   let cm_ref = v(xvco.cm_ref)
   let cm_gate = v(xvco.cm_gate)

@@ -10,12 +10,9 @@ noise: phase noise at 1 MHz from 2.45 GHz, tank and bias paths
 * band 20 at mid-rail holds 2.45 GHz at typical
 .param band = 20
 
-* Steps of the band-20 run (bias lines) and of the band-16 run (supply and
-* tail), switched between the runs by alterparam
+* Steps of the bias lines in the stepped run
 .param bias_level = 15u
 .param gate_level = 3u
-.param supply_level = 0
-.param tail_level = 0
 
 * ---------------------------------------------------------------- oscillator
 * en is high from the start. hold stays high through the Leeson runs, which
@@ -24,7 +21,6 @@ noise: phase noise at 1 MHz from 2.45 GHz, tank and bias paths
 * .noise at 1 MHz.
 .param hold_at = 1
 xfixture   vdd  en  hold  out_p  div4  fixture  hold_level=0  hold_fall={hold_at}
-+          supply_step={supply_level}  supply_step_at=750n
 xband      b0  b1  b2  b3  b4  band_word  band={band}
 xvco       vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutank_vco
 vtune      tune_src  0  {vdd / 2}
@@ -36,18 +32,16 @@ ikick      xvco.tank_n  xvco.tank_p  pulse(0 10u 10p 10p 10p 80p)
 
 * ---------------------------------------------------------------- sensitivity steps
 * A logic step through 0.5 pF lifts the filtered cm_ref by charge sharing,
-* 36 to 44 mV, at 500 ns, as in the cm_loop bench. In band 20, 15 uA into
-* the tail's mirror diode lifts the tail gate by about 10 mV at 750 ns, and
-* 3 uA into vbp, behind the replica's 7.2 kohm, lifts the pair gates' bias
-* by about 20 mV at 1000 ns. In band 16 the supply steps by 30 mV at
-* 750 ns, and 200 uA into the tail's drain, about a tenth of the tail,
-* moves the swing at 1000 ns.
+* 36 to 44 mV, at 500 ns, as in the cm_loop bench. 15 uA into the tail's
+* mirror diode lifts the tail gate by about 10 mV at 750 ns, and 3 uA into
+* vbp, behind the replica's 7.2 kohm, lifts the pair gates' bias by about
+* 20 mV at 1000 ns. The common mode's noise in band 16 and its
+* sensitivities to the supply and the swing are benches/noise_cm.sp.
 vref_step  ref_src     0  dc 0 ac 1 pwl(0 0 500n 0 501n 1.0)
 rref_step  ref_src     ref_inject  1k
 cref_step  ref_inject  xvco.cm_ref  0.5p
 ibias_step 0  xvco.bias_p  pwl(0 0 750n 0 751n {bias_level})
 igate_step 0  xvco.vbp     pwl(0 0 1000n 0 1001n {gate_level})
-itail_step 0  xvco.xcore.xgm_top  pwl(0 0 1000n 0 1001n {tail_level})
 
 * ---------------------------------------------------------------- noise probes
 * Mean of the PMOS gates, where vbp and the gate resistors all
@@ -148,57 +142,20 @@ print all > noise_tail.txt
 
 * ---------------------------------------------------------------- bias sensitivities
 * Free run in band 20: 500 ns to settle, then cm_ref, the tail gate and the
-* pair gates' bias each stepped and held 250 ns. 10 ps suffices, since only
-* the frequency's changes are read. reset brings back the fixture's KLU.
+* pair gates' bias each stepped and held 250 ns. 20 ps suffices, since only
+* the frequency's changes are read, and the trapezoidal rule's 0.8% shortfall
+* at that step scales them by as much. reset brings back the fixture's KLU.
 alterparam hold_at = 300n
 reset
 option sparse
 delete all
 save v(xvco.tank_p) v(xvco.tank_n) v(xvco.ct) v(xvco.bias_p) v(gate_cm)
-tran 10p 1250n 300n 10p
+tran 20p 1250n 300n 20p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let cm = v(xvco.ct)
 let bias_p = v(xvco.bias_p)
 let gate = v(gate_cm)
 wrdata noise_lock.dat diff cm bias_p gate
-
-* ---------------------------------------------------------------- band 16
-* Mid-rail, with the cm_ref, supply and tail steps in place of the bias
-* lines' steps.
-alterparam band = 16
-alterparam bias_level = 0
-alterparam gate_level = 0
-alterparam supply_level = 30m
-alterparam tail_level = 200u
-alterparam hold_at = -1
-reset
-option sparse
-
-* The centre tap's noise at 1 MHz at the operating point, with hold low
-* as in lock and the tank still, and its gain from cm_ref. At rest the loop
-* is slower than in lock, where it settles a cm_ref step in about 100 ns,
-* so it suppresses the common-mode noise of the core and its bias less, and
-* the figure errs high.
-noise v(xvco.ct) vref_step lin 1 1meg 1meg
-let value = onoise_spectrum
-set cm_noise_ct = "$&value"
-alter @vshort[acmag] = 0
-ac lin 1 1meg 1meg
-let cm_gain = mag(v(xvco.ct) / v(xvco.cm_ref))
-let cm_noise = cm_gain * 0 + $cm_noise_ct
-wrdata noise_cm.dat cm_noise cm_gain
-
-* Free run: 500 ns to settle, then cm_ref, the supply and the tail current
-* each stepped and held 250 ns.
-alterparam hold_at = 300n
-reset
-option sparse
-delete all
-save v(xvco.tank_p) v(xvco.tank_n) v(xvco.ct)
-tran 10p 1250n 300n 10p
-let diff = v(xvco.tank_p) - v(xvco.tank_n)
-let cm = v(xvco.ct)
-wrdata noise_sense.dat diff cm
 
 * CPU time of the run, since ngspice's own timer reads wall-clock time
 shell tclsh $ROOT/tcl/cpu_seconds.tcl

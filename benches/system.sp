@@ -13,8 +13,19 @@ xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutan
 xlogic    vdd  0  clk_ref  start  div4  b0  b1  b2  b3  b4  hold  done  error  busy
 +         tune_low  tune_high  system_logic
 
-* 40 MHz reference from a 50 ohm source with 200 ps edges
-vref      ref_src  0  pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+* 40 MHz reference from a 50 ohm source with 200 ps edges. In steps of
+* max_step the trapezoidal rule turns the oscillator by 2 atan(w h / 2) in
+* place of w h, so the simulated oscillator runs slow, by 0.39% at 2.45 GHz
+* and 14 ps. The reference's period is stretched by the same fraction at
+* 2.45 GHz, so the search counts what the circuit's oscillator would.
+* post_system.tcl puts the fraction back in the frequencies that it reads,
+* and reads done in the circuit's time from reference_slow. max_step is the
+* step of the tran line below.
+.param max_step = 14p
+.param turn = {3.14159265358979 * 2.45g * max_step}
+.param slow = {atan(turn) / turn}
+vref      ref_src  0  pulse(0 {vdd} 0 200p 200p {12.3n / slow} {25n / slow})
+.csparam reference_slow = {slow}
 rref      ref_src  clk_ref  50
 
 * start follows en, 20 ns after power-up
@@ -44,9 +55,10 @@ ctune     tune      0     10p
 .control
 set wr_singlescale
 set wr_vecnames
-* 7 ps keeps the margin within 2 MHz of a run at half the step. Only the
-* last 0.7 us is kept, from before done to the end.
-tran 7p 7.2u 6.5u 7p
+* The step is max_step. Only the last 0.7 us is kept, from before done to
+* the end.
+tran 14p 7.2u 6.5u 14p
+print reference_slow > system_reference.txt
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 let done = v(done)

@@ -22,8 +22,9 @@ xvco      vdd  0  en  hold  tune  b0  b1  b2  b3  b4  out_p  out_n  div4  clutan
 .control
 set wr_singlescale
 set wr_vecnames
-* 5 ps holds the trapezoidal rule's frequency error near 0.05%
-tran 5p 750n 0 5p
+* At 14 ps the trapezoidal rule reads the frequency 0.4% low, which
+* post_tune.tcl puts back from the steps taken
+tran 14p 750n 0 14p
 let diff = v(xvco.tank_p) - v(xvco.tank_n)
 let tune = v(tune)
 wrdata tune_band0.dat diff tune

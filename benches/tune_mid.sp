@@ -25,8 +25,9 @@ set wr_vecnames
 foreach code 15 16
   alterparam band = $code
   reset
-  * 5 ps holds the trapezoidal rule's frequency error near 0.05%
-  tran 5p 750n 0 5p
+  * At 14 ps the trapezoidal rule reads the frequency 0.4% low, which
+  * post_tune.tcl puts back from the steps taken
+  tran 14p 750n 0 14p
   let diff = v(xvco.tank_p) - v(xvco.tank_n)
   let tune = v(tune)
   wrdata tune_band{$code}.dat diff tune

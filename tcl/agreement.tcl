@@ -39,8 +39,9 @@ proc agreement::transistor_deck {header netlist} {
         "set num_threads=1" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "* 5 ps holds the trapezoidal rule's frequency error near 0.05%" \
-        "tran 5p [lindex $ends end] $record 5p" \
+        "* the trapezoidal rule's 0.4% shortfall at 14 ps is put back by" \
+        "* measure::trapezoid_frequency" \
+        "tran 14p [lindex $ends end] $record 14p" \
         "let diff = v(xvco.tank_p) - v(xvco.tank_n)" \
         "wrdata agreement.dat diff" \
         "rusage time" \
@@ -108,8 +109,13 @@ proc agreement::main {} {
     set figures {}
     set worst 0.0
     foreach band $bands end $ends {
-        set circuit [measure::frequency $times $diff [expr {$end - $measured}] \
-            [expr {$end - 2e-9}]]
+        set from [expr {$end - $measured}]
+        set to [expr {$end - 2e-9}]
+        set circuit [measure::frequency $times $diff $from $to]
+        set first [lsearch -sorted -real -bisect $times $from]
+        set last [lsearch -sorted -real -bisect $times $to]
+        set circuit [measure::trapezoid_frequency \
+            [lrange $times [expr {max(0, $first)}] $last] $circuit]
         set estimate [dict get $model $band]
         set error_pct [expr {100.0 * ($estimate - $circuit) / $circuit}]
         lappend figures f_band${band}_model_ghz [expr {1e-9 * $estimate}] \

@@ -313,10 +313,62 @@ proc measure::frequency {times values from to} {
     return [expr {($count - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
+# The trapezoidal rule turns a sine of angular frequency w by 2 atan(w h / 2)
+# in a step h, short of w h by about (w h)^3 / 12, so an oscillator that
+# ngspice runs reads low: by 0.05% at 2.45 GHz and 5 ps steps, 0.2% at
+# 10 ps. Given the time points of a reading and the frequency read, returns
+# the w / 2 pi whose turns over those steps add up to the phase read, by
+# Newton's method. Steps of a quarter cycle or more fail.
+proc measure::trapezoid_frequency {times frequency} {
+    check_series trapezoid_frequency $times $times times
+    check_number trapezoid_frequency frequency $frequency
+    if {$frequency <= 0} {
+        fail trapezoid_frequency "frequency is $frequency, not positive"
+    }
+    set steps [step_sizes $times]
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set two_pi [expr {2.0 * acos(-1.0)}]
+    set phase [expr {$two_pi * $frequency * $span}]
+    set omega [expr {$two_pi * $frequency}]
+    for {set round 0} {$round < 20} {incr round} {
+        set turned 0.0
+        set slope 0.0
+        foreach step $steps {
+            set half [expr {0.5 * $omega * $step}]
+            if {$half >= 1.0} {
+                fail trapezoid_frequency [format "a step of %.3g s turns\
+                    a sine of %.4g Hz by a quarter cycle or more" \
+                    $step [expr {$omega / $two_pi}]]
+            }
+            set turned [expr {$turned + 2.0 * atan($half)}]
+            set slope [expr {$slope + $step / (1.0 + $half * $half)}]
+        }
+        set change [expr {($phase - $turned) / $slope}]
+        set omega [expr {$omega + $change}]
+        if {abs($change) < 1e-12 * $omega} {
+            return [expr {$omega / $two_pi}]
+        }
+    }
+    fail trapezoid_frequency "no convergence after 20 rounds"
+}
+
+proc measure::step_sizes {times} {
+    set steps {}
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        lappend steps [expr {$time - $previous}]
+        set previous $time
+    }
+    return $steps
+}
+
 # A hold can open with the oscillator still starting, whose small-signal
 # frequency differs from the one at full swing. The count therefore starts
-# after the last cycle below the fraction of the final swing.
-proc measure::hold_frequency {times values {fraction 0.95} {shortest 10e-9}} {
+# after the last cycle below the fraction of the final swing. With rule
+# trapezoid, the trapezoidal rule's shortfall over the steps counted is put
+# back (trapezoid_frequency).
+proc measure::hold_frequency {times values {fraction 0.95} {shortest 10e-9}
+        {rule exact}} {
     check_series hold_frequency $times $values
     check_number hold_frequency fraction $fraction
     check_number hold_frequency shortest $shortest
@@ -349,7 +401,15 @@ proc measure::hold_frequency {times values {fraction 0.95} {shortest 10e-9}} {
             %.3g ns" $fraction [expr {1e9 * ($steady - $start)}] \
             [expr {1e9 * ($end - $steady)}] [expr {1e9 * $shortest}]]
     }
-    return [frequency $times $values $steady $end]
+    set freq [frequency $times $values $steady $end]
+    if {$rule eq "trapezoid"} {
+        set first [lsearch -sorted -real -bisect $times $steady]
+        set freq [trapezoid_frequency [lrange $times [expr {max(0, $first)}] end] \
+            $freq]
+    } elseif {$rule ne "exact"} {
+        fail hold_frequency "rule is '$rule', expected exact or trapezoid"
+    }
+    return $freq
 }
 
 # Cycles run from one rising zero crossing to the next. Every cycle holds

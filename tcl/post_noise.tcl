@@ -511,8 +511,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         list [post_noise::injection [lindex $::argv 1] [lindex $::argv 2]] {}
     }
+} elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
+        && [lindex $argv 0] eq "cm"} {
+    if {[catch {
+        if {[llength $::argv] != 1} {
+            measure::fail post_noise "usage: post_noise.tcl cm"
+        }
+        if {![info exists env(SIGNOFF_DIR)]} {
+            measure::fail post_noise "SIGNOFF_DIR is not set"
+        }
+        # the supply step of benches/noise_cm.sp
+        set figures [post_noise::sensitivities $env(SIGNOFF_DIR) 0.03]
+    } message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
 } elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
+        if {[llength $::argv] != 0} {
+            measure::fail post_noise "usage: post_noise.tcl ?cm|check?"
+        }
         foreach name {SIGNOFF_DIR SIGNOFF_TEMP} {
             if {![info exists env($name)]} {
                 measure::fail post_noise "$name is not set"
@@ -520,9 +541,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set tank [post_noise::estimate $env(SIGNOFF_DIR) $env(SIGNOFF_TEMP)]
         set figures [post_noise::paths $env(SIGNOFF_DIR) [dict get $tank pn_tank_1mhz_dbc]]
-        # the supply step of benches/noise.sp
-        set figures [dict merge $figures $tank \
-            [post_noise::sensitivities $env(SIGNOFF_DIR) 0.03]]
+        set figures [dict merge $figures $tank]
     } message]} {
         puts stderr "error: $message"
         exit 1

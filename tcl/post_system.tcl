@@ -23,6 +23,24 @@ proc post_system::logic_level {name values vdd} {
     return [expr {$value > 0.5 * $vdd}]
 }
 
+# benches/system.sp stretches its reference's period by 1 / reference_slow,
+# the fraction by which the trapezoidal rule runs its oscillator slow, and
+# prints that fraction to system_reference.txt.
+proc post_system::reference_slow {path} {
+    if {![file exists $path]} {
+        return -code error "$path does not exist"
+    }
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp {^reference_slow\s*=\s*(\S+)$} $text -> slow]
+            || ![measure::is_number $slow] || $slow <= 0.9 || $slow > 1.0} {
+        return -code error "$path holds '$text', not reference_slow = a\
+            number above 0.9 and at most 1"
+    }
+    return $slow
+}
+
 proc post_system::figures {folder vdd target_ghz} {
     variable low_tune
     variable high_tune
@@ -38,6 +56,7 @@ proc post_system::figures {folder vdd target_ghz} {
 
     set table [measure::read_table [file join $folder system.dat]]
     set time [measure::column $table time]
+    set slow [reference_slow [file join $folder system_reference.txt]]
 
     # end of the search
     set rises [measure::crossings $time [measure::column $table done] \
@@ -73,7 +92,7 @@ proc post_system::figures {folder vdd target_ghz} {
             set last [dict get $span last]
             set freq($level) [measure::hold_frequency \
                 [lrange $time $first $last] [lrange $diff $first $last] \
-                $steady $shortest]
+                $steady $shortest trapezoid]
             set from [dict get $span end]
         } message]} {
             lappend failures "after done, at $level V: $message"
@@ -88,7 +107,8 @@ proc post_system::figures {folder vdd target_ghz} {
             $target - $freq($low_tune))}]
         lappend figures margin_mhz [expr {1e-6 * $margin}]
     }
-    lappend figures done_us [expr {1e6 * $done}] band $band
+    # done in the circuit's time: the search counts reference cycles
+    lappend figures done_us [expr {1e6 * $done * $slow}] band $band
     if {[llength $failures] == 0} {
         lappend figures f_mid_ghz [expr {1e-9 * $freq($mid_tune)}] \
             f_low_ghz [expr {1e-9 * $freq($low_tune)}] \

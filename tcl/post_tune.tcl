@@ -75,7 +75,8 @@ proc post_tune::measure_band {folder band vdd} {
             incr first
         }
         if {[catch {measure::hold_frequency [lrange $times $first $last] \
-                [lrange $diff $first $last] $steady $shortest} freq]} {
+                [lrange $diff $first $last] $steady $shortest trapezoid} \
+                freq]} {
             return -code error "band $band ([file tail $path]) at $level V:\
                 $freq"
         }

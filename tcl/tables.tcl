@@ -34,6 +34,12 @@ namespace eval tables {
 
     # units per bit of the binary bank
     variable bit_units {1 2 4 8 16}
+
+    # Every drive runs at this maximum step. The trapezoidal rule carries a
+    # capacitor's current at frequency f as tan(x) / x of its true value,
+    # x = pi f step, 0.4% high at 2.45 GHz and 14 ps, which capacitance
+    # takes out.
+    variable step 14e-12
 }
 
 proc tables::fail {where message} {
@@ -324,11 +330,15 @@ proc tables::project {values weights} {
 }
 
 # The drive is amplitude * sin(2 pi f t). Returns the conductance and the
-# capacitance that carry the current's fundamental.
+# capacitance that carry the current's fundamental, the capacitance with
+# the trapezoidal rule's tan(x) / x taken out.
 proc tables::capacitance {weights current amplitude frequency} {
+    variable step
     lassign [project $current $weights] in_phase quadrature
+    set x [expr {acos(-1) * $frequency * $step}]
     return [list [expr {$in_phase / $amplitude}] \
-        [expr {$quadrature / (2 * acos(-1) * $frequency * $amplitude)}]]
+        [expr {$quadrature / (2 * acos(-1) * $frequency * $amplitude)
+            * $x / tan($x)}]]
 }
 
 proc tables::admittance {times current amplitude frequency from to} {
@@ -405,6 +415,7 @@ proc tables::deck_head {title header netlist} {
 # own file at the tune nearest vdd/2 (middle). Each unit's
 # probes are summed into one column, unit_K, of its capacitance current.
 proc tables::core_deck {title header netlist settings start stop middle {units {}}} {
+    variable step
     set saves {}
     set sums {}
     set columns {}
@@ -431,7 +442,7 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
         append text "alterparam amplitude = $amplitude\n"
         append text "alterparam band = $band\n"
         append text "reset\n"
-        append text "tran 5p $stop $start 5p\n"
+        append text "tran $step $stop $start $step\n"
         append text "let drive = -i(vdrive)\n"
         append text "let tank_cm = 0.5 * (v(tank_p) + v(tank_n))\n"
         foreach line $sums {
@@ -449,6 +460,7 @@ proc tables::core_deck {title header netlist settings start stop middle {units {
 # to its own file
 proc tables::varactor_deck {title header devices settings stop} {
     variable root
+    variable step
     set lines [list $title \
         ".include $header" \
         ".include $devices" \
@@ -463,7 +475,7 @@ proc tables::varactor_deck {title header devices settings stop} {
         lappend lines "alterparam amplitude = $amplitude" \
             "alterparam common = $common" \
             "reset" \
-            "tran 5p $stop 0 5p" \
+            "tran $step $stop 0 $step" \
             "let drive_p = -i(vdrive_p)" \
             "let drive_n = -i(vdrive_n)" \
             "wrdata $name.dat drive_p drive_n" \

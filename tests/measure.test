@@ -291,6 +291,75 @@ test measure-frequency-5 {window end before its start} -body {
     -result {measure::frequency: window end 1e-9 is not after its start 9e-9}
 
 # ----------------------------------------------------------------------------
+# trapezoid_frequency
+# ----------------------------------------------------------------------------
+
+# A sine as the trapezoidal rule carries it: each step of h turns the phase
+# by 2 atan(w h / 2). Steps cycle through the list given, from time 0 to
+# stop.
+proc trapezoid_sine {frequency steps stop} {
+    set omega [expr {2.0 * $::pi * $frequency}]
+    set time 0.0
+    set phase 0.0
+    set times {}
+    set values {}
+    set index 0
+    while {$time < $stop} {
+        lappend times $time
+        lappend values [expr {sin($phase)}]
+        set step [lindex $steps [expr {$index % [llength $steps]}]]
+        set time [expr {$time + $step}]
+        set phase [expr {$phase + 2.0 * atan($omega * $step / 2.0)}]
+        incr index
+    }
+    return [list $times $values]
+}
+
+test measure-trapezoid_frequency-1 {10 ps steps read 0.2% low} -body {
+    lassign [trapezoid_sine 2.45e9 {10e-12} 40e-9] times values
+    set read [measure::frequency $times $values 1e-9 39e-9]
+    expr {($read - 2.45e9) / 2.45e9}
+} -match near -result {-1.975e-3 2e-5}
+
+test measure-trapezoid_frequency-2 {10 ps steps put back} -body {
+    lassign [trapezoid_sine 2.45e9 {10e-12} 40e-9] times values
+    set read [measure::frequency $times $values 1e-9 39e-9]
+    measure::trapezoid_frequency $times $read
+} -match near -result {2.45e9 2e4}
+
+test measure-trapezoid_frequency-3 {steps of 5 and 15 ps put back} -body {
+    lassign [trapezoid_sine 2.6e9 {5e-12 15e-12} 40e-9] times values
+    set read [measure::frequency $times $values 1e-9 39e-9]
+    measure::trapezoid_frequency $times $read
+} -match near -result {2.6e9 5e4}
+
+test measure-trapezoid_frequency-4 {14 ps steps put back} -body {
+    lassign [trapezoid_sine 2.3e9 {14e-12} 40e-9] times values
+    set read [measure::frequency $times $values 1e-9 39e-9]
+    measure::trapezoid_frequency $times $read
+} -match near -result {2.3e9 5e4}
+
+test measure-trapezoid_frequency-5 {steps of a quarter cycle} -body {
+    measure::trapezoid_frequency {0 150e-12 300e-12} 2.45e9
+} -returnCodes error -result {measure::trapezoid_frequency: a step of 1.5e-10 s\
+    turns a sine of 2.45e+09 Hz by a quarter cycle or more}
+
+test measure-trapezoid_frequency-6 {five steps a cycle put back} -body {
+    set step [expr {tan($::pi / 5.0) / ($::pi * 1e9)}]
+    lassign [trapezoid_sine 1e9 [list $step] 40e-9] times values
+    measure::trapezoid_frequency $times [expr {1.0 / (5.0 * $step)}]
+} -match near -result {1e9 1}
+
+test measure-trapezoid_frequency-7 {garbled frequency} -body {
+    measure::trapezoid_frequency {0 10e-12 20e-12} 2.45x9
+} -returnCodes error \
+    -result {measure::trapezoid_frequency: frequency is '2.45x9', not a number}
+
+test measure-trapezoid_frequency-8 {times out of order} -body {
+    measure::trapezoid_frequency {0 20e-12 10e-12} 2.45e9
+} -returnCodes error -match glob -result {measure::trapezoid_frequency: *}
+
+# ----------------------------------------------------------------------------
 # hold_frequency
 # ----------------------------------------------------------------------------
 
@@ -342,6 +411,12 @@ test measure-hold_frequency-5 {fraction out of range} -body {
     measure::hold_frequency $times $values 95 10e-9
 } -returnCodes error \
     -result {measure::hold_frequency: fraction is 95, expected between 0 and 1}
+
+test measure-hold_frequency-6 {unknown rule} -body {
+    lassign [cycle_train [lrepeat 16 1.0 1.0]] times values
+    measure::hold_frequency $times $values 0.95 10e-9 gear
+} -returnCodes error \
+    -result {measure::hold_frequency: rule is 'gear', expected exact or trapezoid}
 
 # ----------------------------------------------------------------------------
 # amplitude_pp and envelope

@@ -532,6 +532,7 @@ test post-system-3 {target beyond the band} -body {
 
 test post-system-4 {error asserted at the end} -setup {
     set folder [scratch_folder system_error]
+    file copy $cases/system/system_reference.txt $folder
     copy_case $cases/system/system.dat $folder system.dat error \
         {{values} {lreplace $values end end 1.8}}
 } -body {
@@ -548,6 +549,7 @@ test post-system-4 {error asserted at the end} -setup {
 
 test post-system-5 {done never rises} -setup {
     set folder [scratch_folder system_done]
+    file copy $cases/system/system_reference.txt $folder
     copy_case $cases/system/system.dat $folder system.dat done \
         {{values} {lmap value $values {expr {0.0}}}}
 } -body {
@@ -556,6 +558,7 @@ test post-system-5 {done never rises} -setup {
 
 test post-system-6 {band bit between logic levels} -setup {
     set folder [scratch_folder system_level]
+    file copy $cases/system/system_reference.txt $folder
     copy_case $cases/system/system.dat $folder system.dat band2 \
         {{values} {lreplace $values end end 0.9}}
 } -body {
@@ -564,6 +567,7 @@ test post-system-6 {band bit between logic levels} -setup {
 
 test post-system-7 {no 1.3 V hold after done} -setup {
     set folder [scratch_folder system_hold]
+    file copy $cases/system/system_reference.txt $folder
     copy_case $cases/system/system.dat $folder system.dat tune \
         {{values} {lmap value $values {expr {min($value, 1.2)}}}}
 } -body {
@@ -574,6 +578,33 @@ test post-system-7 {no 1.3 V hold after done} -setup {
     }
 } -match glob -result {{} {{after done, at 1.3 V: measure::settled_span: tune\
     never comes within 1 mV of 1.3 V after 8.52*e-06 s}}}
+
+test post-system-7b {done read back in the circuit's time} -setup {
+    set folder [scratch_folder system_slow]
+    file copy $cases/system/system.dat $folder
+    set channel [open [file join $folder system_reference.txt] w]
+    puts $channel "reference_slow = 9.922115e-01"
+    close $channel
+} -body {
+    dict get [lindex [post_system::figures $folder 1.8 2.45] 0] done_us
+} -match near -result {8.43380 1e-4}
+
+test post-system-7c {no reference stretch printed} -setup {
+    set folder [scratch_folder system_no_slow]
+    file copy $cases/system/system.dat $folder
+} -body {
+    post_system::figures $folder 1.8 2.45
+} -returnCodes error -match glob -result {*system_reference.txt does not exist}
+
+test post-system-7d {garbled reference stretch} -setup {
+    set folder [scratch_folder system_bad_slow]
+    file copy $cases/system/system.dat $folder
+    set channel [open [file join $folder system_reference.txt] w]
+    puts $channel "reference_slow = 0.5"
+    close $channel
+} -body {
+    post_system::figures $folder 1.8 2.45
+} -returnCodes error -match glob -result {*holds 'reference_slow = 0.5', not reference_slow = a number above 0.9 and at most 1}
 
 test post-system-8 {garbled target} -body {
     post_system::figures $cases/system 1.8 2.45GHz
@@ -587,6 +618,7 @@ test post-system-9 {script output in order} -body {
 
 test post-system-10 {script with error asserted} -setup {
     set folder [scratch_folder system_error_script]
+    file copy $cases/system/system_reference.txt $folder
     copy_case $cases/system/system.dat $folder system.dat error \
         {{values} {lreplace $values end end 1.8}}
 } -body {
@@ -822,7 +854,23 @@ test post-noise-8 {script output in order} -body {
         SIGNOFF_TEMP 27]] status output errors
     list $status [lmap line [split $output \n] {lindex $line 0}] \
         [lindex [split $output \n] 0] $errors
-} -result {0 {pn_1mhz_dbc pn_paths_1mhz_dbc pn_cm_path_dbc pn_tail_path_dbc pn_gate_path_dbc noise_ct_nv noise_bias_p_nv noise_gate_nv noise_tail_nv lock_df_dcm_mhz_v df_dbias_mhz_v df_dgate_mhz_v lock_f_ghz pn_tank_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc cm_noise_nv_rthz cm_gain_rest df_dcm_mhz_v pn_cm_1mhz_dbc df_dvdd_mhz_v df_da_mhz_v sense_cm_step_mv sense_swing_step_mv sense_f_ghz sense_swing_vpp} {pn_1mhz_dbc = -111.475} {}}
+} -result {0 {pn_1mhz_dbc pn_paths_1mhz_dbc pn_cm_path_dbc pn_tail_path_dbc pn_gate_path_dbc noise_ct_nv noise_bias_p_nv noise_gate_nv noise_tail_nv lock_df_dcm_mhz_v df_dbias_mhz_v df_dgate_mhz_v lock_f_ghz pn_tank_1mhz_dbc q_loaded noise_factor c_total_pf g_loss_ms g_inductor_ms noise_current_pa_rthz f0_ghz amplitude_vpp pn_closed_form_dbc} {pn_1mhz_dbc = -111.475} {}}
+
+test post-noise-8b {band-16 script output in order} -body {
+    lassign [run_script post_noise.tcl cm [list SIGNOFF_DIR $noise_folder]] \
+        status output errors
+    list $status [lmap line [split $output \n] {lindex $line 0}] $errors
+} -result {0 {cm_noise_nv_rthz cm_gain_rest df_dcm_mhz_v pn_cm_1mhz_dbc df_dvdd_mhz_v df_da_mhz_v sense_cm_step_mv sense_swing_step_mv sense_f_ghz sense_swing_vpp} {}}
+
+test post-noise-8c {band-16 script on a missing folder} -body {
+    run_script post_noise.tcl cm [list SIGNOFF_DIR $scratch/none]
+} -result "1 {} {error: measure::read_table: $scratch/none/noise_sense.dat\
+    does not exist}"
+
+test post-noise-8d {script with a stray argument} -body {
+    run_script post_noise.tcl band16 [list SIGNOFF_DIR $noise_folder \
+        SIGNOFF_TEMP 27]
+} -result {1 {} {error: measure::post_noise: usage: post_noise.tcl ?cm|check?}}
 
 test post-noise-9 {script on a missing folder} -body {
     run_script post_noise.tcl {} [list SIGNOFF_DIR $scratch/none \

@@ -115,9 +115,13 @@ test inductor-3 {the tank's resonance with its series loss} -body {
 # Fundamental
 # ----------------------------------------------------------------------------
 
-# i = G A sin(wt) + C A w cos(wt) + a third harmonic, sampled unevenly
+# i = G A sin(wt) + C A w cos(wt) + a third harmonic, sampled unevenly,
+# with the capacitive part tan(x) / x high as the trapezoidal rule carries
+# it at the drives' step
 proc drive_record {conductance capacitance amplitude frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
+    set x [expr {acos(-1) * $frequency * $::tables::step}]
+    set capacitance [expr {$capacitance * tan($x) / $x}]
     set times {}
     set current {}
     set time 0.0

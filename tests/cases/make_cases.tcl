@@ -48,15 +48,24 @@ proc write_table {folder name columns formats rows} {
 # the moment, so every cycle holds the same phases. With an offset of half
 # a step, the samples either side of a zero crossing are symmetric about
 # it, and linear interpolation puts the crossing exactly where the sine's
-# is. Returns pairs of time and phase (in cycles, 0 to 1).
-proc oscillation_grid {start stop frequency samples offset} {
+# is. Returns pairs of time and phase (in cycles, 0 to 1). With rule
+# trapezoid, each step is as long as the one in which ngspice's trapezoidal
+# rule turns a sine of that frequency by the fraction, tan(pi / samples) /
+# (pi f) in place of 1 / (samples f), so the data read low as a simulation
+# does and the frequency that the post scripts put back is the one given.
+proc oscillation_grid {start stop frequency samples offset {rule exact}} {
     set grid {}
     set time $start
     set step 0
     while {$time <= $stop} {
         set phase [expr {fmod(($step + $offset) / double($samples), 1.0)}]
         lappend grid $time $phase
-        set time [expr {$time + 1.0 / ($samples * [{*}$frequency $time])}]
+        set freq [{*}$frequency $time]
+        if {$rule eq "trapezoid"} {
+            set time [expr {$time + tan($::pi / $samples) / ($::pi * $freq)}]
+        } else {
+            set time [expr {$time + 1.0 / ($samples * $freq)}]
+        }
         incr step
     }
     return $grid
@@ -150,7 +159,7 @@ proc tune_case {folder band vdd freqs_ghz {ripple 0.0}} {
 
     set rows {}
     foreach {time phase} [oscillation_grid 0.0 $stop \
-            [list starting $points $curve] 4 0.0] {
+            [list starting $points $curve] 8 0.0 trapezoid] {
         set amplitude [start_envelope $time]
         set tune [expr {[piecewise $points $time]
             + $ripple * cos(4.0 * $::pi * $phase)}]
@@ -376,8 +385,15 @@ set after_points [list $done 0.9 [expr {$done + 13e-9}] 0.9 \
     [expr {$done + 27e-9}] 1.3 [expr {$done + 39e-9}] 1.3]
 set after_curve {0.5 2.43e9 1.3 2.48e9}
 foreach {time phase} [oscillation_grid [expr {$done - 0.3e-9}] \
-        [expr {$done + 39e-9}] [list tuned $after_points $after_curve] 4 0.5] {
+        [expr {$done + 39e-9}] [list tuned $after_points $after_curve] 8 0.5 \
+        trapezoid] {
     lappend rows [system_row $time [expr {0.6 * [sine $phase]}] \
         [piecewise $after_points $time]]
 }
 write_table $output/system system.dat $columns $formats $rows
+
+# the reference's stretch that benches/system.sp prints, none here
+set channel [open [file join $output system system_reference.txt] w]
+fconfigure $channel -translation lf
+puts $channel "reference_slow = 1.000000e+00"
+close $channel
