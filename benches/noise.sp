@@ -144,7 +144,7 @@ print all > noise_tail.txt
 * Free run in band 20: 500 ns to settle, then cm_ref, the tail gate and the
 * pair gates' bias each stepped and held 250 ns. 20 ps suffices, since only
 * the frequency's changes are read, and the trapezoidal rule's 0.8% shortfall
-* at that step scales them by as much. reset brings back the fixture's KLU.
+* at that step scales them by as much.
 alterparam hold_at = 300n
 reset
 option sparse

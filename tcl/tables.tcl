@@ -37,9 +37,9 @@ namespace eval tables {
 
     # Every drive runs at this maximum step. The trapezoidal rule carries a
     # capacitor's current at frequency f as tan(x) / x of its true value,
-    # x = pi f step, 0.4% high at 2.45 GHz and 14 ps, which capacitance
+    # x = pi f step, 0.2% high at 2.45 GHz and 10 ps, which capacitance
     # takes out.
-    variable step 14e-12
+    variable step 10e-12
 }
 
 proc tables::fail {where message} {
