@@ -125,26 +125,25 @@ fast_cold   ff           low         1.98       -40
 The table below gives each row of the specification at the four corners.
 Every figure comes from a bench on the oscillator with the core extracted
 from its layout and the bias, reference, common-mode amplifier, buffers,
-divider and inductor as schematic (run CI12). A dash marks a corner at
+divider and inductor as schematic (run CI13). A dash marks a corner at
 which the specification does not set the row, or at which the bench
-runs only for a row of the project's own, or, for the tune margin, the
-system runs of run CI12 that reached their time-out (section 7.2).
+runs only for a row of the project's own.
 
 ==================================  =====  =====  =======  ========  =========  =========  ======
 Parameter                           Min    Max    typical  slow_hot  slow_cold  fast_cold  Unit
 ==================================  =====  =====  =======  ========  =========  =========  ======
-Lowest frequency, band 0                   2.30   2.159    2.069     2.123      2.277      GHz
-Highest frequency, band 31          2.60          2.666    2.613     2.724      2.764      GHz
-Overlap of bands 15 and 16          30            73.1     74.1      72.1       70.5       %
+Lowest frequency, band 0                   2.30   2.160    2.070     2.124      2.278      GHz
+Highest frequency, band 31          2.60          2.668    2.615     2.727      2.767      GHz
+Overlap of bands 15 and 16          30            73.1     74.1      72.1       70.7       %
 Tuning-gain ratio, band 0                  3.0    1.34     2.10      1.43       1.61
-Tuning-gain ratio, band 16                 3.0    1.34     1.81      1.31       1.83
-Tuning-gain ratio, band 31                 3.0    1.39     1.59      1.29       2.16
+Tuning-gain ratio, band 16                 3.0    1.34     1.81      1.31       1.84
+Tuning-gain ratio, band 31                 3.0    1.39     1.59      1.29       2.18
 Amplitude, weakest band             0.8           2.04     1.16      1.65       2.76       Vpp
 Enable to 90% of amplitude                 300    53.3     89.0      237.8      35.2       ns
 div4 ratio, band 31 at 1.3 V        3.999  4.001  --       4.000     --         --
 Phase noise at 1 MHz, every path           -100   -104.4   --        --         --         dBc/Hz
 Supply power, band 31 at 1.3 V             18     8.44     --        --         --         mW
-Tune margin, search for 2.45 GHz    0             --       --        --         --         MHz
+Tune margin, search for 2.45 GHz    0             22.3     25.7      26.7       16.0       MHz
 Bias start-up current ratio         0.95          1.000    1.000     1.000      1.000
 ==================================  =====  =====  =======  ========  =========  =========  ======
 
@@ -156,17 +155,17 @@ less f(0.5 V) in the band that clutank_cal finds, running in the same
 simulation as the oscillator from enable. The amplitude and settling rows
 are set at the slow corners only, and the startup bench runs at the other
 two for the common-mode rows. At fast process, 85 C and 1.62 V band 0
-reaches 2.183 GHz and band 31 2.630 GHz, with gain ratios of 2.11, 1.92
-and 1.76 in bands 0, 16 and 31 (run CI12). The phase noise counts the tank's Leeson
+reaches 2.184 GHz and band 31 2.632 GHz, with gain ratios of 2.11, 1.92
+and 1.76 in bands 0, 16 and 31 (run CI13). The phase noise counts the tank's Leeson
 term and every path by which device noise reaches the frequency in lock,
-in band 20, the band that holds 2.45 GHz (section 4.2, runs N4 and
-CI12); it meets -100 dBc/Hz. The tune margin was 21.2, 30.6, 31.2 and
-15.4 MHz at the four corners in run CI7, before the bias filter and the
-new reference. The bias start-up ratio is the
+in band 20, the band that holds 2.45 GHz (section 4.2, run CI13); it
+meets -100 dBc/Hz. The frequencies are read at steps of 14 ps with the
+trapezoidal rule's shortfall put back, which puts them within 0.5 MHz
+of readings at 5 ps (README, section 1). The bias start-up ratio is the
 tail reference current after a slow and a fast supply ramp over its
 operating point, on the bias block alone.
 
-The benches also print the figures in the table below (run CI12,
+The benches also print the figures in the table below (run CI13,
 extracted core; the bank's figures from runs CI2 and CI3). The ranges
 below and above vdd/2 are how far a band tunes from its frequency at
 vdd/2 down to a tune of 0.5 V and up to 1.3 V.
@@ -174,11 +173,11 @@ vdd/2 down to a tune of 0.5 V and up to 1.3 V.
 ======================================  =============  =============  =============  =============
 Figure                                  typical        slow_hot       slow_cold      fast_cold
 ======================================  =============  =============  =============  =============
-Band 0 at vdd/2 (GHz)                   2.182          2.086          2.141          2.306
-Band 31 at vdd/2 (GHz)                  2.636          2.566          2.678          2.749
-Band 0 below / above vdd/2 (MHz)        23.0 / 21.4    17.4 / 28.3    18.6 / 31.1    28.9 / 13.6
-Band 31 below / above vdd/2 (MHz)       34.9 / 30.4    30.1 / 46.8    29.8 / 46.2    39.0 / 15.2
-Band found for 2.45 GHz, run CI7        20             25             20             12
+Band 0 at vdd/2 (GHz)                   2.183          2.087          2.142          2.307
+Band 31 at vdd/2 (GHz)                  2.638          2.568          2.680          2.752
+Band 0 below / above vdd/2 (MHz)        23.1 / 21.4    17.4 / 28.3    18.7 / 31.2    29.0 / 13.6
+Band 31 below / above vdd/2 (MHz)       35.1 / 30.6    30.2 / 46.9    29.9 / 46.4    39.3 / 15.2
+Band found for 2.45 GHz                 20             25             20             12
 Tank common mode (V)                    1.036          1.104          0.924          0.932
 Tail saturation margin (V)              -0.041         -0.103         +0.014         +0.085
 Core current (mA)                       2.30           1.75           1.85           2.71
@@ -230,7 +229,7 @@ reference from enable through the search and is filtered in lock.
 The figures of the loop are given in the table below. The reference
 figures come from its own benches on the schematic (run R8), the
 amplifier's from its bench (run CI3), and the loop figures from the
-oscillator with the extracted core (run CI12). cm_ref's sigma is taken over 30 fixed
+oscillator with the extracted core (run CI13). cm_ref's sigma is taken over 30 fixed
 mismatch seeds, and its settling is from en rising at a steady supply
 with hold high to within 1% of its final value.
 
@@ -250,10 +249,10 @@ Amplifier input noise at 1 MHz          8.7            9.8            7.9       
 Amplifier supply current (uA)           311            331            259            273
 Common mode from cm_ref in lock (mV)    0.9            7.2            1.5            1.5
 Overshoot on a cm_ref step (%)          3.6            3.6            3.6            2.7
-Settling of a step to 10% (ns)          63             101            77             108
+Settling of a step to 10% (ns)          63             101            77             107
 Enable to within 10 mV of cm_ref (ns),  240            316            298            193
 with hold high from enable
-df/dCM, band 0 / 31 (MHz/V)             -146 / -280    -72 / -186     -263 / -562    -318 / -521
+df/dCM, band 0 / 31 (MHz/V)             -145 / -278    -71 / -184     -261 / -599    -318 / -542
 ======================================  =============  =============  =============  =============
 
 The line is 1.03 V at 27 C rising 1.6 mV/K. The steps are a 35 to 46 mV
@@ -262,7 +261,7 @@ the joined sources, in bands 0 and 31 with the core oscillating, and the
 settling time is the longer of the two. At fast process, 85 C and 1.62 V
 the overshoot is 5.8% and the settling 72 ns (run L2). cm_gate's preset
 lies 42 to 115 mV from the gate voltage that the loop settles to (run
-CI12), which
+CI13), which
 moves with the band (section 7.2).
 
 4.2 Phase noise and sensitivities
@@ -293,8 +292,10 @@ on a path as a density without its sign, so a device's parts on the
 three paths add in amplitude, as if in phase, which bounds them from
 above; the devices add in power, and a frequency noise S_f in Hz^2/Hz is
 a phase noise of S_f / (2 x (1 MHz)^2). The table
-gives the figures at the four corners (extracted core, run CI12; run N4
-gave the same figures at typical).
+gives the figures at typical from run CI13, with the stepped runs at
+20 ps, and at the other three corners from run CI12, whose noise bench
+ran band 20 at every corner with the stepped runs at 10 ps; CI now runs
+band 20 at typical only, where its rows are set (extracted core).
 
 ======================================  ========  ========  =========  =========
 Figure, band 20 at vdd/2                typical   slow_hot  slow_cold  fast_cold
@@ -302,16 +303,16 @@ Figure, band 20 at vdd/2                typical   slow_hot  slow_cold  fast_cold
 Phase noise at 1 MHz (dBc/Hz),          -104.4    -104.6    -105.0     -103.2
 limit -100 at typical
 Tank term, Leeson (dBc/Hz)              -124.4    -120.3    -124.7     -126.9
-Common-mode path (dBc/Hz)               -112.8    -113.5    -110.5     -108.9
-Tail path (dBc/Hz)                      -118.2    -128.2    -119.8     -113.1
+Common-mode path (dBc/Hz)               -112.6    -113.5    -110.5     -108.9
+Tail path (dBc/Hz)                      -118.8    -128.2    -119.8     -113.1
 PMOS gate path (dBc/Hz)                 -110.6    -108.8    -114.7     -116.1
 Centre tap noise (nV/rtHz)              13.0      14.0      10.0       12.0
 Tail gate noise with the tail's         6.9       7.6       4.5        5.1
 channel (nV/rtHz)
 PMOS gates' noise (nV/rtHz)             16.7      17.9      11.8       13.5
-df/dCM in lock (MHz/V)                  -248      -213      -422       -424
-df/d tail gate in lock (MHz/V)          254       -72       323        610
-df/d gate bias in lock (MHz/V)          251       286       221        165
+df/dCM in lock (MHz/V)                  -256      -213      -422       -424
+df/d tail gate in lock (MHz/V)          238       -72       323        610
+df/d gate bias in lock (MHz/V)          249       286       221        165
 Loaded Q                                12.0      11.3      13.3       12.8
 Noise factor                            6.00      5.19      6.42       7.03
 ======================================  ========  ========  =========  =========
@@ -333,8 +334,8 @@ as far as the paths predict from the tap's, the tail gate's and the
 gates' movements (run B13), so the paths may read the bias's part about
 1.8 dB low. It was not run on the committed circuit.
 
-After its band-20 runs, the noise bench switches to band 16 at mid-rail.
-At the operating point, with hold low and the tank still, it takes the
+The noise_cm bench runs band 16 at mid-rail at the four corners. At the
+operating point, with hold low and the tank still, it takes the
 centre tap's noise at 1 MHz and the tap's gain from cm_ref. The core then
 runs 500 ns, and cm_ref, the supply and the tail current are stepped in
 turn and held 250 ns each: about 40 mV on the filtered cm_ref, 30 mV on
@@ -346,19 +347,19 @@ peak-to-peak swing. The common mode's phase noise at 1 MHz is that of a
 frequency modulation by df/dCM times the tap's noise,
 (df/dCM x noise)^2 / (2 x (1 MHz)^2), a row of the project's own with a
 limit of -130 dBc/Hz. The table gives the figures at the four corners
-(extracted core, run CI12).
+(extracted core, run CI13, the steps at 20 ps).
 
 ======================================  ========  ========  =========  =========
 Figure, band 16 at mid-rail             typical   slow_hot  slow_cold  fast_cold
 ======================================  ========  ========  =========  =========
 Centre tap noise at 1 MHz (nV/rtHz)     13.0      14.0      10.0       12.0
 Gain from cm_ref to the tap at rest     1.00      1.01      0.12       0.36
-df/dCM (MHz/V)                          -228      -196      -384       -398
-Phase noise from the common mode        -113.6    -114.2    -111.3     -109.5
+df/dCM (MHz/V)                          -233      -193      -382       -399
+Phase noise from the common mode        -113.4    -114.4    -111.4     -109.4
 at 1 MHz (dBc/Hz), limit -130
-df/dvdd (MHz/V)                         21.5      20.1      74.7       83.5
-df/dA (MHz per V of swing, p-p)         -42.6     -25.6     -31.1      -38.3
-Swing moved by the tail step (mV)       61        39        90         93
+df/dvdd (MHz/V)                         28.1      20.1      81.6       88.4
+df/dA (MHz per V of swing, p-p)         -45.5     -25.0     -26.7      -34.6
+Swing moved by the tail step (mV)       57        39        93         93
 ======================================  ========  ========  =========  =========
 
 The frequency had not settled inside the windows: between the two halves
@@ -407,7 +408,7 @@ Start to done, six trials                  268     6.7 us
 
 done follows start by 268 to 269 reference cycles, as start falls
 anywhere in a reference cycle. It rose 6.725 us after start in the system
-bench at typical and fast_cold (runs S6 and S7), and 6.709 us after it on
+bench at the four corners (run CI13), and 6.709 us after it on
 the model at typical (run M8). The search ends at once with done and error, and band returns
 to 16, if no div4 edge arrives within 8 cycles of a window's start, or if the
 count's acknowledge does not return within 8 cycles of the window's end. A
@@ -433,7 +434,7 @@ every target from 2.30 to 2.60 GHz in 5 MHz steps on the model. The table
 below gives the worst seed at each corner (model with tables from the
 extracted core and the common-mode loop held by an ideal servo in the
 drive), and the range over the seeds where a figure has no limit, from
-run CI12, with the bias filter and the new reference. The half windows
+run J6, with the table drives at 10 ps. The half windows
 are the smallest range of any band below and above vdd/2, in steps
 between adjacent bands at vdd/2. The margin is the least, over every
 band and both sides, of that range less half a step and one count.
@@ -443,18 +444,18 @@ Figure                                  Limit   typical  slow_hot  slow_cold  fa
 ======================================  ======  =======  ========  =========  =========
 Smallest overlap of adjacent bands (%)  >= 30   72.8     73.5      70.9       70.3
 Longest start to done (us)              <= 10   6.71     6.71      6.71       6.71
-Lowest tune needed (V)                  >= 0.5  0.780    0.704     0.687      0.817
-Highest tune needed (V)                 <= 1.3  1.007    1.147     0.912      1.098
+Lowest tune needed (V)                  >= 0.5  0.785    0.697     0.692      0.807
+Highest tune needed (V)                 <= 1.3  0.994    1.138     0.916      1.106
 Tune off vdd/2 at first count (mV)      <= 20   0.30     0.27      0.27       0.33
 Half window below vdd/2 (steps)                 1.88     1.38      1.27       2.28
 Half window above vdd/2 (steps)                 1.67     2.25      2.05       0.95
 Margin of the half windows (MHz)                13.0     7.3       7.6        4.9
 Amplitude, band 0 (Vpp)                         1.90 to  1.06 to   1.42 to    2.58 to
                                                 2.07     1.16      1.70       2.85
-Amplitude, band 31 (Vpp)                        2.44 to  1.60 to   2.13 to    3.12 to
+Amplitude, band 31 (Vpp)                        2.44 to  1.60 to   2.13 to    3.11 to
                                                 2.57     1.68      2.31       3.32
-Unit on / off capacitance (fF)                  28.0 /   32.1 /    32.2 /     24.3 /
-                                                6.11     6.55      6.53       5.67
+Unit on / off capacitance (fF)                  28.0 /   32.1 /    32.1 /     24.2 /
+                                                6.10     6.55      6.53       5.67
 ======================================  ======  =======  ========  =========  =========
 
 The 32 tuning curves at typical without mismatch are plotted below (model
@@ -467,21 +468,22 @@ below it.
 
 The agreement bench runs the oscillator with the extracted core at a tune
 of 0.9 V in bands 0, 15, 16 and 31, and the model from tables that it
-makes in the same run without mismatch. With the bias filter and the new
-reference the model's largest difference from the core at slow_hot, the
-corner where it was largest before, is 0.455% against 0.5% (run A9). The other
-corners were not measured on this revision: their runs in run CI12
-reached their 60-minute time-out while other runs shared the machine.
-Before the bias filter the differences were these (run A8).
+makes in the same run without mismatch. Both sides put back the
+trapezoidal rule's shortfall: the core's frequency, read at 14 ps, with it
+restored, and the tables take tan(x) / x out of each capacitance, which
+moved the model against the core by about +0.02% at slow_hot (run J4).
+The differences are these, from run CI13, whose tables ran at 14 ps; the
+tables now run at 10 ps (doc/failures.rst, entry 36), where the
+difference at slow_hot was 0.441% (run J4).
 
 =========================  =======  ========  =========  =========
 Model less core (%)        typical  slow_hot  slow_cold  fast_cold
 =========================  =======  ========  =========  =========
-Band 0                     +0.31    +0.51     -0.22      -0.21
-Band 15                    +0.14    +0.16     -0.26      -0.07
-Band 16                    +0.14    +0.16     -0.24      -0.07
-Band 31                    +0.17    +0.19     -0.09      -0.02
-Largest, limit 0.5         0.31     0.51      0.26       0.21
+Band 0                     +0.23    +0.44     -0.08      +0.08
+Band 15                    +0.07    +0.06     -0.12      +0.17
+Band 16                    +0.07    +0.06     -0.11      +0.17
+Band 31                    +0.10    +0.08     +0.07      +0.26
+Largest, limit 0.5         0.23     0.44      0.12       0.26
 =========================  =======  ========  =========  =========
 
 5.3 Logic
@@ -553,11 +555,9 @@ core simulates its extracted netlist, with the bias, buffers, divider and
 inductor as schematic, at the four corners of section 3 unless the row
 names fewer.
 The model rows and the bank's step error run 8 mismatch samples at each
-corner with fixed seeds. CI runs all of it on a clean clone: run CI10
-took 93 minutes of wall time on 8 cores on the circuit before the bias
-filter and the new reference, and run CI12, on this revision and a
-slower machine, passed the system runs' time-out (section 7.2). The runs named in this datasheet are
-listed in the README, section 1.2.
+corner with fixed seeds. CI runs all of it on a clean clone: run CI13
+took 101 minutes of wall time on 8 cores (README, section 1.1). The runs
+named in this datasheet are listed in the README, section 1.2.
 
 Each planted fault below is a patch that signoff applies to a copy of the
 project, and the row beside it must fail on that copy.
@@ -593,13 +593,11 @@ The items below are open, and each is listed in signoff/pending.
   temperature and supply. make crossings runs it outside CI, where band 0
   gives a gain ratio of 1.62 and reaches 2.163 GHz (run C2).
 - The phase noise that df/dCM makes of the common mode's noise at 1 MHz in
-  band 16 is -109.5 to -114.2 dBc/Hz over the four corners against -130
-  (section 4.2, run CI12).
-- The system bench takes more than 20 minutes of one core, and a whole CI
-  run takes more than 45 minutes on 8 cores. With the bias filter and the
-  new reference its four runs reached their 100-minute time-out, so the
-  system rows gave no figure in runs CI11 and CI12, and CI fails on them
-  (doc/failures.rst, entry 35).
+  band 16 is -109.4 to -114.4 dBc/Hz over the four corners against -130
+  (section 4.2, run CI13).
+- The system bench takes more than 20 minutes of one core: 3315 to 4815
+  CPU seconds in run CI13 at 14 ps. A whole CI run takes more than 45
+  minutes on 8 cores: 101 minutes in run CI13 (README, section 1.1).
 - The phase noise is an estimate, because ngspice has no periodic noise
   analysis: Leeson's formula for the tank, and .noise densities times
   sensitivities read from steps in lock for the bias paths.

@@ -920,7 +920,67 @@ Cause
    is about 4,000 s at the rate alone and more than 5,400 s under CI's
    eight jobs.
 Fix
-   None yet. The system rows were met before and are not listed, so CI
-   fails on them until the deck runs inside its time-out; the Newton
-   iterations per point and the deck's length are the levers, and both
-   belong to the CI wall time of signoff/pending.
+   Longer steps, with the trapezoidal rule's known shortfall put back. In
+   a step h the rule turns a sine of angular frequency w by 2 atan(w h / 2),
+   so post_tune.tcl, post_system.tcl and the agreement bench take the
+   frequency whose turns over the steps taken add up to the phase read
+   (measure::trapezoid_frequency), and the model's table drives take
+   tan(x) / x, x = pi f h, out of each capacitance. The tune benches and
+   the agreement bench's transient run at 14 ps, and the table drives at
+   10 ps (entry 36). The system bench
+   runs at 14 ps too, with its reference's period stretched by the rule's
+   0.39% at 2.45 GHz, so the search counts what the circuit would. The
+   cm_loop bench and the stepped noise runs, which read the common mode or
+   the frequency's changes, run at 20 ps, and the noise bench's band-16
+   run is a bench of its own, noise_cm, so that the band-20 runs, which
+   only typical rows read, run at typical alone. Corrected, tune_low at
+   typical read 2.16004, 2.16011 and 2.1601 GHz at 5, 10 and 14 ps, and
+   tune_high at slow_hot 2.61476, 2.61495 and 2.6152 GHz, in 745, 495 and
+   316 CPU seconds for tune_low (run J1). The system deck at typical found
+   band 20, done 6.725 us after start in the circuit's time, with a
+   corrected margin of 21.98 MHz at 7 ps and 22.30 MHz at 14 ps, in 5388
+   and 3393 CPU seconds; cut to 0.3 us it took 3.70 Newton iterations a
+   point at 7 ps and 4.21 at 14 ps (run J2). The agreement at
+   slow_hot was 0.455% with both sides at 5 ps (run A9), 0.417% with the
+   core corrected at 10 ps, 0.441% with the tables corrected too, and
+   0.439% with both at 14 ps, where it took 620 CPU seconds against 1223
+   with the tables at 5 ps and the core at 10 ps;
+   the model at slow_cold kept model_tune_low at 0.692 V over its 8
+   samples at 10 and 14 ps, in 129 to 138 CPU seconds a run at 14 ps
+   against 163 to 202 at 10 ps (run J4). cm_loop at 20 ps gave an
+   overshoot of 3.64% at typical and a common-mode error of 7.19 mV at
+   slow_hot, against 3.63% and 7.18 mV at 10 ps (runs J3 and CI12), and
+   the noise bench at typical -104.40 dBc/Hz against -104.36 (runs J3 and
+   CI12).
+
+36 Table drives at 14 ps failed the tables' settling check
+----------------------------------------------------------
+
+Symptom
+   In run CI13 the model bench at fast_cold, sample 2, stopped on the
+   tables' check that the bias shift settles as one exponential: the
+   capacitance moved by 0.359 and then 0.353 fF between its windows at 60,
+   120 and 180 ns, where run CI12 at 5 ps had passed.
+Cause
+   At 14 ps a period of the 2.45 GHz drive held 29.15 steps, so each
+   window of six periods met the samples at another phase, and the
+   trapezoids that project the current on the drive read a tenth of a
+   femtofarad or two differently from window to window. At this sample
+   the true shift is small, and the windows' own error made it look
+   linear: read every 10 ns from 60 to 130 ns, the failing drive gave
+   1270.33, 1270.28, 1270.45, 1270.62, 1270.67, 1270.74, 1270.69 and
+   1270.89 fF.
+Attempts
+   (a) 29 steps a period, 14.07 ps, so that windows a whole number of
+   periods apart meet the samples alike. That drive then moved by 0.605
+   and then 0.262 fF, a settling ratio of 0.43, but three other fast_cold
+   samples failed: 0.7 and then -0.097 fF, 0.193 and then 0.434, and 0.22
+   and then 0.333 (run J5). The shift at fast_cold is a few tenths of a
+   femtofarad, and at 14 ps the drive's own numerical error is of that
+   size.
+Fix
+   The table drives run at 10 ps, where the model bench at the four
+   corners read every one of its 32 runs: model_tune_low 0.692 V at
+   slow_cold, model_tune_high 1.138 V at slow_hot and model_overlap 70.3%
+   at fast_cold (run J6). 10 ps had kept model_tune_low at 0.692 V at
+   slow_cold and the agreement at slow_hot at 0.441% before (run J4).

@@ -44,72 +44,71 @@ with its reason.
 ## 1 Results
 
 The table gives each row of the specification with its figure from run
-CI12, a clean-clone run of this revision, or from the run that the row
-names, with the core extracted from its layout and the bias, reference,
-common-mode amplifier, buffers, divider and inductor as schematic. Each
-figure is the worst of the corners that the row names, and the corner
-column says which. The model rows run 8 mismatch samples at each corner.
-Open items are in signoff/pending, and doc/datasheet.rst gives every
-corner. The four system runs of run CI12 reached their 100-minute
-time-out and gave no figure (doc/failures.rst, entry 35), so CI does not
-pass on this revision; their rows give run CI7's figures, from the
-circuit before the bias filter and the new reference, for comparison
-only.
+CI13, a clean-clone run of the revision before the model's table drives
+went from 14 to 10 ps, or from the run that the row names, with the core
+extracted from its layout and the bias, reference, common-mode amplifier,
+buffers, divider and inductor as schematic. Each figure is the worst of
+the corners that the row names, and the corner column says which. The
+model rows run 8 mismatch samples at each corner; in run CI13 one table
+drive at fast_cold failed the tables' settling check at 14 ps
+(doc/failures.rst, entry 36), so they give run J6's figures, on this
+revision's tables at 10 ps. Open items are in signoff/pending, and
+doc/datasheet.rst gives every corner.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| low_band_reach | at most 2.30 GHz | 2.277 GHz | fast_cold | extracted core | CI12 | met |
-| high_band_reach | at least 2.60 GHz | 2.613 GHz | slow_hot | extracted core | CI12 | met |
-| mid_overlap | at least 30 % | 70.5 % | fast_cold | extracted core | CI12 | met |
-| kvco_ratio_band0 | at most 3.0 | 2.10 | slow_hot | extracted core | CI12 | met |
-| kvco_ratio_band16 | at most 3.0 | 1.83 | fast_cold | extracted core | CI12 | met |
-| kvco_ratio_band31 | at most 3.0 | 2.16 | fast_cold | extracted core | CI12 | met |
-| amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | CI12 | met |
-| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | CI12 | met |
-| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI12 | met |
-| model_overlap | at least 30 % | 70.3 % | fast_cold, of the four | model, extracted-core tables | CI12 | met |
-| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | CI12 | met |
-| model_tune_low | at least 0.5 V | 0.687 V | slow_cold, of the four | model, extracted-core tables | CI12 | met |
-| model_tune_high | at most 1.3 V | 1.147 V | slow_hot, of the four | model, extracted-core tables | CI12 | met |
-| model_agreement | at most 0.5 % | 0.455 %, slow_hot only; run CI12's four runs reached their 60-minute time-out while runs outside CI shared the machine | slow_hot | model against extracted core | A9 | met at slow_hot; other corners not measured on this revision |
-| phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | met |
-| phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI12 | missed (stretch, gates nothing) |
-| power | at most 18 mW | 8.44 mW | typical | extracted core | CI12 | met |
-| system_typical | at least 0 MHz | no figure: time-out; 21.17 MHz, band 20, done at 6.725 us, before the bias filter and the new reference (CI7) | typical | extracted core | CI12 | failed: time-out, entry 35 |
-| system | at least 0 MHz | no figure: time-out; 15.42 MHz, band 12, before the bias filter and the new reference (CI7) | fast_cold | extracted core | CI12 | failed: time-out, entry 35 |
-| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI12 | met |
-| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI12 | met |
-| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI12 | met |
-| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI12 | met |
-| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI12 | met |
-| flow_violations | at most 0 | 0 | | routed logic | CI12 | met |
+| low_band_reach | at most 2.30 GHz | 2.278 GHz | fast_cold | extracted core | CI13 | met |
+| high_band_reach | at least 2.60 GHz | 2.615 GHz | slow_hot | extracted core | CI13 | met |
+| mid_overlap | at least 30 % | 70.7 % | fast_cold | extracted core | CI13 | met |
+| kvco_ratio_band0 | at most 3.0 | 2.10 | slow_hot | extracted core | CI13 | met |
+| kvco_ratio_band16 | at most 3.0 | 1.84 | fast_cold | extracted core | CI13 | met |
+| kvco_ratio_band31 | at most 3.0 | 2.18 | fast_cold | extracted core | CI13 | met |
+| amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | CI13 | met |
+| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | CI13 | met |
+| divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI13 | met |
+| model_overlap | at least 30 % | 70.3 % | fast_cold, of the four | model, extracted-core tables | J6 | met |
+| model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | J6 | met |
+| model_tune_low | at least 0.5 V | 0.692 V | slow_cold, of the four | model, extracted-core tables | J6 | met |
+| model_tune_high | at most 1.3 V | 1.138 V | slow_hot, of the four | model, extracted-core tables | J6 | met |
+| model_agreement | at most 0.5 % | 0.439 % | slow_hot | model against extracted core | CI13 | met |
+| phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI13 | met |
+| phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI13 | missed (stretch, gates nothing) |
+| power | at most 18 mW | 8.44 mW | typical | extracted core | CI13 | met |
+| system_typical | at least 0 MHz | 22.3 MHz, band 20, done 6.725 us after start | typical | extracted core | CI13 | met |
+| system | at least 0 MHz | 16.0 MHz, band 12 | fast_cold | extracted core | CI13 | met |
+| bias_startup | at least 0.95 | 1.000 | every corner | schematic | CI13 | met |
+| logic_bench | at most 0 | 0 failed of 59 cases | | RTL on the model | CI13 | met |
+| logic_reset | at most 0 | 0 unknown outputs | | RTL | CI13 | met |
+| flow_slack_slow | at least 0 ns | 0.083 ns | ss_n40C_1v60 library | routed logic | CI13 | met |
+| flow_slack_fast | at least 0 ns | 0.074 ns | ff_n40C_1v95 library | routed logic | CI13 | met |
+| flow_violations | at most 0 | 0 | | routed logic | CI13 | met |
 
 The project's own rows are given in the table below. Their limits are in
 signoff/clutank.toml and signoff/clutank_core.toml.
 
 | row | limit | figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
-| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI12 | met |
-| reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | CI12 | met |
-| reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical, of the four | schematic | R9 | met |
-| reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | CI12 | met |
-| reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | CI12 | met |
-| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI12 | missed, listed |
-| cm_loop_gain | at least -30 dB | -19.3 dB | slow_cold | extracted core, at rest | CI12 | met |
-| cm_loop_overshoot | at most 10 % | 3.6 % | typical | extracted core | CI12 | met |
-| cm_loop_error | at most 20 mV | 7.2 mV | slow_hot | extracted core | CI12 | met |
-| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | CI12 | met |
-| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | CI12 | met |
-| startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI12 | missed, listed |
-| phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI12 | met |
-| cm_noise_phase_noise | at most -130 dBc/Hz | -109.5 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI12 | missed, listed |
-| model_tune_low_typical | at least 0.5 V | 0.805 V | typical | model, extracted-core tables | CI12 | met |
-| low_band_reach_fast_hot | at most 2.30 GHz | 2.183 GHz | ff, 85 C, 1.62 V | extracted core | CI12 | met |
-| high_band_reach_fast_hot | at least 2.60 GHz | 2.630 GHz | ff, 85 C, 1.62 V | extracted core | CI12 | met |
-| kvco_ratio_band0_fast_hot | at most 3.0 | 2.11 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
-| kvco_ratio_band16_fast_hot | at most 3.0 | 1.92 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
-| kvco_ratio_band31_fast_hot | at most 3.0 | 1.76 | ff, 85 C, 1.62 V | extracted core | CI12 | met |
-| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI12 | met |
+| reference_startup | at least 0.99 | 1.000 | every corner | schematic | CI13 | met |
+| reference_line | at most 25 mV | 20.0 mV | slow_hot | schematic | CI13 | met |
+| reference_offset | at most 10 mV | 7.12 mV, sigma over 30 seeds | typical, of the four | schematic | CI13 | met |
+| reference_settling | at most 400 ns | 181 ns | slow_cold | schematic | CI13 | met |
+| reference_hold_step | at most 1 mV | 0.26 mV | fast_cold | schematic | CI13 | met |
+| cm_amp_noise | at most 4 nV/rtHz | 9.76 nV/rtHz | slow_hot | schematic | CI13 | missed, listed |
+| cm_loop_gain | at least -30 dB | -19.3 dB | slow_cold | extracted core, at rest | CI13 | met |
+| cm_loop_overshoot | at most 10 % | 3.6 % | typical | extracted core | CI13 | met |
+| cm_loop_error | at most 20 mV | 7.2 mV | slow_hot | extracted core | CI13 | met |
+| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | CI13 | met |
+| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | CI13 | met |
+| startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI13 | missed, listed |
+| phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI13 | met |
+| cm_noise_phase_noise | at most -130 dBc/Hz | -109.4 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI13 | missed, listed |
+| model_tune_low_typical | at least 0.5 V | 0.797 V | typical | model, extracted-core tables | J6 | met |
+| low_band_reach_fast_hot | at most 2.30 GHz | 2.184 GHz | ff, 85 C, 1.62 V | extracted core | CI13 | met |
+| high_band_reach_fast_hot | at least 2.60 GHz | 2.632 GHz | ff, 85 C, 1.62 V | extracted core | CI13 | met |
+| kvco_ratio_band0_fast_hot | at most 3.0 | 2.11 | ff, 85 C, 1.62 V | extracted core | CI13 | met |
+| kvco_ratio_band16_fast_hot | at most 3.0 | 1.92 | ff, 85 C, 1.62 V | extracted core | CI13 | met |
+| kvco_ratio_band31_fast_hot | at most 3.0 | 1.76 | ff, 85 C, 1.62 V | extracted core | CI13 | met |
+| bank_step_error (clutank_core) | at most 0.5 LSB | 0.052 LSB, 8 mismatch samples | every corner, worst | extracted core | CI13 | met |
 
 The phase_noise row's figure counts every path by which .noise device
 noise reaches the frequency in lock, in band 20 at vdd/2: the tank's
@@ -151,11 +150,23 @@ Every row holds there, and the plan's 50 mV margin is listed
 than the tune does, so the common-mode loop's noise matters
 (doc/datasheet.rst, section 4.1, and signoff/pending).
 
-The frequency benches use a maximum step of 5 ps, where the trapezoidal
-rule reads an LC oscillator about 0.05 % low. The system bench uses 7 ps,
-within 2 MHz of its margin at 3.5 ps (runs S3 and H2). Each tune level is
-read over the last 20 ns of its hold, and the first is held 500 ns, so the
-swing and the common-mode loop have settled (doc/failures.rst, entry 21).
+The tune and agreement benches run at a maximum step of 14 ps, where
+ngspice's trapezoidal rule reads an LC oscillator about 0.4% low, and
+their scripts put that back from the steps taken
+(measure::trapezoid_frequency): the corrected readings lie within
+0.06 MHz of those at 5 ps in band 0 at typical and 0.45 MHz above them in
+band 31 at slow_hot (run J1). The model's table drives run at 10 ps and
+take the rule's tan(x) / x out of each capacitance; at 14 ps their
+settling check failed at fast_cold (doc/failures.rst, entry 36). The system bench runs
+at 14 ps with its reference's period stretched by the rule's 0.39% at
+2.45 GHz, so that the search counts what the circuit would, and reads its
+frequencies and done time back in the circuit's terms; at typical its
+margin read 22.30 MHz, against 21.98 MHz at 7 ps (run J2).
+The cm_loop, noise_cm and stepped noise runs, which read the common mode
+or the frequency's changes, run at 20 ps (doc/failures.rst, entry 35).
+Each tune level is read over the last 20 ns of its hold, and the first is
+held 500 ns, so the swing and the common-mode loop have settled
+(doc/failures.rst, entry 21).
 
 The phase noise is an estimate, because ngspice has no periodic noise
 analysis. The tank's term is Leeson's formula: the noise current is the
@@ -167,93 +178,69 @@ where the core's net negative conductance equals the tank's loss. The
 bias paths take each device's .noise density at the operating point with
 the tank still, and the frequency's sensitivities from the oscillator
 running in lock. At typical the tank's term is -124.4 dBc/Hz, the common
-mode's path -112.8, the tail's -118.2 and the PMOS gates' -110.6, and
-their sum -104.4 (runs N4 and CI12).
+mode's path -112.6, the tail's -118.8 and the PMOS gates' -110.6, and
+their sum -104.4 (run CI13).
 
 ### 1.1 Run times
 
 Each ngspice run is one thread. The total analysis time that ngspice
 prints is wall-clock time, not CPU time: a deck run alone and then on a
 core that a busy loop shared printed 5.2 and 10.3 s for 3.9 and 3.3 s of
-CPU (run K1). The figures of earlier runs therefore grew with the load,
-and the 800 s that bank_cap printed inside run CI2 was a 13 s deck
-waiting behind 16 jobs at the lowest priority. Every deck now prints
-cpu_s, its own CPU time from /proc, and the model and agreement commands
-print that of their ngspice runs. The table gives the largest cpu_s of
-each bench over the corners in run CI7, and in runs CI5 and CI3 before it.
-The tune_mid, startup and cm_loop benches run two bands, and the noise
-bench runs band 16 after band 18 since run CI7 and band 20 with its steps
-in lock since run CI10.
+CPU (run K1). Every deck therefore prints cpu_s, its own CPU time from
+/proc, and the model and agreement commands print that of their ngspice
+runs. The table gives each bench's runs in run CI13, their CPU time in
+all and the largest, and the largest in run CI7, on a faster machine with
+the earlier circuit and steps (5 ps for the tune and agreement benches
+and the table drives, 7 ps for the system bench, 10 ps for cm_loop and
+the stepped noise runs).
 
-| bench | CPU s, CI7 | corner | CPU s, CI5 | CPU s, CI3 | runs in CI |
+| bench | runs in CI | CPU s in all, CI13 | largest, CI13 | corner | largest, CI7 |
 |---|---|---|---|---|---|
-| system, 7 ps | 2254 | fast_cold | 5754 | 2657 | 4 |
-| agreement, tables and transient | 670 | fast_cold | 1554 | 1062 | 4 |
-| tune_mid | 524 | fast_cold | 1076 | 732 | 5 |
-| noise | 504 | fast_cold | 449 | 206 | 4 |
-| cm_loop | 471 | fast_cold | 906 | 588 | 4 |
-| tune_high | 337 | fast_cold | 744 | 500 | 5 |
-| tune_low | 315 | fast_cold | 713 | 481 | 5 |
-| startup | 300 | fast_cold | 618 | 383 | 4 |
-| divider | 111 | slow_hot | 253 | 153 | 1 |
-| model, tables and search | 85 | slow_hot | 149 | 206 | 33 |
-| power | 45 | typical | 103 | 55 | 1 |
-| reference_start, reference_line, cm_amp, cm_ac, bias_start | under 9 | every corner | under 12 | under 10 | 4 each |
+| system | 4 | 15,149 | 4815 | fast_cold | 2254 |
+| agreement | 4 | 3660 | 1168 | fast_cold | 670 |
+| tune_mid | 5 | 3205 | 892 | fast_cold | 524 |
+| startup | 4 | 3160 | 900 | fast_cold | 300 |
+| cm_loop | 4 | 2734 | 1110 | fast_cold | 471 |
+| noise_cm | 4 | 2259 | 840 | fast_cold | (in noise) |
+| tune_high | 5 | 1956 | 545 | fast_cold | 337 |
+| tune_low | 5 | 1803 | 460 | ff, 85 C, 1.62 V | 315 |
+| noise | 1 | 1064 | 1064 | typical | 504 |
+| model, tables and search | 33 | 4854 in 32 | 211 | fast_cold | 85 |
+| divider | 1 | 372 | 372 | slow_hot | 111 |
+| power | 1 | 169 | 169 | typical | 45 |
+| reference_start, reference_line, reference_offset, cm_amp, cm_ac, bias_start | 4 each, reference_offset 120 | 207 | 38 | slow_hot | under 9 |
 
-Run CI7, the whole of `.ci/run` on a clean clone, took 68 minutes of wall
-time on 8 cores, and its runs took 23,850 CPU seconds in all; run CI6,
-before the noise bench's band-16 run, took 63 minutes and 21,800 CPU
-seconds. The system deck now runs to 7.2 us in place of 9 us, because
-bits 4, 3 and 2 of the search count over 24 cycles (section 3). signoff
-starts the runs in the order of the rows that need them, the locked rows
-first, so the four system runs started 18 to 26 minutes in, after the
-tune, startup, divider, model, agreement, noise and power runs of the
-locked rows, and took 33 to 37 minutes each. The rows of the project's
-own, which come after them, ran beside them on the other four cores, and
-the five faults took 3 minutes at the end. The core's configuration
-ended 9 minutes in. The system runs thus set the wall time, and the 45
-minutes aimed at stay listed in signoff/pending.
+The model's table drives ran at 14 ps in run CI13; at 10 ps, where they
+run now (doc/failures.rst, entry 36), a model run took 128 to 178 CPU
+seconds with 8 runs on the machine (run J6).
 
-Run CI10, the whole of `.ci/run` on a clean clone of this revision, took
-93 minutes of wall time on 8 cores, on a machine that ran the same
-decks more slowly than run CI7's: its runs of the oscillator's
-configuration took 36,460 CPU seconds in all, and the system runs up
-to 3375 each, against 2254 in run CI7. The locked limits now put the
-system rows first, so the four system runs start at once. The noise
-bench, with its band-20 steps in lock and its four .noise runs at 1 MHz,
-took up to 1300 CPU seconds.
-
-Run CI5 took 144 minutes, against 98 for run CI3 and 55 for run CI2, and
-its runs took 50,700 CPU seconds, on a machine that ran the same decks
-more slowly: the decks of the system, tune, startup, divider, power and
-noise benches were those of run CI3 but for `.option klu`, with the same
-figures, yet each took 1.5 to 2.2 times its CPU time of run CI3. The
-system deck with 48-cycle windows, to 9 us, took 2586 CPU seconds at
-typical in run S5 against 5754 in run CI5, and the same deck cut to 0.3 us
-took 85.5 (run K4), so the machine of runs CI6 and CI7 ran 2.2 times
-faster than run CI5's. A machine as slow as run CI5's would take about
-2.2 times run CI7's 68 minutes. A replay of run CI5's CPU times at that speed, with
-the shorter system runs, ended at 56 minutes with 8 jobs and at 56 to 60
-with 10 to 16 (run Q2). The logic in the system bench runs in a library
-that Verilator builds, because Icarus's d_cosim shim left some runs asleep
-at their first step when several started together (doc/failures.rst,
-entry 27).
+Run CI13, the whole of `.ci/run` on a clean clone, took 101 minutes of
+wall time on 8 cores, and the oscillator's configuration's runs took
+40,600 CPU seconds. The locked limits put the system rows first, so the
+four system runs start at once; they ended 58 to 84 minutes in, the rows
+of the project's own ended at 94 minutes, and the five faults took 6
+minutes after them. The core's configuration, with 2 jobs of its own,
+ended 15 minutes in. The same machine ran tune_low at typical at 5 ps in
+745 CPU seconds (run J1) against 315 at fast_cold in run CI7, and runs
+CI11 and CI12 on it, with the earlier steps, passed the system runs'
+100-minute time-out (doc/failures.rst, entry 35). Its CPU time per
+Newton iteration grows with the load: one iteration of the system deck
+took 1.06 ms run alone and about 2.3 ms with 16 runs on the 8 cores
+(runs K6 and K7). The rows of the project's own now list the fast-hot
+tune runs first, so the longest of them start first.
 
 Run CI4 gave the oscillator's configuration 12 jobs and ran the core's
 beside it at the lowest priority, and a bank_cap run of 21 CPU seconds
 then passed its 30-minute time-out (doc/failures.rst, entry 26). `make
-test` now gives the oscillator's configuration 8 jobs and the core's 2 of
-its own at normal priority, and the core's configuration ended in 14
-minutes in run CI5 and in 9 in runs CI6 and CI7. A replay of run CI3's CPU times ends the oscillator's
-rows sooner with 8 jobs than with 12, because the system runs, which
-start last, then have a core each (run Q1). The model's table drive holds
-the common mode with an ideal servo that settles within 15 ns, in place
-of the amplifier's 150 ns. The growth since run CI2 comes from the
-common-mode loop: the tune benches hold their first level 500 ns
-(entry 21), the cm_loop bench and the fast-hot crossing add 22 runs, and
-the reference and amplifier add to every run of the oscillator. Magic writes every
-finger of the extracted core as a transistor, and tcl/merge_fingers.tcl
-joins parallel fingers before simulation.
+test` gives the oscillator's configuration 8 jobs and the core's 2 of
+its own at normal priority. The model's table drive holds the common
+mode with an ideal servo that settles within 15 ns, in place of the
+amplifier's 150 ns. The logic in the system bench runs in a library
+that Verilator builds, because Icarus's d_cosim shim left some runs asleep
+at their first step when several started together (doc/failures.rst,
+entry 27). Magic writes every finger of the extracted core as a
+transistor, and tcl/merge_fingers.tcl joins parallel fingers before
+simulation.
 
 `make flow` took 211 seconds of wall time on 2 cores (run F1), of which
 pin access and detailed routing took about two thirds.
@@ -367,6 +354,13 @@ with the core's sizes as parameters, on the schematic.
 | K7 | the same deck cut to 0.5 and 1.0 us, on this revision and on the previous circuit, beside 12 other runs, outside the repository, with `rusage all` |
 | R9 | `signoff sim signoff/clutank.toml reference_offset` at the four corners, 30 seeds each, schematic |
 | CI12 | `.ci/run` on a clean clone of the revision before R9, on a machine that ran every bench at 2.5 to 3.3 times its run CI7 CPU time; its four system runs reached their 100-minute time-out at 5,460 CPU seconds (doc/failures.rst, entry 35), after which up to 8 runs of K7 and of the system deck outside signoff shared the machine, so its later CPU and wall times are not figures, and its four agreement runs reached their 60-minute time-out; SIGNOFF FAIL on the oscillator's configuration, where only the system and agreement rows and listed rows failed, with every planted fault caught, and SIGNOFF PASS on the core's |
+| J1 | `signoff sim signoff/clutank.toml tune_low --corner typical` and `tune_high --corner slow_hot` at 5, 10 and 14 ps, and tune_mid at fast_cold at 10 ps, extracted core, each read with tcl/post_tune.tcl's correction |
+| J2 | `signoff sim signoff/clutank.toml system --corner typical` at 7 ps and, with the reference stretched, at 14 ps, each read with tcl/post_system.tcl's correction, and both decks cut to 0.3 us with `rusage all`, extracted core; a run at 20 ps was stopped unfinished and gave no figure |
+| J3 | `signoff sim` of cm_loop at typical and slow_hot, and of noise and noise_cm at typical, with their stepped runs at 20 ps, extracted core |
+| J4 | `signoff sim signoff/clutank.toml agreement --corner slow_hot` with the core at 10 ps and the tables at 5 ps, with both at 10 ps and with both at 14 ps, and `model --corner slow_cold`, 8 samples, with the tables at 10 and at 14 ps, extracted core |
+| CI13 | `.ci/run` on a clean clone of the revision with the longer steps and the table drives at 14 ps; SIGNOFF FAIL on the oscillator's configuration, where one model run at fast_cold stopped on the tables' settling check (doc/failures.rst, entry 36) and only listed rows failed otherwise, with every planted fault caught, and SIGNOFF PASS on the core's; 101 minutes of wall time on 8 cores |
+| J5 | the bank drive of run CI13's model run at fast_cold, sample 2, run again by ngspice at 29 steps a period and read with tables.tcl's procedures, by a script outside the repository; and `signoff sim signoff/clutank.toml model` at the four corners, 8 samples, with the table drives at 29 steps a period, extracted core |
+| J6 | `signoff sim signoff/clutank.toml model` at the four corners, 8 samples, with the table drives at 10 ps, extracted core |
 
 ## 2 Interface
 
