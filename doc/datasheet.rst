@@ -473,8 +473,9 @@ trapezoidal rule's shortfall: the core's frequency, read at 14 ps, with it
 restored, and the tables take tan(x) / x out of each capacitance, which
 moved the model against the core by about +0.02% at slow_hot (run J4).
 The differences are these, from run CI13, whose tables ran at 14 ps; the
-tables now run at 10 ps (doc/failures.rst, entry 36), where the
-difference at slow_hot was 0.441% (run J4).
+tables now run at 10 ps (doc/failures.rst, entry 36), and with the
+tables and the core at 10 ps the difference at slow_hot was 0.441%
+(run J4).
 
 =========================  =======  ========  =========  =========
 Model less core (%)        typical  slow_hot  slow_cold  fast_cold

@@ -70,7 +70,7 @@ doc/datasheet.rst gives every corner.
 | model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | J6 | met |
 | model_tune_low | at least 0.5 V | 0.692 V | slow_cold, of the four | model, extracted-core tables | J6 | met |
 | model_tune_high | at most 1.3 V | 1.138 V | slow_hot, of the four | model, extracted-core tables | J6 | met |
-| model_agreement | at most 0.5 % | 0.439 %, tables at 14 ps; 0.441 % with this revision's tables at 10 ps (J4) | slow_hot | model against extracted core | CI13 | met |
+| model_agreement | at most 0.5 % | 0.439 %, tables at 14 ps; 0.441 % with tables and core at 10 ps (J4) | slow_hot | model against extracted core | CI13 | met |
 | phase_noise | at most -100 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI13 | met |
 | phase_noise_stretch | at most -110 dBc/Hz | -104.4 dBc/Hz, every path (estimate) | typical | extracted core | CI13 | missed (stretch, gates nothing) |
 | power | at most 18 mW | 8.44 mW | typical | extracted core | CI13 | met |
