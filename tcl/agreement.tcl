@@ -109,13 +109,8 @@ proc agreement::main {} {
     set figures {}
     set worst 0.0
     foreach band $bands end $ends {
-        set from [expr {$end - $measured}]
-        set to [expr {$end - 2e-9}]
-        set circuit [measure::frequency $times $diff $from $to]
-        set first [lsearch -sorted -real -bisect $times $from]
-        set last [lsearch -sorted -real -bisect $times $to]
-        set circuit [measure::trapezoid_frequency \
-            [lrange $times [expr {max(0, $first)}] $last] $circuit]
+        set circuit [measure::trapezoid_window $times $diff \
+            [expr {$end - $measured}] [expr {$end - 2e-9}]]
         set estimate [dict get $model $band]
         set error_pct [expr {100.0 * ($estimate - $circuit) / $circuit}]
         lappend figures f_band${band}_model_ghz [expr {1e-9 * $estimate}] \

@@ -352,6 +352,15 @@ proc measure::trapezoid_frequency {times frequency} {
     fail trapezoid_frequency "no convergence after 20 rounds"
 }
 
+# Frequency from the rising zero crossings between from and to, with the
+# trapezoidal rule's shortfall over the time points of that window put back.
+proc measure::trapezoid_window {times values from to} {
+    set read [frequency $times $values $from $to]
+    set first [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
+    set last [lsearch -sorted -real -bisect $times $to]
+    return [trapezoid_frequency [lrange $times $first $last] $read]
+}
+
 proc measure::step_sizes {times} {
     set steps {}
     set previous [lindex $times 0]
@@ -401,15 +410,15 @@ proc measure::hold_frequency {times values {fraction 0.95} {shortest 10e-9}
             %.3g ns" $fraction [expr {1e9 * ($steady - $start)}] \
             [expr {1e9 * ($end - $steady)}] [expr {1e9 * $shortest}]]
     }
-    set freq [frequency $times $values $steady $end]
-    if {$rule eq "trapezoid"} {
-        set first [lsearch -sorted -real -bisect $times $steady]
-        set freq [trapezoid_frequency [lrange $times [expr {max(0, $first)}] end] \
-            $freq]
-    } elseif {$rule ne "exact"} {
-        fail hold_frequency "rule is '$rule', expected exact or trapezoid"
+    switch -- $rule {
+        exact {
+            return [frequency $times $values $steady $end]
+        }
+        trapezoid {
+            return [trapezoid_window $times $values $steady $end]
+        }
     }
-    return $freq
+    fail hold_frequency "rule is '$rule', expected exact or trapezoid"
 }
 
 # Cycles run from one rising zero crossing to the next. Every cycle holds

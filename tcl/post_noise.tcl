@@ -513,21 +513,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 } elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
         && [lindex $argv 0] eq "cm"} {
-    if {[catch {
+    measure::run_post {
         if {[llength $::argv] != 1} {
             measure::fail post_noise "usage: post_noise.tcl cm"
         }
-        if {![info exists env(SIGNOFF_DIR)]} {
-            measure::fail post_noise "SIGNOFF_DIR is not set"
-        }
         # the supply step of benches/noise_cm.sp
-        set figures [post_noise::sensitivities $env(SIGNOFF_DIR) 0.03]
-    } message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
+        list [post_noise::sensitivities [measure::environment SIGNOFF_DIR] 0.03] {}
     }
 } elseif {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
