@@ -59,7 +59,7 @@ The oscillator's top level, clutank_vco, has the ports below.
 Port          Direction  Function
 ============  =========  ==========================================================
 vdd, vss      supply     1.62 to 1.98 V
-en            input      enables the bias, the loop and the core, low turns the tail off; the output buffers have no enable and still draw supply current while en is low
+en            input      enables the bias, the loop and the core, low turns the tail off; the output buffers have no enable and still draw supply current while en is low. en may fall and rise again at any time: after 300 ns low, the tail reference current is at 1.000 of its operating point 2 us after en rises, at the four corners (bias_cycle bench, bias block alone, schematic, run E5)
 hold          input      from clutank_cal, high shorts cm_ref's filter resistor
 tune          input      varactor control from the loop filter, 0.5 to 1.3 V in lock
 band0..band4  input      bank code from clutank_cal, band 0 the lowest frequency

@@ -280,3 +280,11 @@ covers it. Status gives the state of this revision.
      - Degenerated mirror, standard-threshold pair, faster loop (failure 25).
      - reference_offset, reference_settling.
      - fixed
+   * - R26
+     - en falling stopped ngspice at three corners: bias_n's fast fall
+       pulled nsrc2 to 0.1 V below vss, where the kit's resistor model
+       breaks.
+     - medium
+     - xn12 lengthened to 4 um (failure 37).
+     - bias_cycle, bias_power_cycle, bias_power_down_dip.
+     - fixed

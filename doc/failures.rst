@@ -984,3 +984,37 @@ Fix
    slow_cold, model_tune_high 1.138 V at slow_hot and model_overlap 70.3%
    at fast_cold (run J6). 10 ps had kept model_tune_low at 0.692 V at
    slow_cold and the agreement at slow_hot at 0.441% before (run J4).
+
+37 en falling stopped ngspice in the bias block
+-----------------------------------------------
+
+Symptom
+   With the whole oscillator running in band 16, en falling with a 0.2 ns
+   edge stopped ngspice with "Timestep too small" at node xbias.nsrc2,
+   0.63 ns after the edge at typical, 0.98 ns at slow_cold and 0.38 ns at
+   fast_cold; slow_hot ran through with nsrc2 at -85.7 mV (run E2). The
+   bias_cycle bench at a 1 ns step ran through at every corner with
+   nsrc2 at -83.7 to -195.2 mV (run E3). At 10 ps it stopped 0.63 ns
+   after the edge at typical and 0.97 ns at slow_cold, and at fast_cold
+   it crawled between 0.5 and 1 ns after the edge until it was stopped
+   after 13.5 CPU minutes (run E4).
+Cause
+   en_b turned xn12 (w=0.42 l=0.15) hard on, and it pulled bias_n down in
+   under a nanosecond. xn2's gate coupled that fall into its source,
+   nsrc2, which only the n-diffusion resistor xr1 holds to vss. The kit's
+   model of that resistor puts a p-well diode on each terminal, whose
+   sidewall capacitance changes formula at 0.1 V forward, half its 0.2 V
+   sidewall potential. The resistor alone, pulled below its body by a
+   current ramp, stopped ngspice at -0.100 V, and a diode with the
+   potential raised to 0.3 V stopped at -0.150 V (run E1). Since the sinks
+   moved to the filtered sink_bias, xn12 discharges only xn1, xn2 and
+   xn8, so bias_n fell several times faster than before.
+Fix
+   xn12 is 4 um long. nsrc2 then falls to -10.5 to -22.7 mV, the tail
+   reference is at 1.000 of its operating point 2 us after en rises at
+   every corner (run E5), nsrc2 falls to -14.5 to -21.6 mV at three
+   points between the corners (run E8), and the whole oscillator runs through at every
+   corner, its swing back to 90% 32 to 87 ns after en rises and its swing
+   and supply current within 0.5% and 0.7% of those before en fell (run
+   E7). startup_cm_20mv moved from 296.6 to 297.6 ns at slow_hot (runs
+   CI13 and E6).

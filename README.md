@@ -102,6 +102,8 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI13 | missed, listed |
 | phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI13 | met |
 | cm_noise_phase_noise | at most -130 dBc/Hz | -109.4 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI13 | missed, listed |
+| bias_power_cycle | at least 0.95 | 1.000 | every corner | schematic | E5 | met |
+| bias_power_down_dip | at least -50 mV | -22.7 mV | fast_cold | schematic | E5 | met |
 | model_tune_low_typical | at least 0.5 V | 0.797 V | typical | model, extracted-core tables | J6 | met |
 | low_band_reach_fast_hot | at most 2.30 GHz | 2.184 GHz | ff, 85 C, 1.62 V | extracted core | CI13 | met |
 | high_band_reach_fast_hot | at least 2.60 GHz | 2.632 GHz | ff, 85 C, 1.62 V | extracted core | CI13 | met |
@@ -213,6 +215,8 @@ the stepped noise runs).
 The model's table drives ran at 14 ps in run CI13; at 10 ps, where they
 run now (doc/failures.rst, entry 36), a model run took 128 to 178 CPU
 seconds with 8 runs on the machine (run J6).
+bias_cycle, which came after run CI13, took 47 to 52 CPU seconds a
+corner with four runs on the machine (run E5).
 
 Run CI13, the whole of `.ci/run` on a clean clone, took 101 minutes of
 wall time on 8 cores, and the oscillator's configuration's runs took
@@ -361,6 +365,14 @@ with the core's sizes as parameters, on the schematic.
 | CI13 | `.ci/run` on a clean clone of the revision with the longer steps and the table drives at 14 ps; SIGNOFF FAIL on the oscillator's configuration, where one model run at fast_cold stopped on the tables' settling check (doc/failures.rst, entry 36) and only listed rows failed otherwise, with every planted fault caught, and SIGNOFF PASS on the core's; 101 minutes of wall time on 8 cores |
 | J5 | the bank drive of run CI13's model run at fast_cold, sample 2, run again by ngspice at 29 steps a period and read with tables.tcl's procedures, by a script outside the repository; and `signoff sim signoff/clutank.toml model` at the four corners, 8 samples, with the table drives at 29 steps a period, extracted core |
 | J6 | `signoff sim signoff/clutank.toml model` at the four corners, 8 samples, with the table drives at 10 ps, extracted core |
+| E1 | the kit's n-diffusion resistor, w=0.42 l=18, pulled below its body by a current ramp, and a diode of its model with the sidewall potential raised from 0.2 to 0.3 V, by decks outside the repository |
+| E2 | the whole oscillator, extracted core, band 16, tune 0.9 V through 100 ohm and 10 pF, hold low, out_p, out_n and div4 each loading a dfxtp_1 clock pin, supply ramped in 20 ns with en through 100 ohm, en falling at 1.0 us with a 0.2 ns edge, at the four corners with xn12 at 0.15 um, by a deck outside the repository |
+| E3 | `signoff sim signoff/clutank.toml bias_cycle` at the four corners with a 1 ns step and xn12 at 0.15 um, schematic |
+| E4 | bias_cycle at the four corners at 10 ps with xn12 at 0.15 um, schematic |
+| E5 | bias_cycle at the four corners with xn12 at 4 um, schematic |
+| E6 | startup at slow_hot and slow_cold with xn12 at 4 um, extracted core |
+| E7 | the deck of run E2 to 2.2 us, en low for 300 ns, with xn12 at 4 um, at the four corners, extracted core |
+| E8 | bias_cycle with xn12 at 4 um at fast_cold at 85 C and 1.98 V, at slow_cold at 85 C and 1.98 V, and at fast_cold at 1.62 V, schematic |
 
 ## 2 Interface
 
