@@ -125,7 +125,7 @@ fast_cold   ff           low         1.98       -40
 The table below gives each row of the specification at the four corners.
 Every figure comes from a bench on the oscillator with the core extracted
 from its layout and the bias, reference, common-mode amplifier, buffers,
-divider and inductor as schematic (run CI13). A dash marks a corner at
+divider and inductor as schematic (run CI13; the enable row, run CI14). A dash marks a corner at
 which the specification does not set the row, or at which the bench
 runs only for a row of the project's own.
 
@@ -139,7 +139,7 @@ Tuning-gain ratio, band 0                  3.0    1.34     2.10      1.43       
 Tuning-gain ratio, band 16                 3.0    1.34     1.81      1.31       1.84
 Tuning-gain ratio, band 31                 3.0    1.39     1.59      1.29       2.18
 Amplitude, weakest band             0.8           2.04     1.16      1.65       2.76       Vpp
-Enable to 90% of amplitude                 300    53.3     89.0      237.8      35.2       ns
+Enable to 90% of amplitude                 300    53.0     89.1      235.9      34.9       ns
 div4 ratio, band 31 at 1.3 V        3.999  4.001  --       4.000     --         --
 Phase noise at 1 MHz, every path           -100   -104.4   --        --         --         dBc/Hz
 Supply power, band 31 at 1.3 V             18     8.44     --        --         --         mW
@@ -229,7 +229,7 @@ reference from enable through the search and is filtered in lock.
 The figures of the loop are given in the table below. The reference
 figures come from its own benches on the schematic (run R8), the
 amplifier's from its bench (run CI3), and the loop figures from the
-oscillator with the extracted core (run CI13). cm_ref's sigma is taken over 30 fixed
+oscillator with the extracted core (run CI13; the enable row, run CI14). cm_ref's sigma is taken over 30 fixed
 mismatch seeds, and its settling is from en rising at a steady supply
 with hold high to within 1% of its final value.
 
@@ -250,7 +250,7 @@ Amplifier supply current (uA)           311            331            259       
 Common mode from cm_ref in lock (mV)    0.9            7.2            1.5            1.5
 Overshoot on a cm_ref step (%)          3.6            3.6            3.6            2.7
 Settling of a step to 10% (ns)          63             101            77             107
-Enable to within 10 mV of cm_ref (ns),  240            316            298            193
+Enable to within 10 mV of cm_ref (ns),  241            318            297            193
 with hold high from enable
 df/dCM, band 0 / 31 (MHz/V)             -145 / -278    -71 / -184     -261 / -599    -318 / -542
 ======================================  =============  =============  =============  =============

@@ -64,7 +64,7 @@ doc/datasheet.rst gives every corner.
 | kvco_ratio_band16 | at most 3.0 | 1.84 | fast_cold | extracted core | CI13 | met |
 | kvco_ratio_band31 | at most 3.0 | 2.18 | fast_cold | extracted core | CI13 | met |
 | amplitude | at least 0.8 Vpp | 1.16 Vpp | slow_hot | extracted core | CI13 | met |
-| settling | at most 300 ns | 237.8 ns | slow_cold | extracted core | CI13 | met |
+| settling | at most 300 ns | 235.9 ns | slow_cold | extracted core | CI14 | met |
 | divider_top_band | 3.999 to 4.001 | 4 | slow_hot | extracted core | CI13 | met |
 | model_overlap | at least 30 % | 70.3 % | fast_cold, of the four | model, extracted-core tables | J6 | met |
 | model_calibration_time | at most 10 us | 6.71 us | every corner | model, extracted-core tables | J6 | met |
@@ -97,8 +97,8 @@ signoff/clutank.toml and signoff/clutank_core.toml.
 | cm_loop_gain | at least -30 dB | -19.3 dB | slow_cold | extracted core, at rest | CI13 | met |
 | cm_loop_overshoot | at most 10 % | 3.6 % | typical | extracted core | CI13 | met |
 | cm_loop_error | at most 20 mV | 7.2 mV | slow_hot | extracted core | CI13 | met |
-| startup_cm_20mv | at most 300 ns | 296.6 ns | slow_hot | extracted core | CI13 | met |
-| startup_cm_10mv | at most 400 ns | 316.4 ns | slow_hot | extracted core | CI13 | met |
+| startup_cm_20mv | at most 300 ns | 297.6 ns | slow_hot | extracted core | CI14 | met |
+| startup_cm_10mv | at most 400 ns | 317.6 ns | slow_hot | extracted core | CI14 | met |
 | startup_preset | at most 50 mV | 115.5 mV | slow_hot | extracted core | CI13 | missed, listed |
 | phase_noise_paths | at most -100 dBc/Hz | -104.4 dBc/Hz, band 20 | typical | extracted core | CI13 | met |
 | cm_noise_phase_noise | at most -130 dBc/Hz | -109.4 dBc/Hz, band 16 | fast_cold | extracted core, tap noise at rest | CI13 | missed, listed |
@@ -218,6 +218,12 @@ seconds with 8 runs on the machine (run J6).
 bias_cycle, which came after run CI13, took 47 to 52 CPU seconds a
 corner with four runs on the machine (run E5).
 
+Run CI14, the whole of `.ci/run` on a clean clone with bias_cycle
+added, took 50 minutes of wall time on 8 cores; its four system runs
+ended 26 to 36 minutes in. Every row gave the figure of run CI13, or
+of run J6 for the model's, but startup_cm_20mv and startup_cm_10mv at
+slow_hot, 297.6 and 317.6 ns, and settling at slow_cold, 235.9 ns, which
+the longer xn12 moved (doc/failures.rst, entry 37).
 Run CI13, the whole of `.ci/run` on a clean clone, took 101 minutes of
 wall time on 8 cores, and the oscillator's configuration's runs took
 40,600 CPU seconds. The locked limits put the system rows first, so the
@@ -373,6 +379,7 @@ with the core's sizes as parameters, on the schematic.
 | E6 | startup at slow_hot and slow_cold with xn12 at 4 um, extracted core |
 | E7 | the deck of run E2 to 2.2 us, en low for 300 ns, with xn12 at 4 um, at the four corners, extracted core |
 | E8 | bias_cycle with xn12 at 4 um at fast_cold at 85 C and 1.98 V, at slow_cold at 85 C and 1.98 V, and at fast_cold at 1.62 V, schematic |
+| CI14 | `.ci/run` on a clean clone of the revision with xn12 at 4 um and bias_cycle; SIGNOFF OPEN on the oscillator's configuration with only listed rows failed and every planted fault caught, and SIGNOFF PASS on the core's; 50 minutes of wall time on 8 cores |
 
 ## 2 Interface
 
