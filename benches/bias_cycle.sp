@@ -57,7 +57,7 @@ xamp_tail  vdd     sink_bias  0      0    sky130_fd_pr__nfet_01v8
 set num_threads=1
 
 * ---------------------------------------------------------------- operating point
-save @m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id] v(xbias.nsrc2) v(en)
+save @m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id] v(xbias.nsrc2)
 op
 let reference = abs(@m.xbias.xp6.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 if reference < 1

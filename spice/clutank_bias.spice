@@ -60,7 +60,7 @@ xn16       pgate   en      kick   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 * ---------------------------------------------------------------- power-down
 xp10       bias_p  en      vdd    vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ parks the tail off
 xp11       pgate   en      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
-xn12       bias_n  en_b    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ long: a fast fall of bias_n coupled nsrc2 to 0.1 V below vss, where ngspice stops on xr1's diodes
+xn12       bias_n  en_b    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=4     nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ long: a fast fall of bias_n coupled nsrc2 to 0.1 V below vss, where ngspice can stop on xr1's diodes
 xp13       start   en      vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, precharges start
 xn14       vbp     run_b   vss    vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ gates at vss while the leg is off
 xn15       copy    en_b    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, the shorted filter follows it
